@@ -1,0 +1,92 @@
+CMLLAT_X1 swing and tail headroom against the digital-operation swing
+.include ../cells/CMLLAT_X1/CMLLAT_X1.spice
+.include vbias_fixture.spice
+.param vdd=3.3 vee_drop=0 vswing=0.35 ifollow=0.3m vdig=0.143
+.csparam vdig={vdig}
+
+* SUPPLIES
+VCC VCC 0 {vdd}
+VEE VEE 0 {vee_drop}
+
+* L1 DRIVERS
+* Four settled states: D high through the open latch, held after CK falls and D falls, then D low, held
+* after D rises.
+VDB VCC DB pwl(0 0 14n 0 14.2n {vswing} 34n {vswing} 34.2n 0)
+VDNB VCC DNB pwl(0 {vswing} 14n {vswing} 14.2n 0 34n 0 34.2n {vswing})
+VCKB VCC CKB pwl(0 0 10n 0 10.2n {vswing} 20n {vswing} 20.2n 0 30n 0 30.2n {vswing})
+VCKNB VCC CKNB pwl(0 {vswing} 10n {vswing} 10.2n 0 20n 0 20.2n {vswing} 30n {vswing} 30.2n 0)
+XQD VCC DB D VEE npn13G2 Nx=1
+XQDN VCC DNB DN VEE npn13G2 Nx=1
+XQCK VCC CKB CK VEE npn13G2 Nx=1
+XQCKN VCC CKNB CKN VEE npn13G2 Nx=1
+ID D VEE {ifollow}
+IDN DN VEE {ifollow}
+ICK CK VEE {ifollow}
+ICKN CKN VEE {ifollow}
+
+XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
+
+* TAIL SOURCE TWIN
+* A copy of XM1 on the same VBIAS. Its drain stays at 0.8 V while the latch settles, then falls slowly from 1.5 V
+* to 0.1 V, so that its current can be read at the tail's own drain voltage.
+VTWIN TWIN VEE pwl(0 0.8 40n 0.8 41n 1.5 100n 0.1)
+XMTWIN TWIN VBIAS VEE VEE sg13_lv_nmos w=16e-6 l=1e-6 ng=8 m=1
+
+.option method=gear reltol=1e-4 chgtol=1e-16
+
+.control
+tran 10p 100n
+let swing_x = abs(v(xdut.x) - v(xdut.xn))
+let swing_q = abs(v(q) - v(qn))
+let swing_ckl = abs(v(xdut.ckl) - v(xdut.ckln))
+let tail_vds = v(xdut.tail) - v(vee)
+let q_diff = v(q) - v(qn)
+
+* D HIGH
+meas tran d1_swing_x_v find swing_x at=9n
+meas tran d1_swing_q_v find swing_q at=9n
+meas tran d1_swing_ckl_v find swing_ckl at=9n
+meas tran d1_tail_vds_v find tail_vds at=9n
+meas tran d1_q_diff_v find q_diff at=9n
+
+* HOLD HIGH
+meas tran hold1_swing_x_v find swing_x at=19.5n
+meas tran hold1_swing_q_v find swing_q at=19.5n
+meas tran hold1_swing_ckl_v find swing_ckl at=19.5n
+meas tran hold1_tail_vds_v find tail_vds at=19.5n
+meas tran hold1_q_diff_v find q_diff at=19.5n
+
+* D LOW
+meas tran d0_swing_x_v find swing_x at=29.5n
+meas tran d0_swing_q_v find swing_q at=29.5n
+meas tran d0_swing_ckl_v find swing_ckl at=29.5n
+meas tran d0_tail_vds_v find tail_vds at=29.5n
+meas tran d0_q_diff_v find q_diff at=29.5n
+
+* HOLD LOW
+meas tran hold0_swing_x_v find swing_x at=39.5n
+meas tran hold0_swing_q_v find swing_q at=39.5n
+meas tran hold0_swing_ckl_v find swing_ckl at=39.5n
+meas tran hold0_tail_vds_v find tail_vds at=39.5n
+meas tran hold0_q_diff_v find q_diff at=39.5n
+
+* WORST STATE
+compose all_x values d1_swing_x_v hold1_swing_x_v d0_swing_x_v hold0_swing_x_v
+compose all_q values d1_swing_q_v hold1_swing_q_v d0_swing_q_v hold0_swing_q_v
+compose all_ckl values d1_swing_ckl_v hold1_swing_ckl_v d0_swing_ckl_v hold0_swing_ckl_v
+compose all_vds values d1_tail_vds_v hold1_tail_vds_v d0_tail_vds_v hold0_tail_vds_v
+let swing_x_min_v = vecmin(all_x)
+let swing_q_min_v = vecmin(all_q)
+let swing_ckl_min_v = vecmin(all_ckl)
+let tail_vds_min_v = vecmin(all_vds)
+let swing_x_margin_v = swing_x_min_v - vdig
+print swing_x_min_v swing_q_min_v swing_ckl_min_v tail_vds_min_v swing_x_margin_v
+
+* TAIL CURRENT AGAINST DRAIN VOLTAGE
+let twin_ma = -1000 * i(vtwin)
+meas tran twin_at_0v8_ma find twin_ma at=39n
+meas tran twin_at_vds_ma find twin_ma when v(twin)=$&tail_vds_min_v
+let twin_change_pct = 100 * (twin_at_vds_ma / twin_at_0v8_ma - 1)
+print twin_change_pct
+.endc
+.end

@@ -1,0 +1,250 @@
+from pathlib import Path
+
+import gdstk
+
+from layout import devices
+from layout.draw import Box, Canvas, snap
+from layout.route import Router, RoutingError
+from rules.table import rule
+from template.template import TEMPLATE
+
+TRACK_PITCH = 0.42    # the kit's Metal3 pitch
+NPN_PITCH = 6.3       # substrate rings of neighbours touch
+NPN_Y = 6.93          # ring clears the VBIAS track and the gate bars below
+ACTIV_Y = 1.03        # nMOS Activ bottom, so that the gate bar centres on VBIAS
+FINGER = 2.0
+ROW_Y = {1: 11.2, 2: 12.55}   # bottom of the rppd bodies in the two resistor rows
+PIN_SPAN = (4.1, 10.3)
+MIN_COLUMN = 0.75     # Metal2 minimum area over a 0.2 um wire
+ARM = 1.45            # emitter and base columns beside each npn13G2
+BRIDGE = 1.0          # pad to pad between rppd segments of one chain
+
+
+class Tap:
+    def __init__(self, x, y, level):
+        self.x, self.y, self.level = x, y, level
+
+
+class CmlCell:
+    """A cell on the CML template: rails, bias and VDD tracks, boundary, and the drawing helpers of one row."""
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.width = round(sites * TEMPLATE.site_um, 3)
+        self.height = TEMPLATE.height_um
+        self.canvas = Canvas(name)
+        self.router = Router(self.canvas)
+        self.device = None
+        self.devices = {}
+        self.ring_strip_x = None
+        self.frame()
+
+    # TEMPLATE
+
+    def frame(self):
+        half = TEMPLATE.rail_width_um / 2
+        canvas, width = self.canvas, self.width
+        canvas.rect("prBoundary", Box(0, 0, width, self.height), "boundary")
+        vee = Box(0, -half, width, half)
+        vcc = Box(0, self.height - half, width, self.height + half)
+        canvas.pin("Metal1", "VEE", vee)
+        canvas.pin("Metal1", "VCC", vcc)
+        self.router.keep(1, "VEE", vee)
+        self.router.keep(1, "VCC", vcc)
+        track = TEMPLATE.track_width_um / 2
+        bias = Box(0, TEMPLATE.vbias_y_um - track, width, TEMPLATE.vbias_y_um + track)
+        canvas.pin("Metal3", "VBIAS", bias)
+        self.router.keep(3, "VBIAS", bias)
+        vdd = Box(0, TEMPLATE.vdd_y_um - track, width, TEMPLATE.vdd_y_um + track)
+        canvas.rect("Metal3", vdd)
+        self.router.keep(3, "VDD", vdd)
+
+    @staticmethod
+    def track_y(index):
+        return round(index * TRACK_PITCH, 3)
+
+    # DEVICES
+
+    def npn(self, index, name, collector, base, emitter, count=1):
+        """npn13G2 at its slot on the row, centred on the slot's Nx = 1 position."""
+        for needed in {1, count}:
+            if needed not in self.devices:
+                self.devices[needed] = devices.Npn(needed)
+        self.device = self.devices[1]
+        left = TEMPLATE.psd_inset_um - self.device.outline.x0
+        placed = devices.place_npn(self.canvas, self.devices[count], left + index * NPN_PITCH, NPN_Y)
+        placed.name = name
+        placed.nets = {"C": collector, "B": base, "E": emitter}
+        ring = placed.ring
+        bar = Box(ring.x0, ring.y0, ring.x1, ring.y0 + self.device.ring_bar)
+        self.canvas.contacts(Box(bar.x0 + 0.3, bar.y0 + rule("Cnt_c"), bar.x1 - 0.3, bar.y1 - rule("Cnt_c")))
+        self.canvas.rect("Metal1", bar)
+        self.router.keep(1, "VEE", bar)
+        low, high = self.ring_strip_x or (bar.x0, bar.x1)
+        self.ring_strip_x = (min(low, bar.x0), max(high, bar.x1))
+        self.router.keep(2, emitter, placed.emitter)
+        return placed
+
+    def mos(self, name, drain_net, finger, length, fingers, x):
+        mos = devices.nmos(self.canvas, x, ACTIV_Y, finger, length, fingers, gate_contacts=False)
+        canvas, router = self.canvas, self.router
+        half = TEMPLATE.rail_width_um / 2
+
+        # sources to VEE, the outer ones also to the ring strip above
+        ring = Box(self.ring_strip_x[0] + 0.3, 0, self.ring_strip_x[1] - 0.3, 0)
+        for index, strip in enumerate(mos.sources):
+            outer = index in (0, len(mos.sources) - 1) and ring.x0 <= strip.x0 and strip.x1 <= ring.x1
+            box = Box(strip.x0, half - 0.1, strip.x1, self.ring_strip_y() + 0.1 if outer else strip.y1)
+            router.add(1, "VEE", box)
+
+        # drains joined on Metal2
+        mos.drain_y = ACTIV_Y + finger / 2
+        for strip in mos.drains:
+            canvas.via(1, strip.cx, mos.drain_y, lower=False, upper=False)
+            router.keep(1, drain_net, strip)
+        pad = 0.145
+        bar = Box(mos.drains[0].cx - pad, mos.drain_y - pad, mos.drains[-1].cx + pad, mos.drain_y + pad)
+        router.add(2, drain_net, bar)
+        mos.drain_bar, mos.drain_net = bar, drain_net
+
+        # gates to VBIAS through stacked vias
+        gate = mos.gate_bar
+        inset = 0.42
+        metal = Box(gate.x0 + inset, gate.cy - 0.13, gate.x1 - inset, gate.cy + 0.13)
+        canvas.cuts("Cont", Box(metal.x0 + 0.05, gate.cy - 0.08, metal.x1 - 0.05, gate.cy + 0.08), rule("Cnt_a"), rule("Cnt_b"))
+        router.add(1, "VBIAS", metal)
+        mos.gate_vias = []
+        for gate_finger in mos.gates[::2]:
+            x = gate_finger.cx
+            if metal.x0 + 0.15 <= x <= metal.x1 - 0.15:
+                canvas.via(1, x, gate.cy, lower=False, upper=False)
+                canvas.via(2, x, gate.cy, lower=False, upper=False)
+                stack = Box(x - 0.145, gate.cy - 0.25, x + 0.145, gate.cy + 0.25)
+                router.add(2, "VBIAS", stack)
+                mos.gate_vias.append(x)
+        if not mos.gate_vias:
+            raise RoutingError(f"{name}: no gate via fits on its gate bar")
+        mos.name = name
+        return mos
+
+    def ring_strip_y(self):
+        return NPN_Y + self.device.ring.y0
+
+    def rppd_chain(self, row, x, length, nets):
+        """Segments in series along a row; x is the centre of the first pad."""
+        width = 0.5
+        head = rule("Rppd_c") + rule("Cnt_a") + rule("Cnt_d")
+        pad_offset = head - rule("Cnt_d") - rule("Cnt_a") / 2
+        pads, start = [], x + pad_offset
+        for index in range(len(nets) - 1):
+            resistor = devices.poly_resistor(self.canvas, "rppd", start, ROW_Y[row], width, length, horizontal=True)
+            left, right = sorted(resistor.ends, key=lambda box: box.x0)
+            if index == 0:
+                pads.append(left)
+                self.router.keep(1, nets[0], left)
+            else:
+                bridge = Box(pads[-1].x0, left.y0, left.x1, left.y1)
+                self.router.add(1, nets[index], bridge)
+            pads.append(right)
+            self.router.keep(1, nets[index + 1], right)
+            start = right.cx + BRIDGE + pad_offset
+        chain = type("Chain", (), {})()
+        chain.pads, chain.nets = pads, nets
+        return chain
+
+    # TAPS FOR ROUTING
+
+    def emitter(self, npn, track):
+        column = npn.x - ARM
+        arm = Box(column - 0.1, npn.y - 0.15, npn.emitter.x0 + 0.1, npn.y + 0.15)
+        self.router.add(2, npn.nets["E"], arm)
+        return Tap(column, npn.y, 2)
+
+    def emitter_on_track(self, npn, net, track):
+        y = self.track_y(track)
+        if not npn.emitter.y0 + 0.15 <= y <= npn.emitter.y1 - 0.15:
+            raise RoutingError(f"{npn.name}: track {track} misses the emitter pad")
+        self.canvas.via(2, npn.x, y, lower=False, upper=False)
+        self.router.add(3, net, Box(npn.x - 0.145, y - 0.1, npn.x + 0.145, y + 0.1))
+
+    def collector(self, npn, track):
+        return Tap(npn.x, npn.collector.cy, 1)
+
+    def base(self, npn, track):
+        extension = Box(npn.base.x1 - 0.1, npn.base.y0, npn.x + ARM + 0.15, npn.base.y1)
+        self.router.add(1, npn.nets["B"], extension)
+        return Tap(npn.x + ARM, npn.base.cy, 1)
+
+    def drain(self, mos, x, track):
+        if not mos.drain_bar.x0 + 0.1 <= x <= mos.drain_bar.x1 - 0.1:
+            raise RoutingError(f"{mos.name}: x = {x} is off its drain bar")
+        return Tap(x, mos.drain_y, 2)
+
+    def drain_up(self, mos, net, x, track):
+        tap = self.drain(mos, x, track)
+        self.router.wire(2, net, tap.x, tap.y, tap.x, self.track_y(track))
+        self.router.via(2, net, tap.x, self.track_y(track))
+
+    def resistor_end(self, chain, index, track):
+        pad = chain.pads[index]
+        return Tap(pad.cx, pad.cy, 1)
+
+    def pin_stripe(self, name, x, track):
+        half = TEMPLATE.pin_width_um / 2
+        stripe = Box(x - half, PIN_SPAN[0], x + half, PIN_SPAN[1])
+        self.canvas.rect("Metal2", stripe, "pin")
+        self.canvas.label("Metal2", name, x, (PIN_SPAN[0] + PIN_SPAN[1]) / 2)
+        self.router.add(2, name, stripe)
+        return Tap(x, self.track_y(track), 3)
+
+    # NETS
+
+    def net(self, name, track, taps):
+        y = self.track_y(track)
+        self.router.track(name, y, min(tap.x for tap in taps), max(tap.x for tap in taps))
+        for tap in taps:
+            if tap.level == 1:
+                self.router.via(1, name, tap.x, tap.y)
+            if tap.level in (1, 2):
+                # a column shorter than the Metal2 minimum area runs on past the track
+                shortfall = MIN_COLUMN - abs(y - tap.y)
+                far = y + (shortfall if y > tap.y else -shortfall) if shortfall > 0 else y
+                self.router.wire(2, name, tap.x, tap.y, tap.x, far)
+            self.router.via(2, name, tap.x, y)
+
+    def collector_to_chain(self, npn, chain):
+        pad = chain.pads[0]
+        if abs(pad.cx - npn.x) > 1e-6:
+            raise RoutingError(f"{npn.name}: its collector column misses the chain's first pad")
+        self.router.via(1, chain.nets[0], npn.x, npn.collector.cy)
+        self.router.wire(2, chain.nets[0], npn.x, npn.collector.cy, npn.x, pad.cy)
+        self.router.via(1, chain.nets[0], npn.x, pad.cy)
+
+    def collector_to_vcc(self, npn):
+        top = self.height - TEMPLATE.landing_band_um - 0.2
+        self.router.via(1, "VCC", npn.x, npn.collector.cy)
+        self.router.wire(2, "VCC", npn.x, npn.collector.cy, npn.x, top)
+        self.router.via(1, "VCC", npn.x, top)
+        self.router.add(1, "VCC", Box(npn.x - 0.15, top - 0.15, npn.x + 0.15, self.height))
+
+    def end_to_vcc(self, chain, index):
+        pad = chain.pads[index]
+        self.router.add(1, "VCC", Box(pad.x0, pad.y0, pad.x1, self.height))
+
+    def ntap(self, x0, x1):
+        activ = Box(x0, 13.95, x1, 14.4)
+        devices.ntap(self.canvas, activ)
+        self.router.add(1, "VCC", Box(x0, 13.95, x1, self.height))
+
+    # OUTPUT
+
+    def finish(self, ports):
+        self.router.check()
+        self.canvas.cell.flatten()
+        return self
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.canvas.cell)
+        library.write_gds(str(path))
