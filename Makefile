@@ -34,6 +34,7 @@ probes: | $(PYTHON)
 	$(PYTHON) -m rules.probes
 
 check: all | $(PYTHON)
+	$(PYTHON) -m layout.route $(GDS:.gds=.route.txt)
 	$(PYTHON) -m template.check $(GDS)
 	$(PYTHON) -m pytest -q tests
 

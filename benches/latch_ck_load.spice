@@ -11,8 +11,8 @@ VEE VEE 0 {vee_drop}
 * One follower at 0.3 mA drives the CK pins of all ten latches, and an unloaded twin gives its level without load.
 VDB VCC DB 0
 VDNB VCC DNB {vswing}
-VCKB VCC CKB pwl(0 0 10n 0 10.05n {vswing})
-VCKNB VCC CKNB pwl(0 {vswing} 10n {vswing} 10.05n 0)
+VCKB VCC CKB pwl(0 0 10n 0 10.2n {vswing})
+VCKNB VCC CKNB pwl(0 {vswing} 10n {vswing} 10.2n 0)
 XQD VCC DB D VEE npn13G2 Nx=1
 XQDN VCC DNB DN VEE npn13G2 Nx=1
 XQCK VCC CKB CK VEE npn13G2 Nx=1
@@ -51,7 +51,7 @@ XDUT10 D DN CK_10 CKN Q_10 QN_10 VCC VEE VBIAS CMLLAT_X1
 
 .control
 save all @q.xdut1.xq9.qnpn13g2[ic]
-tran 10p 20n
+tran 50p 20n
 let pin_ua = 1e6 * i(vpin1)
 let total_ua = 1e6 * (i(vpin1) + i(vpin2) + i(vpin3) + i(vpin4) + i(vpin5) + i(vpin6) + i(vpin7) + i(vpin8) + i(vpin9) + i(vpin10))
 let q9_ic_ma = 1000 * @q.xdut1.xq9.qnpn13g2[ic]

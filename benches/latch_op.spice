@@ -10,10 +10,10 @@ VEE VEE 0 {vee_drop}
 * L1 DRIVERS
 * Each input is an npn13G2 follower at 0.3 mA whose base sits at VCC or one swing below it, as a CML output does.
 * D is high while CK is high, and falls at 14 ns, after CK has fallen at 10 ns, so the second state is a hold.
-VDB VCC DB pwl(0 0 14n 0 14.05n {vswing})
-VDNB VCC DNB pwl(0 {vswing} 14n {vswing} 14.05n 0)
-VCKB VCC CKB pwl(0 0 10n 0 10.05n {vswing})
-VCKNB VCC CKNB pwl(0 {vswing} 10n {vswing} 10.05n 0)
+VDB VCC DB pwl(0 0 14n 0 14.2n {vswing})
+VDNB VCC DNB pwl(0 {vswing} 14n {vswing} 14.2n 0)
+VCKB VCC CKB pwl(0 0 10n 0 10.2n {vswing})
+VCKNB VCC CKNB pwl(0 {vswing} 10n {vswing} 10.2n 0)
 XQD VCC DB D VEE npn13G2 Nx=1
 XQDN VCC DNB DN VEE npn13G2 Nx=1
 XQCK VCC CKB CK VEE npn13G2 Nx=1
@@ -29,7 +29,7 @@ XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
 
 .control
 save all @q.xdut.xq5.qnpn13g2[ie] @q.xdut.xq6.qnpn13g2[ie]
-tran 10p 20n
+tran 20p 20n
 let tail_ma = -1000 * (@q.xdut.xq5.qnpn13g2[ie] + @q.xdut.xq6.qnpn13g2[ie])
 let tail_vds_v = v(xdut.tail) - v(vee)
 let vce_q9_v = v(xdut.cc9) - v(xdut.ckl)

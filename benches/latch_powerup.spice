@@ -6,12 +6,13 @@ CMLLAT_X1 power-up with VCC before VBIAS
 VCC VCC 0 pwl(0 0 {ramp} {vdd})
 VEE VEE 0 0
 
-* VBIAS held at 0 V by a source, then raised to about its settled value
+* VBIAS
+* Held at 0 V by a source, then raised over bias_ramp to about its settled value.
 VBIAS VBIAS 0 pwl(0 0 {bias_start} 0 {bias_start + bias_ramp} {vbias_end})
 
 * L1 DRIVERS
 * Upstream followers with the cell's own pull-down, so that they too carry no current until VBIAS rises.
-* D and CK are held high.
+* One 9.18 um rppd has the resistance of the cell's three 2.875 um segments. D and CK are held high.
 VDB VCC DB 0
 VDNB VCC DNB {vswing}
 VCKB VCC CKB 0
@@ -22,12 +23,12 @@ XQCK VCC CKB CK VEE npn13G2 Nx=1
 XQCKN VCC CKNB CKN VEE npn13G2 Nx=1
 XRD D SD VEE rppd w=0.5e-6 l=9.18e-6 m=1 b=0
 XRDN DN SDN VEE rppd w=0.5e-6 l=9.18e-6 m=1 b=0
-XRCK CK SCK VEE rppd w=0.5e-6 l=9.18e-6 m=1 b=0
-XRCKN CKN SCKN VEE rppd w=0.5e-6 l=9.18e-6 m=1 b=0
+XRCK CK SDCK VEE rppd w=0.5e-6 l=9.18e-6 m=1 b=0
+XRCKN CKN SDCKN VEE rppd w=0.5e-6 l=9.18e-6 m=1 b=0
 XMD SD VBIAS VEE VEE sg13_lv_nmos w=12e-6 l=1e-6 ng=6 m=1
 XMDN SDN VBIAS VEE VEE sg13_lv_nmos w=12e-6 l=1e-6 ng=6 m=1
-XMCK SCK VBIAS VEE VEE sg13_lv_nmos w=12e-6 l=1e-6 ng=6 m=1
-XMCKN SCKN VBIAS VEE VEE sg13_lv_nmos w=12e-6 l=1e-6 ng=6 m=1
+XMCK SDCK VBIAS VEE VEE sg13_lv_nmos w=12e-6 l=1e-6 ng=6 m=1
+XMCKN SDCKN VBIAS VEE VEE sg13_lv_nmos w=12e-6 l=1e-6 ng=6 m=1
 
 XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
 

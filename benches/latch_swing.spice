@@ -3,14 +3,15 @@ CMLLAT_X1 swing and tail headroom against the digital-operation swing
 .include vbias_fixture.spice
 .param vdd=3.3 vee_drop=0 vswing=0.35 ifollow=0.3m vdig=0.143
 .csparam vdig={vdig}
+* vdig is the digital-operation swing at the run's temperature, 143 mV from the current-switch sweep at -40 C.
 
 * SUPPLIES
 VCC VCC 0 {vdd}
 VEE VEE 0 {vee_drop}
 
 * L1 DRIVERS
-* Four settled states: D high through the open latch, held after CK falls and D falls, then D low, held
-* after D rises.
+* The latch settles in four states. D high passes the open latch and is held after CK and then D fall, and D low
+* passes and is held in the same way.
 VDB VCC DB pwl(0 0 14n 0 14.2n {vswing} 34n {vswing} 34.2n 0)
 VDNB VCC DNB pwl(0 {vswing} 14n {vswing} 14.2n 0 34n 0 34.2n {vswing})
 VCKB VCC CKB pwl(0 0 10n 0 10.2n {vswing} 20n {vswing} 20.2n 0 30n 0 30.2n {vswing})
@@ -29,13 +30,13 @@ XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
 * TAIL SOURCE TWIN
 * A copy of XM1 on the same VBIAS. Its drain stays at 0.8 V while the latch settles, then falls slowly from 1.5 V
 * to 0.1 V, so that its current can be read at the tail's own drain voltage.
-VTWIN TWIN VEE pwl(0 0.8 40n 0.8 41n 1.5 100n 0.1)
+VTWIN TWIN VEE pwl(0 0.8 40n 0.8 41n 1.5 240n 0.1)
 XMTWIN TWIN VBIAS VEE VEE sg13_lv_nmos w=16e-6 l=1e-6 ng=8 m=1
 
 .option method=gear reltol=1e-4 chgtol=1e-16
 
 .control
-tran 10p 100n
+tran 50p 240n
 let swing_x = abs(v(xdut.x) - v(xdut.xn))
 let swing_q = abs(v(q) - v(qn))
 let swing_ckl = abs(v(xdut.ckl) - v(xdut.ckln))
@@ -85,7 +86,7 @@ print swing_x_min_v swing_q_min_v swing_ckl_min_v tail_vds_min_v swing_x_margin_
 * TAIL CURRENT AGAINST DRAIN VOLTAGE
 let twin_ma = -1000 * i(vtwin)
 meas tran twin_at_0v8_ma find twin_ma at=39n
-meas tran twin_at_vds_ma find twin_ma when v(twin)=$&tail_vds_min_v
+meas tran twin_at_vds_ma find twin_ma when v(twin)=$&tail_vds_min_v fall=1
 let twin_change_pct = 100 * (twin_at_vds_ma / twin_at_0v8_ma - 1)
 print twin_change_pct
 .endc

@@ -39,7 +39,14 @@ def point_settings(name, changes=()):
         key, _, value = change.partition("=")
         if not key or not value:
             raise DeckError(f"a change is NAME=VALUE, not {change!r}")
-        settings[key.strip().lower()] = value.strip() if key.strip().lower() in ("process", "res", "cap", "hbt") else float(value)
+        key = key.strip().lower()
+        if key in ("process", "res", "cap", "hbt"):
+            settings[key] = value.strip()
+            continue
+        try:
+            settings[key] = float(value)
+        except ValueError:
+            raise DeckError(f"{key} takes a number, not {value!r}") from None
     return settings
 
 
@@ -65,6 +72,8 @@ def assemble(deck_path, settings):
     """The deck with the models and temperature after its title, its includes made absolute, and the point's
     parameters after its body, where the last .param wins as under signoff."""
     deck_path = Path(deck_path)
+    if not deck_path.is_file():
+        raise DeckError(f"no deck at {deck_path}")
     lines = deck_path.read_text().split("\n")
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise DeckError(f"{deck_path} has no title line")
@@ -82,6 +91,8 @@ def assemble(deck_path, settings):
 def parse_figures(log_text, expected):
     """{name: value} of the expected figures. An ngspice error, a failed measure, or a missing or unreadable
     figure raises DeckError."""
+    if not expected:
+        raise DeckError("the deck promises no figure: it has no meas or print line")
     errors = [line.strip() for line in log_text.split("\n") if ERROR.search(line)]
     if errors:
         raise DeckError(f"ngspice: {errors[0][:200]}")

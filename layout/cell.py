@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import gdstk
@@ -239,12 +240,17 @@ class CmlCell:
     # OUTPUT
 
     def finish(self, ports):
-        self.router.check()
+        self.problems = self.router.problems()
         self.canvas.cell.flatten()
         return self
 
     def write(self, path):
+        """The GDS and, beside it, the router's spacing report, which make check judges."""
         Path(path).parent.mkdir(parents=True, exist_ok=True)
+        report = [f"spacing problems: {len(self.problems)}"] + self.problems
+        Path(path).with_suffix(".route.txt").write_text("\n".join(report) + "\n")
+        if self.problems:
+            print(f"{self.name}: {len(self.problems)} spacing problems, first: {self.problems[0]}", file=sys.stderr)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.canvas.cell)
         library.write_gds(str(path))

@@ -1,4 +1,6 @@
+import sys
 from collections import defaultdict
+from pathlib import Path
 
 from layout.draw import Box
 from rules.table import rule
@@ -58,8 +60,8 @@ class Router:
         """Record a shape drawn elsewhere (a device pad, a rail) for the spacing check."""
         self.shapes[level].append((net, box))
 
-    def check(self):
-        """Raise on two nets whose shapes on one metal are closer than the kit's spacing."""
+    def problems(self):
+        """Pairs of nets whose shapes on one metal are closer than the kit's spacing."""
         space = {1: rule("M1_b"), 2: rule("Mn_b"), 3: rule("Mn_b")}
         problems = []
         for level, shapes in self.shapes.items():
@@ -71,5 +73,34 @@ class Router:
                     gap_y = max(near.y0 - box.y1, box.y0 - near.y1)
                     if max(gap_x, gap_y) < space[level] - 1e-9:
                         problems.append(f"Metal{level}: {net} {box} and {other} {near}")
-        if problems:
-            raise RoutingError(f"{len(problems)} spacing problems, first: " + "; ".join(problems[:4]))
+        return problems
+
+
+def report(paths):
+    """Fail on any routing report that lists a problem, or that is missing."""
+    failed = False
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            print(f"{path}: missing")
+            failed = True
+            continue
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        if not lines or not lines[0].startswith("spacing problems:"):
+            print(f"{path}: not a routing report")
+            failed = True
+            continue
+        count = int(lines[0].split(":")[1])
+        if count != len(lines) - 1:
+            print(f"{path}: counts {count} problems but lists {len(lines) - 1}")
+            failed = True
+        elif count:
+            print(f"{path}: {count} spacing problems, first: {lines[1]}")
+            failed = True
+        else:
+            print(f"{path}: no spacing problem")
+    return not failed
+
+
+if __name__ == "__main__":
+    sys.exit(0 if report(sys.argv[1:]) else 1)

@@ -16,7 +16,8 @@ from rules.table import KIT, USED, RuleError, kit_root, rule
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "rules"
-MISSES = Path(__file__).resolve().parent / "probe_misses.txt"
+MISSES = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+MISS_KEY = "library:probe:"   # rows of the pending list that name a probe miss
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 TOP = "RULE_PROBES"
 
@@ -553,12 +554,12 @@ def read_misses(path=MISSES):
 
     misses = {}
     for number, line in enumerate(lines, 1):
-        if not line.strip():
+        if not line.startswith(MISS_KEY):
             continue
         parts = line.split(None, 1)
         if len(parts) < 2:
             raise ProbeError(f"{path}:{number} names {parts[0]} without the reason")
-        misses[parts[0]] = parts[1].strip()
+        misses[parts[0][len(MISS_KEY):]] = parts[1].strip()
     return misses
 
 
@@ -609,7 +610,7 @@ def judge(probes, found, strays, categories, misses):
         if name in misses:
             verdict = "listed miss" if problems else "FAIL (listed miss no longer misses)"
             if not problems:
-                failures.append(f"{name} ({check}) is listed as a miss in {MISSES.name} but the deck now flags it correctly")
+                failures.append(f"{name} ({check}) is listed as a miss in signoff/pending but the deck now flags it correctly")
         elif problems:
             verdict = "FAIL"
             failures.extend(f"{name} ({check}): {problem}" for problem in problems)

@@ -146,10 +146,11 @@ def test_marker_without_position_fails(tmp_path):
 
 
 def test_misses_list_is_read(tmp_path):
-    path = tmp_path / "misses.txt"
-    path.write_text("V1_c flagged V1.c and V1.c1\n\nVn_c flagged V2.c and V2.c1\n")
+    path = tmp_path / "pending"
+    path.write_text("library:probe:V1_c flagged V1.c and V1.c1\n\nplesiosync:routed no block yet\n"
+                    "library:probe:Vn_c flagged V2.c and V2.c1\n")
     assert read_misses(path) == {"V1_c": "flagged V1.c and V1.c1", "Vn_c": "flagged V2.c and V2.c1"}
-    path.write_text("V1_c\n")
+    path.write_text("library:probe:V1_c\n")
     with pytest.raises(ProbeError, match="without the reason"):
         read_misses(path)
     with pytest.raises(ProbeError, match="cannot read"):

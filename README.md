@@ -1,0 +1,37 @@
+# plesiosync-cells
+
+plesiosync-cells is a library of SiGe current-mode logic (CML) synchroniser and reset cells for IHP SG13G2. It carries recovered-clock data and resets from an optical-link receiver into a 1.2 V CMOS domain. Every cell is built from npn13G2 current switches with emitter followers, sg13_lv_nmos current sources on one bias line (VBIAS), and rppd loads, on a 15.12 um row with Metal1 VCC and VEE rails and Metal3 VBIAS and VDD tracks. The layout is generated with gdstk from rule values read out of the kit, with the npn13G2 taken from the kit's PCell at build time. The design is described in doc/ and in the cells' folders.
+
+## Set-up
+
+Build the library and sign it off:
+
+    make signoff
+
+Run the tests (build from source, the project's tests, the rule probes, then the whole sign-off):
+
+    make test
+
+`.ci/run` installs what is missing and runs `make test`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off; only a run whose last line is SIGNOFF PASS is signed off |
+| KLayout (`klayout`, Python module `klayout`) | npn13G2 PCell, the kit's DRC deck (run_drc.py), LEF |
+| gdstk | layout generators |
+| ngspice | benches |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rules, models, PCells |
+
+Python packages are listed in requirements.txt and installed into `.venv` by the Makefile. Every package the project names is served by PyPI, so none is replaced.
+
+## Status
+
+`signoff run signoff/plesiosync.toml` ends in SIGNOFF OPEN. What is not built yet, and every figure not met yet, is listed in signoff/pending, which CI prints. No release is cut while it holds a row.
+
+| Cell | State |
+|---|---|
+| CMLLAT_X1 | drc, abutment, lvs, pex, lef, original and logic pass; VBIAS from an ideal fixture |
+| all others | not drawn yet |
