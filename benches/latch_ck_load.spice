@@ -70,5 +70,10 @@ meas tran cklow_total_ua find total_ua at=19.5n
 meas tran cklow_q9_ic_ma find q9_ic_ma at=19.5n
 meas tran cklow_drop_mv find drop_mv at=19.5n
 meas tran cklow_ck_v find v(ck) at=19.5n
+
+* WORST STATE
+compose all_pin values ckhigh_pin_ua cklow_pin_ua
+let pin_max_ua = vecmax(abs(all_pin))
+print pin_max_ua
 .endc
 .end

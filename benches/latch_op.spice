@@ -73,5 +73,10 @@ meas tran cklow_vds_m8_v find vds_m8_v at=19.5n
 meas tran cklow_vds_m9_v find vds_m9_v at=19.5n
 meas tran cklow_vds_m10_v find vds_m10_v at=19.5n
 meas tran cklow_q_v find q_v at=19.5n
+
+* WORST STATE
+compose all_shift_vce values ckhigh_vce_q9_v ckhigh_vce_q10_v cklow_vce_q9_v cklow_vce_q10_v
+let shift_vce_max_v = vecmax(all_shift_vce)
+print shift_vce_max_v
 .endc
 .end

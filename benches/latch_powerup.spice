@@ -91,5 +91,10 @@ meas tran xm10_vds_end_v find vds at=1.2u
 
 * VBIAS
 meas tran vbias_end_v find vbias_v at=1.2u
+
+* WORST SOURCE
+compose all_mos values xm1_vds_max_v xm1_vgd_max_v xm1_vgs_max_v xm7_vds_max_v xm7_vgd_max_v xm7_vgs_max_v xm8_vds_max_v xm8_vgd_max_v xm8_vgs_max_v xm9_vds_max_v xm9_vgd_max_v xm9_vgs_max_v xm10_vds_max_v xm10_vgd_max_v xm10_vgs_max_v
+let mos_max_v = vecmax(all_mos)
+print mos_max_v
 .endc
 .end

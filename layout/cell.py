@@ -232,6 +232,11 @@ class CmlCell:
         pad = chain.pads[index]
         self.router.add(1, "VCC", Box(pad.x0, pad.y0, pad.x1, self.height))
 
+    def ptap(self, x0, x1):
+        activ = Box(x0, 0.65, x1, 1.05)
+        devices.ptap(self.canvas, activ)
+        self.router.add(1, "VEE", Box(x0, 0, x1, 1.05))
+
     def ntap(self, x0, x1):
         activ = Box(x0, 13.95, x1, 14.4)
         devices.ntap(self.canvas, activ)

@@ -99,6 +99,7 @@ def draw():
     for chain in chains[:4]:
         cell.end_to_vcc(chain, -1)
     cell.ntap(31.0, 33.0)
+    cell.ptap(19.4, 25.4)
     return cell.finish(PORTS)
 
 
