@@ -6,13 +6,15 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/CMLSite.lef
 
-.PHONY: all gds lef views probes check test signoff clean
+.PHONY: all venv gds lef views probes check test signoff clean
 
 all: gds lef
 
 $(PYTHON):
 	python3 -m venv .venv
 	.venv/bin/pip install --no-cache-dir -q -r requirements.txt
+
+venv: $(PYTHON)
 
 build/pcell/npn13G2.gds: layout/npn_pcell.py | $(PYTHON)
 	$(PYTHON) -c "from layout.devices import make_npn_pcells; make_npn_pcells()"
