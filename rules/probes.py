@@ -88,10 +88,10 @@ def mos(s, x, y):
     contact(s, x + 0.75, y + 0.22)
 
 
-def rppd(s, width=0.5, length=0.5, implant=0.18, gap=0.2, block=0.18):
+def rppd(s, width=0.5, length=0.5, implant=0.18, gap=0.2, block=0.18, overhang=0.2):
     s.rect("GatPoly", 0, -0.46, width, length + 0.46)
     s.rect("PolyRes", 0, 0, width, length)
-    s.rect("SalBlock", -0.2, 0, width + 0.2, length)
+    s.rect("SalBlock", -overhang, 0, width + 0.2, length)
     s.rect("pSD", -implant, -0.66, width + 0.18, length + 0.66)
     s.rect("EXTBlock", -block, -0.66, width + 0.18, length + 0.66)
     s.rect("EXTBlock", -0.2, 0, width + 0.2, length)
@@ -359,6 +359,10 @@ def rppd_e(s, v):
     rppd(s, length=v)
 
 
+def sal_c(s, v):
+    rppd(s, overhang=v)
+
+
 def rsil_a(s, v):
     rsil(s, width=v)
 
@@ -425,6 +429,7 @@ SPECS = {
     "Rppd_c": ("Rppd.c", rppd_c, 1, None),
     "Rppd_d": ("Rppd.d", rppd_d, -1, None),
     "Rppd_e": ("Rppd.e", rppd_e, -1, None),
+    "Sal_c": ("Sal.c", sal_c, -1, None),
     "Rsil_a": ("Rsil.a", rsil_a, -1, None),
     "Rsil_b": ("Rsil.b", rsil_b, -1, None),
     "Rsil_e": ("Rsil.e", rsil_e, -1, None),

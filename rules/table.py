@@ -21,6 +21,7 @@ USED = (
     # RESISTORS
     "Rppd_a", "Rppd_b", "Rppd_c", "Rppd_d", "Rppd_e",
     "Rsil_a", "Rsil_b", "Rsil_e", "Rsil_f",
+    "Sal_c",
 )
 
 
