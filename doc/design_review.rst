@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the library was reviewed once before design work, and a second set of cases was found later by reading the plan. We keep one row per finding here, with the part or run that covers it. A finding whose part is not built yet has a row in signoff/pending under ``library:review`` or ``library:case``, and stays there until that part exists.
+The first review of the plan, before design work, gave the findings R1 to R11, and a second set of cases came later from a reading of the plan. We keep one row per finding here, with the part or run that covers it. A finding whose part is not built yet has a row in signoff/pending under ``library:review`` or ``library:case``, and stays there until that part exists.
 
 First review
 ------------

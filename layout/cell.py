@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 from layout import devices
-from layout.draw import Box, Canvas, snap
+from layout.draw import Box, Canvas
 from layout.route import Router, RoutingError
 from rules.table import rule
 from template.template import TEMPLATE
@@ -13,7 +13,6 @@ TRACK_PITCH = 0.42    # the kit's Metal3 pitch
 NPN_PITCH = 6.3       # substrate rings of neighbours touch
 NPN_Y = 6.93          # ring clears the VBIAS track and the gate bars below
 ACTIV_Y = 1.03        # nMOS Activ bottom, so that the gate bar centres on VBIAS
-FINGER = 2.0
 ROW_Y = {1: 11.2, 2: 12.55}   # bottom of the rppd bodies in the two resistor rows
 PIN_SPAN = (4.1, 10.3)
 MIN_COLUMN = 0.75     # Metal2 minimum area over a 0.2 um wire
@@ -92,9 +91,9 @@ class CmlCell:
         half = TEMPLATE.rail_width_um / 2
 
         # sources to VEE, the outer ones also to the ring strip above
-        ring = Box(self.ring_strip_x[0] + 0.3, 0, self.ring_strip_x[1] - 0.3, 0)
+        ring_x0, ring_x1 = self.ring_strip_x[0] + 0.3, self.ring_strip_x[1] - 0.3
         for index, strip in enumerate(mos.sources):
-            outer = index in (0, len(mos.sources) - 1) and ring.x0 <= strip.x0 and strip.x1 <= ring.x1
+            outer = index in (0, len(mos.sources) - 1) and ring_x0 <= strip.x0 and strip.x1 <= ring_x1
             box = Box(strip.x0, half - 0.1, strip.x1, self.ring_strip_y() + 0.1 if outer else strip.y1)
             router.add(1, "VEE", box)
 
@@ -155,7 +154,7 @@ class CmlCell:
 
     # TAPS FOR ROUTING
 
-    def emitter(self, npn, track):
+    def emitter(self, npn):
         column = npn.x - ARM
         arm = Box(column - 0.1, npn.y - 0.15, npn.emitter.x0 + 0.1, npn.y + 0.15)
         self.router.add(2, npn.nets["E"], arm)
@@ -168,35 +167,35 @@ class CmlCell:
         self.canvas.via(2, npn.x, y, lower=False, upper=False)
         self.router.add(3, net, Box(npn.x - 0.145, y - 0.1, npn.x + 0.145, y + 0.1))
 
-    def collector(self, npn, track):
+    def collector(self, npn):
         return Tap(npn.x, npn.collector.cy, 1)
 
-    def base(self, npn, track):
+    def base(self, npn):
         extension = Box(npn.base.x1 - 0.1, npn.base.y0, npn.x + ARM + 0.15, npn.base.y1)
         self.router.add(1, npn.nets["B"], extension)
         return Tap(npn.x + ARM, npn.base.cy, 1)
 
-    def drain(self, mos, x, track):
+    def drain(self, mos, x):
         if not mos.drain_bar.x0 + 0.1 <= x <= mos.drain_bar.x1 - 0.1:
             raise RoutingError(f"{mos.name}: x = {x} is off its drain bar")
         return Tap(x, mos.drain_y, 2)
 
     def drain_up(self, mos, net, x, track):
-        tap = self.drain(mos, x, track)
+        tap = self.drain(mos, x)
         self.router.wire(2, net, tap.x, tap.y, tap.x, self.track_y(track))
         self.router.via(2, net, tap.x, self.track_y(track))
 
-    def resistor_end(self, chain, index, track):
+    def resistor_end(self, chain, index):
         pad = chain.pads[index]
         return Tap(pad.cx, pad.cy, 1)
 
-    def pin_stripe(self, name, x, track):
+    def pin_stripe(self, name, x):
         half = TEMPLATE.pin_width_um / 2
         stripe = Box(x - half, PIN_SPAN[0], x + half, PIN_SPAN[1])
         self.canvas.rect("Metal2", stripe, "pin")
         self.canvas.label("Metal2", name, x, (PIN_SPAN[0] + PIN_SPAN[1]) / 2)
         self.router.add(2, name, stripe)
-        return Tap(x, self.track_y(track), 3)
+        return Tap(x, None, 3)   # the stripe crosses the track, so only a Via2 is needed
 
     # NETS
 

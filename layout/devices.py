@@ -84,8 +84,8 @@ def place_npn(canvas, device, x, y):
 
 # MOSFET
 
-class PlacedMos:
-    pass
+class Placed:
+    """Terminal boxes of a drawn device."""
 
 
 def nmos(canvas, x, y, finger, length, fingers, gate_contacts=True):
@@ -101,7 +101,7 @@ def nmos(canvas, x, y, finger, length, fingers, gate_contacts=True):
     top = y + finger
     canvas.rect("Activ", Box(x, y, x + width, top))
 
-    mos = PlacedMos()
+    mos = Placed()
     mos.activ = Box(x, y, x + width, top)
     mos.strips, mos.gates = [], []
     strip_x = [x + enclosure + contact / 2]
@@ -149,9 +149,7 @@ def poly_resistor(canvas, kind, x, y, width, length, horizontal=False):
     poly = oriented(-head, 0, length + head, width)
     canvas.rect("GatPoly", poly)
     ends = []
-    for u0 in (-head, length + to_block):
-        u0 = u0 if u0 < 0 else length + to_block
-        cut_u0 = u0 + (rule("Cnt_d") if u0 < 0 else 0)
+    for cut_u0 in (-head + rule("Cnt_d"), length + to_block):
         cuts = oriented(cut_u0, rule("Cnt_d"), cut_u0 + contact, width - rule("Cnt_d"))
         canvas.cuts("Cont", cuts, contact, rule("Cnt_b"))
         pad = oriented(cut_u0 - 0.05, 0, cut_u0 + contact + 0.05, width)
@@ -167,7 +165,7 @@ def poly_resistor(canvas, kind, x, y, width, length, horizontal=False):
         canvas.rect("EXTBlock", poly.grown(rule("pSD_c")))
         canvas.rect("PolyRes", body)
         canvas.rect("RES", body)
-    resistor = PlacedMos()
+    resistor = Placed()
     resistor.ends, resistor.body, resistor.poly = ends, body, poly
     return resistor
 

@@ -1,5 +1,3 @@
-import math
-
 import gdstk
 
 from rules.layers import layer
@@ -10,10 +8,6 @@ GRID = 0.005
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
-
-
-def up(value):
-    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
 
 
 class Box:
@@ -87,13 +81,3 @@ class Canvas:
             self.rect(f"Metal{level}", Box(x - pad, y - pad, x + pad, y + pad))
         if upper:
             self.rect(f"Metal{level + 1}", Box(x - pad, y - pad, x + pad, y + pad))
-
-    def via_row(self, level, box):
-        """Via cuts filling a box that both metals already cover with their enclosure."""
-        size = rule("V1_a") if level == 1 else rule("Vn_a")
-        space = rule("V1_b") if level == 1 else rule("Vn_b")
-        return self.cuts(f"Via{level}", box, size, space)
-
-
-def flat_reference(canvas, library_cell, x, y):
-    canvas.cell.add(gdstk.Reference(library_cell, (snap(x), snap(y))))

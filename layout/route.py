@@ -49,13 +49,6 @@ class Router:
     def track(self, net, y, x0, x1, width=None):
         return self.wire(3, net, x0, y, x1, y, width)
 
-    def drop(self, net, x, y_from, y_to, level_from=1):
-        """A Metal2 column at x from a terminal at y_from (on Metal1 or Metal2) to a Metal3 track at y_to."""
-        if level_from == 1:
-            self.via(1, net, x, y_from)
-        self.wire(2, net, x, y_from, x, y_to)
-        self.via(2, net, x, y_to)
-
     def keep(self, level, net, box):
         """Record a shape drawn elsewhere (a device pad, a rail) for the spacing check."""
         self.shapes[level].append((net, box))

@@ -60,38 +60,38 @@ def draw():
         cell.emitter_on_track(npn[name], "TAIL", 16)
     cell.drain_up(mos["M1"], "TAIL", (npn["Q5"].x + npn["Q6"].x) / 2, 16)
 
-    cell.net("NA", 20, [cell.emitter(npn["Q1"], 20), cell.emitter(npn["Q2"], 20), cell.collector(npn["Q5"], 20)])
-    cell.net("NB", 20, [cell.collector(npn["Q6"], 20), cell.emitter(npn["Q3"], 20), cell.emitter(npn["Q4"], 20)])
+    cell.net("NA", 20, [cell.emitter(npn["Q1"]), cell.emitter(npn["Q2"]), cell.collector(npn["Q5"])])
+    cell.net("NB", 20, [cell.collector(npn["Q6"]), cell.emitter(npn["Q3"]), cell.emitter(npn["Q4"])])
 
     # LOADS AND FOLLOWER INPUTS
-    cell.net("X", 21, [cell.collector(npn["Q2"], 21), cell.collector(npn["Q4"], 21), cell.base(npn["Q7"], 21),
-                       cell.resistor_end(chains[2], 0, 21)])
-    cell.net("XN", 22, [cell.collector(npn["Q1"], 22), cell.collector(npn["Q3"], 22), cell.base(npn["Q8"], 22),
-                        cell.resistor_end(chains[3], 0, 22)])
+    cell.net("X", 21, [cell.collector(npn["Q2"]), cell.collector(npn["Q4"]), cell.base(npn["Q7"]),
+                       cell.resistor_end(chains[2], 0)])
+    cell.net("XN", 22, [cell.collector(npn["Q1"]), cell.collector(npn["Q3"]), cell.base(npn["Q8"]),
+                        cell.resistor_end(chains[3], 0)])
 
     # OUTPUTS AND HOLD PAIR
-    cell.net("Q", 23, [cell.emitter(npn["Q7"], 23), cell.base(npn["Q3"], 23), cell.resistor_end(chains[6], 0, 23),
-                       cell.pin_stripe("Q", 50.88, 23)])
-    cell.net("QN", 24, [cell.emitter(npn["Q8"], 24), cell.base(npn["Q4"], 24), cell.resistor_end(chains[7], 0, 24),
-                        cell.pin_stripe("QN", 51.84, 24)])
+    cell.net("Q", 23, [cell.emitter(npn["Q7"]), cell.base(npn["Q3"]), cell.resistor_end(chains[6], 0),
+                       cell.pin_stripe("Q", 50.88)])
+    cell.net("QN", 24, [cell.emitter(npn["Q8"]), cell.base(npn["Q4"]), cell.resistor_end(chains[7], 0),
+                        cell.pin_stripe("QN", 51.84)])
 
     # CLOCK SHIFT
-    cell.net("CKL", 12, [cell.emitter(npn["Q9"], 12), cell.base(npn["Q5"], 12), cell.resistor_end(chains[4], 0, 12)])
-    cell.net("CKLN", 13, [cell.emitter(npn["Q10"], 13), cell.base(npn["Q6"], 13), cell.resistor_end(chains[5], 0, 13)])
+    cell.net("CKL", 12, [cell.emitter(npn["Q9"]), cell.base(npn["Q5"]), cell.resistor_end(chains[4], 0)])
+    cell.net("CKLN", 13, [cell.emitter(npn["Q10"]), cell.base(npn["Q6"]), cell.resistor_end(chains[5], 0)])
     cell.collector_to_chain(npn["Q9"], chains[0])
-    cell.net("CC10", 25, [cell.collector(npn["Q10"], 25), cell.resistor_end(chains[1], 0, 25)])
+    cell.net("CC10", 25, [cell.collector(npn["Q10"]), cell.resistor_end(chains[1], 0)])
 
     # PULL-DOWN SOURCES
-    cell.net("SCK", 26, [cell.drain(mos["M9"], 7.65, 26), cell.resistor_end(chains[4], -1, 26)])
-    cell.net("SCKN", 27, [cell.drain(mos["M10"], 14.09, 27), cell.resistor_end(chains[5], -1, 27)])
-    cell.net("SQ", 26, [cell.drain(mos["M7"], 50.19, 26), cell.resistor_end(chains[6], -1, 26)])
-    cell.net("SQN", 27, [cell.drain(mos["M8"], 56.73, 27), cell.resistor_end(chains[7], -1, 27)])
+    cell.net("SCK", 26, [cell.drain(mos["M9"], 7.65), cell.resistor_end(chains[4], -1)])
+    cell.net("SCKN", 27, [cell.drain(mos["M10"], 14.09), cell.resistor_end(chains[5], -1)])
+    cell.net("SQ", 26, [cell.drain(mos["M7"], 50.19), cell.resistor_end(chains[6], -1)])
+    cell.net("SQN", 27, [cell.drain(mos["M8"], 56.73), cell.resistor_end(chains[7], -1)])
 
     # INPUTS
-    cell.net("CK", 11, [cell.base(npn["Q9"], 11), cell.pin_stripe("CK", 5.76, 11)])
-    cell.net("CKN", 11, [cell.base(npn["Q10"], 11), cell.pin_stripe("CKN", 6.72, 11)])
-    cell.net("D", 10, [cell.base(npn["Q1"], 10), cell.pin_stripe("D", 18.72, 10)])
-    cell.net("DN", 10, [cell.base(npn["Q2"], 10), cell.pin_stripe("DN", 19.68, 10)])
+    cell.net("CK", 11, [cell.base(npn["Q9"]), cell.pin_stripe("CK", 5.76)])
+    cell.net("CKN", 11, [cell.base(npn["Q10"]), cell.pin_stripe("CKN", 6.72)])
+    cell.net("D", 10, [cell.base(npn["Q1"]), cell.pin_stripe("D", 18.72)])
+    cell.net("DN", 10, [cell.base(npn["Q2"]), cell.pin_stripe("DN", 19.68)])
 
     # SUPPLIES
     for name in ("Q7", "Q8"):
