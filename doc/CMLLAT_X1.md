@@ -41,4 +41,6 @@ From the sign-off run of `.ci/run`, on the extracted netlist with VBIAS from the
 | latch_ck_pin_current | 1.12 µA at ss | at most 3 µA |
 | latch_powerup_mos | 3.00 V at ss, 3.465 V | at most 1.65 V, not met |
 
+With the ideal fixture the swing is 334 to 373 mV across corners and temperatures (runs of the `latch_op` and `latch_swing` decks), not a flat 350 mV. The fixture's replica source is diode-connected, so it sits at a VDS of 0.58 to 0.72 V while the tail sits at 0.45 to 1.26 V, and at l = 1 µm the current still moves with VDS. BIASREF_X1 biases its replica at the tail's drain voltage, which removes most of this.
+
 The last row is open. While VCC is up and VBIAS is not, no source conducts, so every drain rises towards VCC. The fix (cascodes above the sources, or a clamp) is not drawn yet.
