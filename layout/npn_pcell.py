@@ -1,9 +1,8 @@
-# Run as: klayout -zz -r layout/npn_pcell.py -rd out=FILE.gds -rd nx=1,2
-# KLAYOUT_PATH must point at the kit's libs.tech/klayout so that SG13_dev loads.
 import pya
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
+# SG13_dev loads only with KLAYOUT_PATH on the kit's libs.tech/klayout
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
     raise SystemExit("the kit's PCell library SG13_dev did not load; is KLAYOUT_PATH set?")
