@@ -24,7 +24,7 @@ def make_npn_pcells(counts=(1, 2)):
     environment = dict(os.environ, KLAYOUT_PATH=str(kit))
     command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "npn_pcell.py"),
                "-rd", f"out={PCELL_GDS}", "-rd", "nx=" + ",".join(map(str, counts))]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
     if result.returncode != 0 or not PCELL_GDS.exists():
         raise RuntimeError(f"klayout could not make the npn13G2 PCell: {result.stderr.strip()[-400:]}")
     return PCELL_GDS

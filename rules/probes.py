@@ -24,7 +24,6 @@ TOP = "RULE_PROBES"
 PITCH = 50.0  # probe cell, beyond the 20 um latch-up distances of the deck
 ORIGIN = 20.0  # drawing origin inside a probe cell
 PAIRS_PER_ROW = 5
-DECK_TIMEOUT = 1800
 
 
 class ProbeError(Exception):
@@ -656,10 +655,7 @@ def run_deck(gds, run_dir, cores):
     command = [python, str(script), f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={TOP}", "--no_density", f"--mp={cores}"]
 
     start = time.monotonic()
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=DECK_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise ProbeError(f"the deck did not finish within {DECK_TIMEOUT} s") from error
+    result = subprocess.run(command, capture_output=True, text=True)
     seconds = time.monotonic() - start
 
     log = run_dir.parent / "drc.log"
