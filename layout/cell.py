@@ -86,7 +86,7 @@ class CmlCell:
         return placed
 
     def mos(self, name, drain_net, finger, length, fingers, x):
-        mos = devices.nmos(self.canvas, x, ACTIV_Y, finger, length, fingers, gate_contacts=False)
+        mos = devices.nmos(self.canvas, x, ACTIV_Y, finger, length, fingers)
         canvas, router = self.canvas, self.router
         half = TEMPLATE.rail_width_um / 2
 
@@ -100,7 +100,7 @@ class CmlCell:
         # drains joined on Metal2
         mos.drain_y = ACTIV_Y + finger / 2
         for strip in mos.drains:
-            canvas.via(1, strip.cx, mos.drain_y, lower=False, upper=False)
+            canvas.via(1, strip.cx, mos.drain_y)
             router.keep(1, drain_net, strip)
         pad = 0.145
         bar = Box(mos.drains[0].cx - pad, mos.drain_y - pad, mos.drains[-1].cx + pad, mos.drain_y + pad)
@@ -117,8 +117,8 @@ class CmlCell:
         for gate_finger in mos.gates[::2]:
             x = gate_finger.cx
             if metal.x0 + 0.15 <= x <= metal.x1 - 0.15:
-                canvas.via(1, x, gate.cy, lower=False, upper=False)
-                canvas.via(2, x, gate.cy, lower=False, upper=False)
+                canvas.via(1, x, gate.cy)
+                canvas.via(2, x, gate.cy)
                 stack = Box(x - 0.145, gate.cy - 0.25, x + 0.145, gate.cy + 0.25)
                 router.add(2, "VBIAS", stack)
                 mos.gate_vias.append(x)
@@ -164,7 +164,7 @@ class CmlCell:
         y = self.track_y(track)
         if not npn.emitter.y0 + 0.15 <= y <= npn.emitter.y1 - 0.15:
             raise RoutingError(f"{npn.name}: track {track} misses the emitter pad")
-        self.canvas.via(2, npn.x, y, lower=False, upper=False)
+        self.canvas.via(2, npn.x, y)
         self.router.add(3, net, Box(npn.x - 0.145, y - 0.1, npn.x + 0.145, y + 0.1))
 
     def collector(self, npn):

@@ -88,12 +88,12 @@ class Placed:
     """Terminal boxes of a drawn device."""
 
 
-def nmos(canvas, x, y, finger, length, fingers, gate_contacts=True):
+def nmos(canvas, x, y, finger, length, fingers):
     """sg13_lv_nmos with vertical fingers from (x, y), the lower left corner of Activ.
 
     Sources are the even strips, counted from the left, so an even finger count puts sources at both ends.
     """
-    contact, contact_space = rule("Cnt_a"), rule("Cnt_b")
+    contact = rule("Cnt_a")
     enclosure, to_gate = rule("Cnt_c"), rule("Cnt_f")
     end = enclosure + contact + to_gate
     between = to_gate + contact + to_gate
@@ -125,11 +125,6 @@ def nmos(canvas, x, y, finger, length, fingers, gate_contacts=True):
     bar = Box(mos.gates[0].x0, bar_y0, mos.gates[-1].x1, bar_y0 + contact + 2 * rule("Cnt_d"))
     canvas.rect("GatPoly", bar)
     mos.gate_bar = bar
-    if gate_contacts:
-        cuts = Box(bar.x0 + rule("Cnt_d"), bar.y0 + rule("Cnt_d"), bar.x1 - rule("Cnt_d"), bar.y1 - rule("Cnt_d"))
-        count = canvas.cuts("Cont", cuts, contact, contact_space)
-        mos.gate_metal = canvas.rect("Metal1", Box(bar.x0, bar.cy - contact / 2 - 0.05, bar.x1, bar.cy + contact / 2 + 0.05))
-        mos.gate_contacts = count
     mos.width = width
     return mos
 

@@ -72,12 +72,7 @@ class Canvas:
                 self.rect(name, Box(x, y, x + size, y + size))
         return columns * rows
 
-    def via(self, level, x, y, lower=True, upper=True):
-        """One via of level 1 (Metal1-Metal2), 2 or 3 centred on (x, y), with square pads on both metals."""
+    def via(self, level, x, y):
+        """The cut of one via of level 1 (Metal1-Metal2) or 2, centred on (x, y); the caller draws its pads."""
         size = rule("V1_a") if level == 1 else rule("Vn_a")
-        pad = size / 2 + 0.05
         self.rect(f"Via{level}", Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-        if lower:
-            self.rect(f"Metal{level}", Box(x - pad, y - pad, x + pad, y + pad))
-        if upper:
-            self.rect(f"Metal{level + 1}", Box(x - pad, y - pad, x + pad, y + pad))

@@ -35,7 +35,7 @@ class Router:
 
     def via(self, level, net, x, y):
         """Pads as narrow as the wires they join: Metal2 runs vertically, Metal1 and Metal3 horizontally."""
-        self.canvas.via(level, x, y, lower=False, upper=False)
+        self.canvas.via(level, x, y)
         size = rule("V1_a") if level == 1 else rule("Vn_a")
         end = size / 2 + 0.05
         for metal in (level, level + 1):
