@@ -72,8 +72,10 @@ meas tran cklow_drop_mv find drop_mv at=19.5n
 meas tran cklow_ck_v find v(ck) at=19.5n
 
 * WORST STATE
-compose all_pin values ckhigh_pin_ua cklow_pin_ua
-let pin_max_ua = vecmax(abs(all_pin))
+* Taken in pairs, so that a failed measure leaves the figure unset and the run fails.
+let ckhigh_pin_abs_ua = abs(ckhigh_pin_ua)
+let cklow_pin_abs_ua = abs(cklow_pin_ua)
+let pin_max_ua = 0.5 * (ckhigh_pin_abs_ua + cklow_pin_abs_ua + abs(ckhigh_pin_abs_ua - cklow_pin_abs_ua))
 print pin_max_ua
 .endc
 .end

@@ -25,21 +25,24 @@ ICKN CKN VEE {ifollow}
 
 .option method=gear reltol=1e-4 chgtol=1e-16
 
-XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
+* The cell's VCC pin is fed through its own 0 V source, which reads its supply current.
+VSUPPLY VCC VCCD 0
+XDUT D DN CK CKN Q QN VCCD VEE VBIAS CMLLAT_X1
 
 .control
-save all @q.xdut.xq5.qnpn13g2[ie] @q.xdut.xq6.qnpn13g2[ie]
+save all @q.xdut.xq5.qnpn13g2[ie] @q.xdut.xq6.qnpn13g2[ie] @q.xdut.xq7.qnpn13g2[ie] @q.xdut.xq8.qnpn13g2[ie] @q.xdut.xq9.qnpn13g2[ie] @q.xdut.xq10.qnpn13g2[ie]
 tran 20p 20n
 let tail_ma = -1000 * (@q.xdut.xq5.qnpn13g2[ie] + @q.xdut.xq6.qnpn13g2[ie])
 let tail_vds_v = v(xdut.tail) - v(vee)
-let vce_q9_v = v(xdut.cc9) - v(xdut.ckl)
-let vce_q10_v = v(xdut.cc10) - v(xdut.ckln)
+let vce_q9_v = v(xdut.cc) - v(xdut.ckl)
+let vce_q10_v = v(xdut.cc) - v(xdut.ckln)
 let swing_x_v = abs(v(xdut.x) - v(xdut.xn))
 let swing_q_v = abs(v(q) - v(qn))
-let vds_m7_v = v(xdut.sq) - v(vee)
-let vds_m8_v = v(xdut.sqn) - v(vee)
-let vds_m9_v = v(xdut.sck) - v(vee)
-let vds_m10_v = v(xdut.sckn) - v(vee)
+let swing_ckl_v = abs(v(xdut.ckl) - v(xdut.ckln))
+let q7_ma = -1000 * @q.xdut.xq7.qnpn13g2[ie]
+let q8_ma = -1000 * @q.xdut.xq8.qnpn13g2[ie]
+let q9_ma = -1000 * @q.xdut.xq9.qnpn13g2[ie]
+let q10_ma = -1000 * @q.xdut.xq10.qnpn13g2[ie]
 let q_v = v(q) - v(qn)
 
 * CK HIGH
@@ -52,10 +55,11 @@ meas tran ckhigh_tail_vds_v find tail_vds_v at=9n
 meas tran ckhigh_tail_ma find tail_ma at=9n
 meas tran ckhigh_swing_x_v find swing_x_v at=9n
 meas tran ckhigh_swing_q_v find swing_q_v at=9n
-meas tran ckhigh_vds_m7_v find vds_m7_v at=9n
-meas tran ckhigh_vds_m8_v find vds_m8_v at=9n
-meas tran ckhigh_vds_m9_v find vds_m9_v at=9n
-meas tran ckhigh_vds_m10_v find vds_m10_v at=9n
+meas tran ckhigh_swing_ckl_v find swing_ckl_v at=9n
+meas tran ckhigh_q7_ma find q7_ma at=9n
+meas tran ckhigh_q8_ma find q8_ma at=9n
+meas tran ckhigh_q9_ma find q9_ma at=9n
+meas tran ckhigh_q10_ma find q10_ma at=9n
 meas tran ckhigh_q_v find q_v at=9n
 
 * CK LOW
@@ -68,15 +72,40 @@ meas tran cklow_tail_vds_v find tail_vds_v at=19.5n
 meas tran cklow_tail_ma find tail_ma at=19.5n
 meas tran cklow_swing_x_v find swing_x_v at=19.5n
 meas tran cklow_swing_q_v find swing_q_v at=19.5n
-meas tran cklow_vds_m7_v find vds_m7_v at=19.5n
-meas tran cklow_vds_m8_v find vds_m8_v at=19.5n
-meas tran cklow_vds_m9_v find vds_m9_v at=19.5n
-meas tran cklow_vds_m10_v find vds_m10_v at=19.5n
+meas tran cklow_swing_ckl_v find swing_ckl_v at=19.5n
+meas tran cklow_q7_ma find q7_ma at=19.5n
+meas tran cklow_q8_ma find q8_ma at=19.5n
+meas tran cklow_q9_ma find q9_ma at=19.5n
+meas tran cklow_q10_ma find q10_ma at=19.5n
 meas tran cklow_q_v find q_v at=19.5n
 
+* SUPPLY CURRENT
+let supply_ma = 1000 * i(vsupply)
+meas tran ckhigh_supply_ma find supply_ma at=9n
+meas tran cklow_supply_ma find supply_ma at=19.5n
+
 * WORST STATE
-compose all_shift_vce values ckhigh_vce_q9_v ckhigh_vce_q10_v cklow_vce_q9_v cklow_vce_q10_v
-let shift_vce_max_v = vecmax(all_shift_vce)
-print shift_vce_max_v
+* Taken in pairs, so that a failed measure leaves the figure unset and the run fails.
+let shift_vce_max_v_1 = 0.5 * (ckhigh_vce_q9_v + ckhigh_vce_q10_v + abs(ckhigh_vce_q9_v - ckhigh_vce_q10_v))
+let shift_vce_max_v_2 = 0.5 * (shift_vce_max_v_1 + cklow_vce_q9_v + abs(shift_vce_max_v_1 - cklow_vce_q9_v))
+let shift_vce_max_v = 0.5 * (shift_vce_max_v_2 + cklow_vce_q10_v + abs(shift_vce_max_v_2 - cklow_vce_q10_v))
+let shift_vce_min_v_1 = 0.5 * (ckhigh_vce_q9_v + ckhigh_vce_q10_v - abs(ckhigh_vce_q9_v - ckhigh_vce_q10_v))
+let shift_vce_min_v_2 = 0.5 * (shift_vce_min_v_1 + cklow_vce_q9_v - abs(shift_vce_min_v_1 - cklow_vce_q9_v))
+let shift_vce_min_v = 0.5 * (shift_vce_min_v_2 + cklow_vce_q10_v - abs(shift_vce_min_v_2 - cklow_vce_q10_v))
+let follower_min_ma_1 = 0.5 * (ckhigh_q7_ma + ckhigh_q8_ma - abs(ckhigh_q7_ma - ckhigh_q8_ma))
+let follower_min_ma_2 = 0.5 * (follower_min_ma_1 + ckhigh_q9_ma - abs(follower_min_ma_1 - ckhigh_q9_ma))
+let follower_min_ma_3 = 0.5 * (follower_min_ma_2 + ckhigh_q10_ma - abs(follower_min_ma_2 - ckhigh_q10_ma))
+let follower_min_ma_4 = 0.5 * (follower_min_ma_3 + cklow_q7_ma - abs(follower_min_ma_3 - cklow_q7_ma))
+let follower_min_ma_5 = 0.5 * (follower_min_ma_4 + cklow_q8_ma - abs(follower_min_ma_4 - cklow_q8_ma))
+let follower_min_ma_6 = 0.5 * (follower_min_ma_5 + cklow_q9_ma - abs(follower_min_ma_5 - cklow_q9_ma))
+let follower_min_ma = 0.5 * (follower_min_ma_6 + cklow_q10_ma - abs(follower_min_ma_6 - cklow_q10_ma))
+let follower_max_ma_1 = 0.5 * (ckhigh_q7_ma + ckhigh_q8_ma + abs(ckhigh_q7_ma - ckhigh_q8_ma))
+let follower_max_ma_2 = 0.5 * (follower_max_ma_1 + ckhigh_q9_ma + abs(follower_max_ma_1 - ckhigh_q9_ma))
+let follower_max_ma_3 = 0.5 * (follower_max_ma_2 + ckhigh_q10_ma + abs(follower_max_ma_2 - ckhigh_q10_ma))
+let follower_max_ma_4 = 0.5 * (follower_max_ma_3 + cklow_q7_ma + abs(follower_max_ma_3 - cklow_q7_ma))
+let follower_max_ma_5 = 0.5 * (follower_max_ma_4 + cklow_q8_ma + abs(follower_max_ma_4 - cklow_q8_ma))
+let follower_max_ma_6 = 0.5 * (follower_max_ma_5 + cklow_q9_ma + abs(follower_max_ma_5 - cklow_q9_ma))
+let follower_max_ma = 0.5 * (follower_max_ma_6 + cklow_q10_ma + abs(follower_max_ma_6 - cklow_q10_ma))
+print shift_vce_max_v shift_vce_min_v follower_min_ma follower_max_ma
 .endc
 .end

@@ -25,7 +25,9 @@ IDN DN VEE {ifollow}
 ICK CK VEE {ifollow}
 ICKN CKN VEE {ifollow}
 
-XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
+* The cell's VCC pin is fed through its own 0 V source, which reads its supply current.
+VSUPPLY VCC VCCD 0
+XDUT D DN CK CKN Q QN VCCD VEE VBIAS CMLLAT_X1
 
 * TAIL SOURCE TWIN
 * A copy of XM1 on the same VBIAS. Its drain stays at 0.8 V while the latch settles, then falls slowly from 1.5 V
@@ -36,7 +38,10 @@ XMTWIN TWIN VBIAS VEE VEE sg13_lv_nmos w=16e-6 l=1e-6 ng=8 m=1
 .option method=gear reltol=1e-4 chgtol=1e-16
 
 .control
+save all @q.xdut.xq5.qnpn13g2[ie] @q.xdut.xq6.qnpn13g2[ie]
 tran 50p 240n
+let tail_ma = -1000 * (@q.xdut.xq5.qnpn13g2[ie] + @q.xdut.xq6.qnpn13g2[ie])
+let supply_ma = 1000 * i(vsupply)
 let swing_x = abs(v(xdut.x) - v(xdut.xn))
 let swing_q = abs(v(q) - v(qn))
 let swing_ckl = abs(v(xdut.ckl) - v(xdut.ckln))
@@ -49,6 +54,8 @@ meas tran d1_swing_q_v find swing_q at=9n
 meas tran d1_swing_ckl_v find swing_ckl at=9n
 meas tran d1_tail_vds_v find tail_vds at=9n
 meas tran d1_q_diff_v find q_diff at=9n
+meas tran d1_tail_ma find tail_ma at=9n
+meas tran d1_supply_ma find supply_ma at=9n
 
 * HOLD HIGH
 meas tran hold1_swing_x_v find swing_x at=19.5n
@@ -56,6 +63,8 @@ meas tran hold1_swing_q_v find swing_q at=19.5n
 meas tran hold1_swing_ckl_v find swing_ckl at=19.5n
 meas tran hold1_tail_vds_v find tail_vds at=19.5n
 meas tran hold1_q_diff_v find q_diff at=19.5n
+meas tran hold1_tail_ma find tail_ma at=19.5n
+meas tran hold1_supply_ma find supply_ma at=19.5n
 
 * D LOW
 meas tran d0_swing_x_v find swing_x at=29.5n
@@ -63,6 +72,8 @@ meas tran d0_swing_q_v find swing_q at=29.5n
 meas tran d0_swing_ckl_v find swing_ckl at=29.5n
 meas tran d0_tail_vds_v find tail_vds at=29.5n
 meas tran d0_q_diff_v find q_diff at=29.5n
+meas tran d0_tail_ma find tail_ma at=29.5n
+meas tran d0_supply_ma find supply_ma at=29.5n
 
 * HOLD LOW
 meas tran hold0_swing_x_v find swing_x at=39.5n
@@ -70,16 +81,23 @@ meas tran hold0_swing_q_v find swing_q at=39.5n
 meas tran hold0_swing_ckl_v find swing_ckl at=39.5n
 meas tran hold0_tail_vds_v find tail_vds at=39.5n
 meas tran hold0_q_diff_v find q_diff at=39.5n
+meas tran hold0_tail_ma find tail_ma at=39.5n
+meas tran hold0_supply_ma find supply_ma at=39.5n
 
 * WORST STATE
-compose all_x values d1_swing_x_v hold1_swing_x_v d0_swing_x_v hold0_swing_x_v
-compose all_q values d1_swing_q_v hold1_swing_q_v d0_swing_q_v hold0_swing_q_v
-compose all_ckl values d1_swing_ckl_v hold1_swing_ckl_v d0_swing_ckl_v hold0_swing_ckl_v
-compose all_vds values d1_tail_vds_v hold1_tail_vds_v d0_tail_vds_v hold0_tail_vds_v
-let swing_x_min_v = vecmin(all_x)
-let swing_q_min_v = vecmin(all_q)
-let swing_ckl_min_v = vecmin(all_ckl)
-let tail_vds_min_v = vecmin(all_vds)
+* Taken in pairs, so that a failed measure leaves the figure unset and the run fails.
+let swing_x_min_v_1 = 0.5 * (d1_swing_x_v + hold1_swing_x_v - abs(d1_swing_x_v - hold1_swing_x_v))
+let swing_x_min_v_2 = 0.5 * (swing_x_min_v_1 + d0_swing_x_v - abs(swing_x_min_v_1 - d0_swing_x_v))
+let swing_x_min_v = 0.5 * (swing_x_min_v_2 + hold0_swing_x_v - abs(swing_x_min_v_2 - hold0_swing_x_v))
+let swing_q_min_v_1 = 0.5 * (d1_swing_q_v + hold1_swing_q_v - abs(d1_swing_q_v - hold1_swing_q_v))
+let swing_q_min_v_2 = 0.5 * (swing_q_min_v_1 + d0_swing_q_v - abs(swing_q_min_v_1 - d0_swing_q_v))
+let swing_q_min_v = 0.5 * (swing_q_min_v_2 + hold0_swing_q_v - abs(swing_q_min_v_2 - hold0_swing_q_v))
+let swing_ckl_min_v_1 = 0.5 * (d1_swing_ckl_v + hold1_swing_ckl_v - abs(d1_swing_ckl_v - hold1_swing_ckl_v))
+let swing_ckl_min_v_2 = 0.5 * (swing_ckl_min_v_1 + d0_swing_ckl_v - abs(swing_ckl_min_v_1 - d0_swing_ckl_v))
+let swing_ckl_min_v = 0.5 * (swing_ckl_min_v_2 + hold0_swing_ckl_v - abs(swing_ckl_min_v_2 - hold0_swing_ckl_v))
+let tail_vds_min_v_1 = 0.5 * (d1_tail_vds_v + hold1_tail_vds_v - abs(d1_tail_vds_v - hold1_tail_vds_v))
+let tail_vds_min_v_2 = 0.5 * (tail_vds_min_v_1 + d0_tail_vds_v - abs(tail_vds_min_v_1 - d0_tail_vds_v))
+let tail_vds_min_v = 0.5 * (tail_vds_min_v_2 + hold0_tail_vds_v - abs(tail_vds_min_v_2 - hold0_tail_vds_v))
 let swing_x_margin_v = swing_x_min_v - vdig
 print swing_x_min_v swing_q_min_v swing_ckl_min_v tail_vds_min_v swing_x_margin_v
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first review of the plan, before design work, gave the findings R1 to R11, and a second set of cases came later from a reading of the plan. We keep one row per finding here, with the part or run that covers it. A finding whose part is not built yet has a row in signoff/pending under ``library:review`` or ``library:case``, and stays there until that part exists.
+The first review of the plan, before design work, gave the findings R1 to R11, and a second set of cases came later from a reading of the plan. The change that case 1 of the second set brought (followers biased by rppd) was reviewed once in the plan, which gave P1 and P2, and once more on the redrawn CMLLAT_X1. We keep one row per finding here, with the part or run that covers it. A finding whose part is not built yet has a row in signoff/pending under ``library:review`` or ``library:case``, and stays there until that part exists.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - A clock shift of two VBE leaves the clock pair's emitters near −0.2 V, and a shift follower with its collector on VCC sees about 2 V.
      - high
      - Exactly one VBE, by a follower whose collector carries an rppd drop.
-     - CMLLAT_X1 uses XQ9 and XQ10 with 2.58 kΩ collector resistors. Bench ``latch_op`` with rows ``latch_shift_vce`` and ``latch_shift_vce_cold`` (results below).
+     - CMLLAT_X1 shifts with XQ9 and XQ10, whose collectors now hang from VCC through the diode-connected XQ11 (finding P2). Bench ``latch_op`` with rows ``latch_shift_vce``, ``latch_shift_vce_cold``, ``latch_shift_vce_hot`` and ``latch_shift_vce_floor`` (results below).
    * - R4
      - A 1.6 V VCE limit on every conducting device fails at every crossing, and 3.465 V was never run.
      - high
@@ -74,7 +74,7 @@ First review
 R3 results
 ----------
 
-The ``latch_op`` bench holds CK high and then low with the data held, on the extracted netlist of CMLLAT_X1, with VBIAS from the ideal fixture. The figures below are from ``signoff sim signoff/plesiosync.toml latch_op --corner tt`` and ``--corner ss``, whose ``at`` points add −40 °C, 3.135 V and 10 mV of VEE drop. Each pair is CK high, then CK low.
+The ``latch_op`` bench holds CK high and then low with the data held, on the extracted netlist of CMLLAT_X1, with VBIAS from the ideal fixture. The figures below are from ``signoff run signoff/plesiosync.toml`` (the run of ``.ci/run``), at tt and at the ``latch_shift_vce_cold`` point of ss (wcs, −40 °C, 3.135 V, 10 mV of VEE drop). Each pair is CK high, then CK low.
 
 .. list-table::
    :header-rows: 1
@@ -83,25 +83,25 @@ The ``latch_op`` bench holds CK high and then low with the data held, on the ext
      - tt, 27 °C, 3.3 V
      - ss, wcs, −40 °C, 3.135 V, 10 mV drop
    * - L2, CKL (V)
-     - 1.647 / 1.300
-     - 1.356 / 1.009
+     - 1.644 / 1.304
+     - 1.358 / 1.018
    * - clock pair emitters, TAIL (V)
-     - 0.810 / 0.810
-     - 0.460 / 0.459
+     - 0.807 / 0.807
+     - 0.462 / 0.461
    * - VCE of XQ9 (V)
-     - 0.833 / 1.215
-     - 0.987 / 1.383
+     - 0.802 / 1.142
+     - 0.872 / 1.212
    * - VCE of XQ10 (V)
-     - 1.214 / 0.832
-     - 1.382 / 0.986
+     - 1.142 / 0.801
+     - 1.212 / 0.871
    * - tail current (mA)
-     - 0.410
-     - 0.352
+     - 0.408
+     - 0.350
    * - swing of X and XN (V)
-     - 0.359
-     - 0.334
+     - 0.356
+     - 0.331
 
-By hand, L2 high is VCC minus two VBE at about 0.3 mA, 3.3 − 0.85 − 0.80 = 1.65 V at tt, which the bench gives as 1.647 V. The tail drain keeps 0.45 V at the worst headroom point, and the shift followers stay 0.22 V under the 1.6 V settled limit.
+By hand, L2 high is VCC minus two VBE at about 0.3 mA, 3.3 − 0.85 − 0.81 = 1.64 V at tt, which the bench gives as 1.644 V. The shift follower's VCE with its input high is the driver's VBE plus its own less the diode's, 0.844 + 0.848 − 0.863 = 0.83 V, against 0.80 V from the bench. The tail drain keeps 0.45 V at the worst headroom point, and the shift followers stay 0.39 V under the 1.6 V settled limit.
 
 Second review
 -------------
@@ -116,8 +116,8 @@ Each case below was run at one point on CMLLAT_X1 where that could show it. The 
      - What we found
      - State
    * - 1
-     - Held. With VCC ramped to 3.465 V in 1 ns and VBIAS late, every source of CMLLAT_X1 sees up to 3.0 V (``latch_powerup_mos``, at ss, 3.465 V), far past 1.65 V, for up to 0.97 µs.
-     - Open. The row fails and is listed; the cascodes above the sources are not drawn yet.
+     - Held. With VCC ramped to 3.465 V in 1 ns and VBIAS late, every source of the first CMLLAT_X1 saw up to 3.0 V (``latch_powerup_mos``, at ss, 3.465 V), far past 1.65 V, for up to 0.97 µs.
+     - Fixed in CMLLAT_X1. Its followers are pulled down by rppd, so XM1 is its only MOS, and the row ``latch_powerup_mos`` now judges VGS, VGD, VDS and VGB of every MOS at tt and ss, −40, 27 and 125 °C, with the drivers biased alike. Worst 1.511 V at ss, 125 °C (doc/CMLLAT_X1.md). The rule for later cells is in doc/design_notes.md.
    * - 2
      - Not run, RSTSYNC_X1 does not exist. Its reset must be forced by a supply-good signal, and its bench must ramp both supply orders with R low.
      - Listed with RSTSYNC_X1.
@@ -130,3 +130,28 @@ Each case below was run at one point on CMLLAT_X1 where that could show it. The 
    * - 5
      - Held for the plan, which had no swing row at its own worst headroom point. CMLLAT_X1 keeps 334 mV of swing there, against 143 mV of V_dig (``latch_swing_cold``).
      - Handled in CMLLAT_X1 by that row; listed for the other logic cells.
+
+Review of the power-up change
+-----------------------------
+
+The plan's change for case 1 was reviewed with the requirements and the changed plan, and the two findings below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A one-level switch with its inputs shifted to L2 settles its on device at VCE = 3 VBE − Vs, 2.14 V at tt and 2.31 V at ss and −40 °C.
+     - high
+     - One-level switches keep L1 inputs and stand on an npn13G2 cascode with its base on an rppd divider of VCC.
+     - Device-limit bench (``vce_settled``) on every cell with a one-level switch. No such cell is drawn yet, so the row is listed (``library:review:P1``).
+   * - P2
+     - A clock-shift follower pulled down by rppd with an rppd in its collector has a VCE that tracks L2, and no ratio keeps it out of saturation at 125 °C and under 1.6 V at −40 °C.
+     - medium
+     - The collector hangs from VCC through a diode-connected npn13G2.
+     - CMLLAT_X1 uses XQ11 for XQ9 and XQ10. Rows ``latch_shift_vce_cold`` (1.212 V at most, −40 °C, 3.135 V), ``latch_shift_vce_hot`` (1.055 V at most, 125 °C, 3.465 V) and ``latch_shift_vce_floor`` (0.703 V at least, 125 °C), in the run of ``.ci/run``.

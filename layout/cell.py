@@ -13,11 +13,12 @@ TRACK_PITCH = 0.42    # the kit's Metal3 pitch
 NPN_PITCH = 6.3       # substrate rings of neighbours touch
 NPN_Y = 6.93          # ring clears the VBIAS track and the gate bars below
 ACTIV_Y = 1.03        # nMOS Activ bottom, so that the gate bar centres on VBIAS
-ROW_Y = {1: 11.2, 2: 12.55}   # bottom of the rppd bodies in the two resistor rows
+ROW_Y = {1: 11.2, 2: 12.55, 3: 2.3, 4: 0.95}   # rppd body bottoms; rows 1 and 2 under VCC, 3 and 4 over VEE
 PIN_SPAN = (4.1, 10.3)
 MIN_COLUMN = 0.75     # Metal2 minimum area over a 0.2 um wire
 ARM = 1.45            # emitter and base columns beside each npn13G2
 BRIDGE = 1.0          # pad to pad between rppd segments of one chain
+VBIAS_LABEL_X = 1.0
 
 
 class Tap:
@@ -53,7 +54,8 @@ class CmlCell:
         self.router.keep(1, "VCC", vcc)
         track = TEMPLATE.track_width_um / 2
         bias = Box(0, TEMPLATE.vbias_y_um - track, width, TEMPLATE.vbias_y_um + track)
-        canvas.pin("Metal3", "VBIAS", bias)
+        # label at the left end, clear of every source, so that lvs sees a cut track as a split net
+        canvas.pin("Metal3", "VBIAS", bias, label_x=VBIAS_LABEL_X)
         self.router.keep(3, "VBIAS", bias)
         vdd = Box(0, TEMPLATE.vdd_y_um - track, width, TEMPLATE.vdd_y_um + track)
         canvas.rect("Metal3", vdd)
@@ -149,7 +151,7 @@ class CmlCell:
             self.router.keep(1, nets[index + 1], right)
             start = right.cx + BRIDGE + pad_offset
         chain = type("Chain", (), {})()
-        chain.pads, chain.nets = pads, nets
+        chain.pads, chain.nets, chain.row = pads, nets, row
         return chain
 
     # TAPS FOR ROUTING
@@ -230,6 +232,29 @@ class CmlCell:
     def end_to_vcc(self, chain, index):
         pad = chain.pads[index]
         self.router.add(1, "VCC", Box(pad.x0, pad.y0, pad.x1, self.height))
+
+    def base_to_vcc(self, npn):
+        tap = self.base(npn)
+        top = self.height - TEMPLATE.landing_band_um - 0.2
+        self.router.via(1, "VCC", tap.x, tap.y)
+        self.router.wire(2, "VCC", tap.x, tap.y, tap.x, top)
+        self.router.via(1, "VCC", tap.x, top)
+        self.router.add(1, "VCC", Box(tap.x - 0.15, top - 0.15, tap.x + 0.15, self.height))
+
+    def end_to_vee(self, chain, index):
+        """Row 4 drops to the VEE rail, row 3 rises to the npn13G2 ring strip."""
+        pad = chain.pads[index]
+        if chain.row == 4:
+            box = Box(pad.x0, 0, pad.x1, pad.y1)
+        elif chain.row == 3:
+            box = Box(pad.x0, pad.y0, pad.x1, self.ring_strip_y() + self.device.ring_bar)
+        else:
+            raise RoutingError(f"row {chain.row} has no VEE beside it")
+        self.router.add(1, "VEE", box)
+
+    def vee_strap(self, x):
+        """Ties the ring strip to the VEE rail where no source does."""
+        self.router.add(1, "VEE", Box(x - 0.15, 0, x + 0.15, self.ring_strip_y() + self.device.ring_bar))
 
     def ptap(self, x0, x1):
         activ = Box(x0, 0.65, x1, 1.05)

@@ -49,10 +49,10 @@ class Canvas:
         number, datatype = layer(name, "text")
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
 
-    def pin(self, name, text, box):
+    def pin(self, name, text, box, label_x=None):
         self.rect(name, box)
         self.rect(name, box, "pin")
-        self.label(name, text, box.cx, box.cy)
+        self.label(name, text, box.cx if label_x is None else label_x, box.cy)
 
     # CONTACTS AND VIAS
 

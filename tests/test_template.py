@@ -71,10 +71,10 @@ def text(layout, cell, name, string, x, y):
 
 
 def frame(layout):
-    return db.Box(0, 0, round(64.32 / layout.dbu), round(TEMPLATE.height_um / layout.dbu))
+    return db.Box(0, 0, round(WIDTH / layout.dbu), round(TEMPLATE.height_um / layout.dbu))
 
 
-WIDTH, HEIGHT = 64.32, TEMPLATE.height_um
+WIDTH, HEIGHT = 70.56, TEMPLATE.height_um
 RAIL = TEMPLATE.rail_width_um / 2
 TRACK = TEMPLATE.track_width_um / 2
 VEE = (0.0, -RAIL, WIDTH, RAIL)
@@ -93,7 +93,7 @@ def test_built_cell_passes(copy):
 def test_command_passes_built_cell(built, capsys):
     assert check.main([str(built)]) == 0
     line = capsys.readouterr().out.strip()
-    assert line == "CMLLAT_X1: pass (64.32 x 15.12 um, 134 sites, pin pairs D/DN CK/CKN Q/QN, VDD track unlabelled)"
+    assert line == "CMLLAT_X1: pass (70.56 x 15.12 um, 147 sites, pin pairs D/DN CK/CKN Q/QN, VDD track unlabelled)"
 
 
 def test_ports_from_the_schematic_match_the_generator():
@@ -115,7 +115,7 @@ def test_boundary_width_off_the_site_fails(copy):
     layout, cell = copy
     replace(layout, cell, "prBoundary", "boundary", (0.0, 0.0, WIDTH, HEIGHT), (0, 0, WIDTH + STEP, HEIGHT))
     misses = check.check_cell(layout, cell, PORTS)
-    assert "boundary: width 64.325 um is not a whole multiple of the 0.48 um site" in misses
+    assert "boundary: width 70.565 um is not a whole multiple of the 0.48 um site" in misses
 
 
 def test_boundary_off_the_origin_fails(copy):
@@ -162,7 +162,7 @@ def test_rail_one_step_short_fails(copy):
     layout, cell = copy
     replace(layout, cell, "Metal1", "drawing", VEE, (0, -RAIL, WIDTH - STEP, RAIL))
     misses = check.check_cell(layout, cell, PORTS)
-    assert misses[0] == "rails: VEE rail: no Metal1 spans the full width at y = 0 um (uncovered x 64.315 to 64.32)"
+    assert misses[0] == "rails: VEE rail: no Metal1 spans the full width at y = 0 um (uncovered x 70.555 to 70.56)"
 
 
 def test_missing_vcc_label_fails(copy):
@@ -175,13 +175,13 @@ def test_rail_label_off_its_pin_shape_fails(copy):
     layout, cell = copy
     shapes_of(layout, cell, "Metal1", "pin").erase(find(layout, cell, "Metal1", "pin", VEE))
     add(layout, cell, "Metal1", (0, -RAIL, 10.0, RAIL), "pin")
-    assert check.check_cell(layout, cell, PORTS) == ["rails: VEE label at (32.16, 0) is on no Metal1 pin shape"]
+    assert check.check_cell(layout, cell, PORTS) == ["rails: VEE label at (35.28, 0) is on no Metal1 pin shape"]
 
 
 def test_rail_label_off_the_rail_fails(copy):
     layout, cell = copy
     move([label(layout, cell, "Metal1", "VEE")], 0, 2.0)
-    assert check.check_cell(layout, cell, PORTS) == ["rails: VEE label at (32.16, 2) is off the rail"]
+    assert check.check_cell(layout, cell, PORTS) == ["rails: VEE label at (35.28, 2) is off the rail"]
 
 
 # TRACKS
@@ -198,7 +198,7 @@ def test_missing_vdd_track_fails(copy):
     layout, cell = copy
     shapes_of(layout, cell, "Metal3").erase(find(layout, cell, "Metal3", "drawing", VDD))
     assert check.check_cell(layout, cell, PORTS) == [
-        "tracks: VDD track: no Metal3 spans the full width at y = 13.02 um (uncovered x 0 to 64.32)"]
+        "tracks: VDD track: no Metal3 spans the full width at y = 13.02 um (uncovered x 0 to 70.56)"]
 
 
 def test_vdd_track_narrower_fails(copy):
@@ -230,7 +230,7 @@ def test_vdd_label_without_vdd_port_fails(copy):
 def test_vbias_pin_shape_off_the_track_fails(copy):
     layout, cell = copy
     replace(layout, cell, "Metal3", "pin", VBIAS, (0, VBIAS[1], WIDTH, VBIAS[3] + STEP))
-    assert check.check_cell(layout, cell, PORTS) == ["tracks: VBIAS pin shape under the label at (32.16, 3.36) runs off the track"]
+    assert check.check_cell(layout, cell, PORTS) == ["tracks: VBIAS pin shape under the label at (1, 3.36) runs off the track"]
 
 
 # STRAP LANDINGS
@@ -290,7 +290,7 @@ def test_pin_one_step_off_its_pitch_fails(copy):
     add(layout, cell, "Metal2", rounded(stripe.dbbox().moved(STEP, 0)))
     move([stripe, label(layout, cell, "Metal2", "DN")], STEP, 0)
     assert check.check_cell(layout, cell, PORTS) == [
-        "pins: DN pin centre x = 19.685 um is off the 0.48 um grid",
+        "pins: DN pin centre x = 25.925 um is off the 0.48 um grid",
         "pins: D/DN centres are 0.965 um apart, the template's pitch is 0.96 um",
     ]
 
@@ -303,7 +303,7 @@ def test_pin_one_step_narrower_fails(copy):
     add(layout, cell, "Metal2", (box.left, box.bottom, box.right - STEP, box.top), "pin")
     assert check.check_cell(layout, cell, PORTS) == [
         "pins: CK pin is 0.295 um wide, the template's is 0.3 um",
-        "pins: CK pin centre x = 5.7575 um is off the 0.48 um grid",
+        "pins: CK pin centre x = 11.9975 um is off the 0.48 um grid",
         "pins: CK/CKN centres are 0.9625 um apart, the template's pitch is 0.96 um",
     ]
 
@@ -317,13 +317,13 @@ def test_pin_without_label_fails(copy):
 def test_pin_label_off_its_pin_shape_fails(copy):
     layout, cell = copy
     shapes_of(layout, cell, "Metal2", "pin").erase(pin_stripe(layout, cell, "Q"))
-    assert check.check_cell(layout, cell, PORTS) == ["pins: Q label at (50.88, 7.2) is on no Metal2 pin shape"]
+    assert check.check_cell(layout, cell, PORTS) == ["pins: Q label at (57.12, 7.2) is on no Metal2 pin shape"]
 
 
 def test_pin_twice_labelled_fails(copy):
     layout, cell = copy
-    text(layout, cell, "Metal2", "D", 18.72, 5.0)
-    assert check.check_cell(layout, cell, PORTS) == ["pins: D has 2 Metal2 labels at (18.72, 5), (18.72, 7.2), not one"]
+    text(layout, cell, "Metal2", "D", 24.96, 5.0)
+    assert check.check_cell(layout, cell, PORTS) == ["pins: D has 2 Metal2 labels at (24.96, 5), (24.96, 7.2), not one"]
 
 
 def test_pin_without_drawn_metal_fails(copy):

@@ -1,0 +1,129 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CELL_INCLUDE = ".include ../cells/CMLLAT_X1/CMLLAT_X1.spice"
+FIGURE = re.compile(r"^(\w+)\s+=\s+([-+\d.eE]+)", re.M)
+
+
+def without_node(node):
+    """The stand-in latch with one inner node renamed everywhere, as if the netlist had lost it."""
+    return re.sub(rf"(?<=\s){node}(?=\s)", f"{node}_renamed", (CASES / "latch_standin.spice").read_text())
+
+
+def run_bench(tmp_path, bench, cell=None, **params):
+    """Run a bench on the stand-in devices and latch; params replace the stand-in latch's .param values."""
+    cell = cell if cell is not None else (CASES / "latch_standin.spice").read_text()
+    for name, value in params.items():
+        cell, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", cell, count=1)
+        assert count == 1, f"the stand-in latch has no parameter {name}"
+    (tmp_path / "latch.spice").write_text(cell)
+    shutil.copy(CASES / "bench_devices.spice", tmp_path)
+    shutil.copy(ROOT / "benches" / "vbias_fixture.spice", tmp_path)
+
+    deck = (ROOT / "benches" / f"{bench}.spice").read_text()
+    assert CELL_INCLUDE in deck
+    deck = deck.replace(CELL_INCLUDE, ".include bench_devices.spice\n.include latch.spice")
+    (tmp_path / "deck.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+# POWER-UP
+
+def test_powerup_reports_a_tail_just_past_the_limit(tmp_path):
+    figures = run_bench(tmp_path, "latch_powerup", tail_peak=1.66)
+    assert figures["mos_max_v"] == pytest.approx(1.66, abs=1e-3)
+    assert figures["mos_max_v"] > 1.65
+
+
+def test_powerup_takes_the_drain_when_it_is_worst(tmp_path):
+    figures = run_bench(tmp_path, "latch_powerup", tail_peak=1.3)
+    assert figures["mos_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_powerup_takes_the_gate_when_it_is_worst(tmp_path):
+    figures = run_bench(tmp_path, "latch_powerup", tail_peak=0.5, tail_end=0.3)
+    deck = (ROOT / "benches" / "latch_powerup.spice").read_text()
+    vbias_end = float(re.search(r"vbias_end=([\d.]+)", deck).group(1))
+    assert figures["mos_max_v"] == pytest.approx(vbias_end, abs=1e-3)
+
+
+def test_powerup_takes_gate_to_drain_when_it_is_worst(tmp_path):
+    figures = run_bench(tmp_path, "latch_powerup", tail_peak=0.3, tail_end=-1.2)
+    assert figures["xm1_vgd_max_v"] > figures["xm1_vds_max_v"]
+    assert figures["mos_max_v"] == pytest.approx(figures["xm1_vgd_max_v"], abs=1e-3)
+
+
+def test_powerup_without_the_tail_node_gives_no_figure(tmp_path):
+    cell = without_node("tail")
+    assert "mos_max_v" not in run_bench(tmp_path, "latch_powerup", cell=cell)
+
+
+def test_powerup_with_a_garbled_cell_gives_no_figure(tmp_path):
+    cell = (CASES / "latch_standin.spice").read_text().replace(".ends", "")
+    assert "mos_max_v" not in run_bench(tmp_path, "latch_powerup", cell=cell)
+
+
+# SHIFT FOLLOWER VCE
+
+def test_op_reports_a_vce_just_past_the_limit(tmp_path):
+    # VCE of XQ9 with CK high is cc - ckl_high
+    figures = run_bench(tmp_path, "latch_op", cc_v=2.4, ckl_high=0.79, ckl_low=1.4, ckln_high=1.4, ckln_low=1.4)
+    assert figures["shift_vce_max_v"] == pytest.approx(1.61, abs=1e-3)
+    assert figures["shift_vce_min_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_op_reports_a_vce_just_under_the_floor(tmp_path):
+    figures = run_bench(tmp_path, "latch_op", cc_v=2.0, ckl_high=1.61, ckl_low=1.2, ckln_high=1.2, ckln_low=1.2)
+    assert figures["shift_vce_min_v"] == pytest.approx(0.39, abs=1e-3)
+    assert figures["shift_vce_max_v"] == pytest.approx(0.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("ckl_low, ckln_high, largest, smallest", [(0.9, 1.2, 1.5, 1.2), (1.2, 0.9, 1.5, 1.2)])
+def test_op_picks_the_worst_follower_in_both_orders(tmp_path, ckl_low, ckln_high, largest, smallest):
+    figures = run_bench(tmp_path, "latch_op", cc_v=2.4, ckl_high=1.2, ckl_low=ckl_low, ckln_high=ckln_high, ckln_low=1.2)
+    assert figures["shift_vce_max_v"] == pytest.approx(largest, abs=1e-3)
+    assert figures["shift_vce_min_v"] == pytest.approx(smallest, abs=1e-3)
+
+
+def test_op_without_the_collector_node_gives_no_figure(tmp_path):
+    cell = without_node("cc")
+    figures = run_bench(tmp_path, "latch_op", cell=cell)
+    assert "shift_vce_max_v" not in figures
+    assert "shift_vce_min_v" not in figures
+
+
+# SWING
+
+@pytest.mark.parametrize("first, second", [(0.142, 0.35), (0.35, 0.142)])
+def test_swing_reports_the_smallest_swing_in_both_orders(tmp_path, first, second):
+    # xn sits at 3.3 V, so the swing of x and xn is 3.3 V less x, first in D HIGH and then in the other states
+    figures = run_bench(tmp_path, "latch_swing", x_first=3.3 - first, x_second=3.3 - second, xn_v=3.3)
+    assert figures["swing_x_min_v"] == pytest.approx(0.142, abs=1e-3)
+    assert figures["swing_x_min_v"] < 0.143
+
+
+def test_swing_without_the_load_node_gives_no_figure(tmp_path):
+    assert "swing_x_min_v" not in run_bench(tmp_path, "latch_swing", cell=without_node("xn"))
+
+
+# CLOCK PIN CURRENT
+
+@pytest.mark.parametrize("first, second", [(0.0, 0.2), (0.2, 0.0)])
+def test_pin_current_takes_the_larger_state_in_both_orders(tmp_path, first, second):
+    # the stand-in XQ9 returns its emitter current to a level that steps at 10 ns, between the two CK states
+    figures = run_bench(tmp_path, "latch_ck_load", e9_first=first, e9_second=second)
+    high, low = abs(figures["ckhigh_pin_ua"]), abs(figures["cklow_pin_ua"])
+    assert high != pytest.approx(low, rel=0.05)
+    assert figures["pin_max_ua"] == pytest.approx(max(high, low), rel=1e-6)
+
+
+def test_pin_current_with_a_garbled_cell_gives_no_figure(tmp_path):
+    cell = (CASES / "latch_standin.spice").read_text().replace("XQ9 cc CK e9 VEE npn13G2", "XQ9 cc CK e9 VEE")
+    assert "pin_max_ua" not in run_bench(tmp_path, "latch_ck_load", cell=cell)

@@ -1,6 +1,8 @@
 # CMLLAT_X1
 
-CMLLAT_X1 is a D latch, transparent while CK is high. It is a two-level series gate: the data pair (XQ1, XQ2) and the hold pair (XQ3, XQ4) sit on the clock pair (XQ5, XQ6), whose tail is the sg13_lv_nmos XM1 on VBIAS. The loads XR1 and XR2 set the swing, and the followers XQ7 and XQ8 drive Q and QN at L1 and feed the hold pair. The clock is shifted from L1 to L2 by exactly one VBE in the followers XQ9 and XQ10, whose collectors carry rppd drops so that their settled VCE stays under 1.6 V. Every pull-down is an sg13_lv_nmos on VBIAS behind a series rppd, which brings its drain near the tail's drain voltage.
+CMLLAT_X1 is a D latch, transparent while CK is high. It is a two-level series gate: the data pair (XQ1, XQ2) and the hold pair (XQ3, XQ4) sit on the clock pair (XQ5, XQ6), whose tail is the sg13_lv_nmos XM1 on VBIAS. The loads XR1 and XR2 set the swing, and the followers XQ7 and XQ8 drive Q and QN at L1 and feed the hold pair. The clock is shifted from L1 to L2 by exactly one VBE in the followers XQ9 and XQ10. Their collectors hang from VCC through the diode-connected XQ11, so each settles at a VCE of VBE (CK side high) or VBE + Vs (CK side low) at every corner.
+
+Every follower is pulled down by an rppd to VEE, so its current is set as soon as VCC is up, whatever VBIAS does. XM1 is the only MOS in the cell.
 
 ## Ports
 
@@ -11,36 +13,62 @@ CMLLAT_X1 is a D latch, transparent while CK is high. It is a two-level series g
 | Q, QN | output | L1, differential |
 | VCC | supply | 3.3 V, Metal1 rail on the top edge |
 | VEE | ground | 0 V, Metal1 rail on the bottom edge, also the substrate |
-| VBIAS | bias | Metal3 track from BIASREF_X1 |
+| VBIAS | bias | Metal3 track from BIASREF_X1, labelled at its left end |
 
 ## Devices
 
 | Device | Size | Role |
 |---|---|---|
-| XQ1 to XQ10 | npn13G2, Nx = 1 | pairs and followers |
+| XQ1 to XQ11 | npn13G2, Nx = 1 | pairs, followers and the shift followers' collector diode |
 | XM1 | sg13_lv_nmos, w = 16 µm, l = 1 µm, 8 fingers | tail, 0.41 mA at tt |
-| XM7 to XM10 | sg13_lv_nmos, w = 12 µm, l = 1 µm, 6 fingers | follower pull-downs, 0.3 mA |
 | XR1, XR2 | rppd 0.5 × 1.45 µm | loads, 877 Ω at tt |
-| XR9, XR10 | rppd 2 × 0.5 × 2.265 µm | shift follower collectors |
-| XR11, XR12 | rppd 0.5 × 3.335 µm | shift follower pull-downs |
-| XR7, XR8 | rppd 3 × 0.5 × 2.875 µm | output follower pull-downs |
+| XR7, XR8 | rppd 0.5 × 13.5 µm | output follower pull-downs, 7.1 kΩ at tt |
+| XR11, XR12 | rppd 0.5 × 9 µm | shift follower pull-downs, 4.8 kΩ at tt |
 
 ## Layout
 
-The cell is 64.32 µm by 15.12 µm (134 sites of CMLSite, four rows of 3.78 µm), 972.5 µm². The ten npn13G2 stand in one row with their substrate rings touching and contacted to VEE, the sources stand along the VEE rail with their gate bars under the VBIAS track, and the resistors lie in two rows under the VCC rail. Signals run in Metal2 columns and Metal3 tracks, and the pins are Metal2 stripes at a P-to-N pitch of 0.96 µm.
+The cell is 70.56 µm by 15.12 µm (147 sites of CMLSite, four rows of 3.78 µm), 1066.9 µm². The eleven npn13G2 stand in one row with their substrate rings touching and contacted to VEE. XM1 stands on the VEE rail under the clock pair, with its gate bar under the VBIAS track. The four pull-downs lie in two rppd rows along VEE, beside XM1, and end on the VEE rail or on the ring strip, which is tied to the rail at both cell ends. The loads lie under the VCC rail. Signals run in Metal2 columns and Metal3 tracks, and the pins are Metal2 stripes at a P-to-N pitch of 0.96 µm.
 
 ## Results
 
-From the sign-off run of `.ci/run`, on the extracted netlist with VBIAS from the ideal fixture:
+From `signoff run signoff/plesiosync.toml` in `.ci/run`, on the netlist extracted with `parasitics = "rc"` and VBIAS from the ideal fixture. Each row's worst point is given.
 
 | Row | Figure | Limit |
 |---|---|---|
-| latch_shift_vce | 1.215 V at tt | at most 1.6 V |
-| latch_shift_vce_cold | 1.383 V at ss, −40 °C, 3.135 V | at most 1.6 V |
-| latch_swing_cold | 0.334 V at ss, −40 °C, 3.135 V | at least 0.143 V |
-| latch_ck_pin_current | 1.12 µA at ss | at most 3 µA |
-| latch_powerup_mos | 3.00 V at ss, 3.465 V | at most 1.65 V, not met |
+| latch_shift_vce | 1.142 V at tt | at most 1.6 V |
+| latch_shift_vce_cold | 1.212 V at ss, −40 °C, 3.135 V, 10 mV of VEE drop | at most 1.6 V |
+| latch_shift_vce_hot | 1.055 V at ss, 125 °C, 3.465 V | at most 1.6 V |
+| latch_shift_vce_floor | 0.703 V at tt, 125 °C, 3.465 V | at least 0.4 V |
+| latch_swing_cold | 0.331 V at ss, −40 °C, 3.135 V, 10 mV of VEE drop | at least 0.143 V |
+| latch_ck_pin_current | 1.22 µA at ss | at most 3 µA |
+| latch_powerup_mos | 1.511 V at ss, 125 °C, 3.465 V | at most 1.65 V |
 
-With the ideal fixture the swing is 334 to 373 mV across corners and temperatures (runs of the `latch_op` and `latch_swing` decks), not a flat 350 mV. The fixture's replica source is diode-connected, so it sits at a VDS of 0.58 to 0.72 V while the tail sits at 0.45 to 1.26 V, and at l = 1 µm the current still moves with VDS. BIASREF_X1 biases its replica at the tail's drain voltage, which removes most of this.
+The follower currents over the same runs (`latch_op`, tt and ss at their own points and at −40 °C with 3.135 V and 125 °C with 3.135 and 3.465 V) are:
 
-The last row is open. While VCC is up and VBIAS is not, no source conducts, so every drain rises towards VCC. The fix (cascodes above the sources, or a clamp) is not drawn yet.
+| Followers | Lowest | Highest |
+|---|---|---|
+| XQ7, XQ8 (outputs) | 0.249 mA, ss, −40 °C, 3.135 V, output low | 0.380 mA, tt, 125 °C, 3.465 V, output high |
+| XQ9, XQ10 (clock shift) | 0.195 mA, ss, −40 °C, 3.135 V, CK side low | 0.410 mA, tt, 125 °C, 3.465 V, CK side high |
+
+The shift followers' pull-downs sit on L2, whose level moves by about 0.95 V across process, supply and temperature, so no one resistor keeps them inside 0.25 to 0.4 mA. This is listed in signoff/pending. The cell draws 1.68 mA from VCC at tt.
+
+By hand, the output high at tt is 2.469 V (bench) over XR7, 260 Ω/sq × 13.5 / 0.506 plus 70 Ω at each head, 7.08 kΩ, which gives 0.349 mA against 0.350 mA from the bench. The shift follower's settled VCE with CK high is VBE of the driver (0.3 mA) plus VBE of XQ9 (0.35 mA) less VBE of XQ11 (0.62 mA), 0.844 + 0.848 − 0.863 = 0.83 V from the card's 0.875 V at 1 mA and 27 °C, against 0.80 V from the bench.
+
+## Power-up with the bias absent
+
+The `latch_powerup` bench ramps VCC to 3.465 V in 1 ns with VBIAS held at 0 V for 110 ns, then raises VBIAS over 1 µs. The drivers of D and CK are followers pulled down by the same rppd as the cell's own. XM1 is judged on VGS, VGD, VDS and VGB at every time point.
+
+| Point | Largest pair (V) | Tail while unbiased (V) |
+|---|---|---|
+| tt, −40 °C | 1.090 | 1.045 |
+| tt, 27 °C | 1.269 | 1.260 |
+| tt, 125 °C | 1.498 | 1.498 |
+| ss, −40 °C | 1.089 | 1.026 |
+| ss, 27 °C | 1.272 | 1.247 |
+| ss, 125 °C | 1.511 | 1.510 |
+
+The largest pair is always VDS, with VGD close behind while the gate is at 0 V. With no tail current the shift followers still hold L2, and the tail charges through the clock pair's leakage towards one small VBE below it, until XM1 starts to conduct as VBIAS rises. The plan gave 1.51 to 1.54 V for this at 125 °C, and we see 1.511 V, so no bleeder is drawn. The previous cell, with MOS-biased followers, reached 3.0 V on its follower sources in the same run.
+
+## Wire resistance
+
+With `parasitics = "rc"` Magic extracts the wires between a resistor and a device, but not the wire between two npn13G2 terminals, so such a net is one node with its capacitance. The longest of these is CKL, from the emitter of XQ9 to the base of XQ5: two Via2 and one Via1 at 20 Ω each (kit technology LEF), 28.1 µm of 0.2 µm Metal3 at 0.103 Ω/sq (14.5 Ω) and about 3 Ω of arms, about 78 Ω in all. With about 4 fF of wire on CKL (extraction) and about 6 fF of XQ5's base (card, CJE and TF at the tail's half current) this adds about 0.8 ps to each clock edge at XQ5. This hand estimate stands in until signoff extracts those wires, and the item is listed in signoff/pending.
