@@ -45,6 +45,7 @@ meas tran xm1_vgb_max_v max vgb
 let over = 1e9 * (vds gt 1.65)
 meas tran xm1_vds_over_ns integ over
 meas tran xm1_vds_unbiased_v find vds at=100n
+meas tran vbias_unbiased_v find v(vbias) at=100n
 
 * STATE ONCE BIASED
 meas tran vbias_end_v find v(vbias) at=1.2u

@@ -154,4 +154,51 @@ The plan's change for case 1 was reviewed with the requirements and the changed 
      - A clock-shift follower pulled down by rppd with an rppd in its collector has a VCE that tracks L2, and no ratio keeps it out of saturation at 125 °C and under 1.6 V at −40 °C.
      - medium
      - The collector hangs from VCC through a diode-connected npn13G2.
-     - CMLLAT_X1 uses XQ11 for XQ9 and XQ10. Rows ``latch_shift_vce_cold`` (1.212 V at most, −40 °C, 3.135 V), ``latch_shift_vce_hot`` (1.055 V at most, 125 °C, 3.465 V) and ``latch_shift_vce_floor`` (0.703 V at least, 125 °C), in the run of ``.ci/run``.
+     - CMLLAT_X1 uses XQ11 for XQ9 and XQ10. Rows ``latch_shift_vce_cold`` (worst 1.212 V, −40 °C, 3.135 V), ``latch_shift_vce_hot`` (worst 1.055 V, 125 °C, 3.465 V) and ``latch_shift_vce_floor`` (worst 0.703 V, 125 °C), in the run of ``.ci/run``.
+
+Review of the redrawn CMLLAT_X1
+-------------------------------
+
+One reviewer was given the requirements of the change and the changed plan, with the new schematic of CMLLAT_X1 (output followers then at 15 µm of rppd, now 13.5 µm). The reviewer worked by hand and with 43 schematic-level ngspice runs at tt, ss, ff, sf, fs and one mixed corner (mos ss with hbt bcs and wcs passives), and found no device limit broken at the plan's corners. The rows below are the findings, with what we did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - What we did
+     - Test or run
+   * - L1
+     - With VBIAS at 0 V the tail settles at 1.607 V at the mixed corner, 125 °C, 3.465 V, and reaches 1.629 V when VBIAS then rises in 5 ns, 21 to 43 mV under 1.65 V. Slow nMOS leakage with fast HBTs raises the tail, and the plan's ss corner takes hbt wcs.
+     - medium
+     - No bleeder drawn. The reviewer's 100 kΩ would take 194 µm of rppd and add 1.2 to 3.3 % to the tail current. The plan's corners hold 1.511 V at worst.
+     - ``latch_powerup_mos`` at tt and ss. The mixed corner is run by no row and is listed (``library:review:L1``) until ``make corners`` exists.
+   * - L2
+     - The followers miss 0.25 to 0.4 mA: the shift followers run at 0.20 to 0.46 mA and the output followers at 0.23 to 0.38 mA over corners, because L2 and L1 move with supply and temperature.
+     - medium
+     - The output followers were shortened to 13.5 µm, which puts them at 0.249 to 0.380 mA over the CI points. No length fits the shift followers.
+     - ``latch_op`` prints every follower's current (doc/CMLLAT_X1.md). The shift followers are listed (``library:sizing:shift_follower_current``), and their CK to Q delay at 0.2 mA waits for Liberty.
+   * - L3
+     - When VCC falls in 1 ns with VBIAS absent, the charged tail stays up while CKL falls, and XQ5 sees 0.986 V of reverse VBE at the mixed corner, 125 °C (0.835 V at tt), against 1.0 V.
+     - low
+     - No bleeder drawn, for the reason in L1. A power-down row was added.
+     - ``latch_powerdown_vbe`` judges the reverse VBE of every npn13G2 at tt and ss, −40, 27 and 125 °C. Worst 0.984 V on XQ6 at tt, 125 °C, 16 mV under the limit. The mixed corner is listed with L1.
+   * - L4
+     - While VBIAS is absent Q − QN is 0 V, and with CK low the state after bias-up depends on how fast VBIAS rises.
+     - low
+     - The datasheet says the state is undefined until the first CK-high phase after VBIAS is up. A reset belongs to CMLDFFR_X1.
+     - ``latch_powerup_state`` gates Q − QN after bias-up with CK and D held high, at least 0.1 V. Worst 0.263 V at ss, 125 °C.
+   * - L5
+     - A VBIAS held only by a diode-connected MOS is lifted to 154 mV by XM1's gate-drain capacitance, so the power-up row would read low.
+     - low
+     - The bench holds VBIAS with a source at 0 V for 110 ns.
+     - ``latch_powerup`` prints ``vbias_unbiased_v`` at 100 ns, 0 V in every run.
+   * - L6
+     - The loads XR1 and XR2 carry 0.93 mA/µm settled and 1.16 mA/µm at a coincident CK and D edge at ff and bcs, 3.465 V, against 1.2 mA/µm. The loads are unchanged by this change.
+     - low
+     - Not changed. A 1 µm wide load of twice the length keeps the swing, but the fixture and BIASREF_X1 must follow it.
+     - Listed (``library:review:L6``) until the device-limit bench and ``make corners`` run ff.
+
+The reviewer also found sound, by schematic runs: the settled VCE of every conducting device at most 1.449 V (the hold pair at ss, −40 °C, 3.135 V), crossing VCE at most 1.937 V with an avalanche current of at most 1.03 µA against a 20 µA budget, VCB at most 1.33 V, XQ11 at 0.47 to 0.84 mA with 10.6 mV of ripple on its node at 1 GHz, the L2 swing at least 340 mV with CK from a cell output, and V_dig from the sweep within 10 % of the hand formula.

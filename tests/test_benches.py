@@ -11,9 +11,9 @@ CELL_INCLUDE = ".include ../cells/CMLLAT_X1/CMLLAT_X1.spice"
 FIGURE = re.compile(r"^(\w+)\s+=\s+([-+\d.eE]+)", re.M)
 
 
-def without_node(node):
+def without_node(node, standin="latch_standin.spice"):
     """The stand-in latch with one inner node renamed everywhere, as if the netlist had lost it."""
-    return re.sub(rf"(?<=\s){node}(?=\s)", f"{node}_renamed", (CASES / "latch_standin.spice").read_text())
+    return re.sub(rf"(?<=\s){node}(?=\s)", f"{node}_renamed", (CASES / standin).read_text())
 
 
 def run_bench(tmp_path, bench, cell=None, **params):
@@ -68,6 +68,31 @@ def test_powerup_without_the_tail_node_gives_no_figure(tmp_path):
 def test_powerup_with_a_garbled_cell_gives_no_figure(tmp_path):
     cell = (CASES / "latch_standin.spice").read_text().replace(".ends", "")
     assert "mos_max_v" not in run_bench(tmp_path, "latch_powerup", cell=cell)
+
+
+# POWER-DOWN
+
+POWERDOWN = (CASES / "latch_standin_powerdown.spice").read_text()
+
+
+def test_powerdown_reports_a_reverse_vbe_just_past_the_limit(tmp_path):
+    figures = run_bench(tmp_path, "latch_powerdown", cell=POWERDOWN, tail_hold=1.01)
+    assert figures["vbe_reverse_max_v"] == pytest.approx(1.01, abs=2e-3)
+    assert figures["vbe_reverse_max_v"] > 1.0
+
+
+@pytest.mark.parametrize("tail, na", [(0.9, 0.6), (0.6, 0.9)])
+def test_powerdown_takes_the_worst_device_in_both_orders(tmp_path, tail, na):
+    # after VCC has gone, XQ5 and XQ6 see the tail and XQ1 and XQ2 see NA as reverse VBE
+    figures = run_bench(tmp_path, "latch_powerdown", cell=POWERDOWN, tail_hold=tail, na_hold=na)
+    assert figures["xq5_veb_max_v"] == pytest.approx(tail, abs=2e-3)
+    assert figures["xq1_veb_max_v"] == pytest.approx(na, abs=2e-3)
+    assert figures["vbe_reverse_max_v"] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_powerdown_without_a_node_gives_no_figure(tmp_path):
+    cell = without_node("na", "latch_standin_powerdown.spice")
+    assert "vbe_reverse_max_v" not in run_bench(tmp_path, "latch_powerdown", cell=cell)
 
 
 # SHIFT FOLLOWER VCE

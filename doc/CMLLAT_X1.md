@@ -42,6 +42,8 @@ From `signoff run signoff/plesiosync.toml` in `.ci/run`, on the netlist extracte
 | latch_swing_cold | 0.331 V at ss, −40 °C, 3.135 V, 10 mV of VEE drop | at least 0.143 V |
 | latch_ck_pin_current | 1.22 µA at ss | at most 3 µA |
 | latch_powerup_mos | 1.511 V at ss, 125 °C, 3.465 V | at most 1.65 V |
+| latch_powerup_state | 0.263 V at ss, 125 °C, 3.465 V | at least 0.1 V |
+| latch_powerdown_vbe | 0.984 V at tt, 125 °C, 3.465 V | at most 1.0 V |
 
 The follower currents over the same runs (`latch_op`, tt and ss at their own points and at −40 °C with 3.135 V and 125 °C with 3.135 and 3.465 V) are:
 
@@ -68,6 +70,23 @@ The `latch_powerup` bench ramps VCC to 3.465 V in 1 ns with VBIAS held at 0 V fo
 | ss, 125 °C | 1.511 | 1.510 |
 
 The largest pair is always VDS, with VGD close behind while the gate is at 0 V. With no tail current the shift followers still hold L2, and the tail charges through the clock pair's leakage towards one small VBE below it, until XM1 starts to conduct as VBIAS rises. The plan gave 1.51 to 1.54 V for this at 125 °C, and we see 1.511 V, so no bleeder is drawn. The previous cell, with MOS-biased followers, reached 3.0 V on its follower sources in the same run.
+
+The latch holds no state while VBIAS is absent (Q − QN is 0 V), and the state it takes when VBIAS comes up with CK low depends on how fast VBIAS rises. It is undefined until the first CK-high phase after VBIAS is up. With CK and D held high through the power-up, Q − QN is at least 0.263 V once biased (`latch_powerup_state`).
+
+## Power-down with the bias absent
+
+The `latch_powerdown` bench raises VCC to 3.465 V in 1 ns with VBIAS at 0 V, waits 200 ns while the tail charges, and drops VCC in 1 ns. The tail has no discharge path but the clock pair, so it stays up while CKL and CKLN fall, and the clock pair is reverse biased. The bench judges the reverse VBE of all eleven npn13G2 at every time point.
+
+| Point | Worst reverse VBE (V) | Device |
+|---|---|---|
+| tt, −40 °C | 0.661 | XQ6 |
+| tt, 27 °C | 0.828 | XQ6 |
+| tt, 125 °C | 0.984 | XQ6 |
+| ss, −40 °C | 0.618 | XQ6 |
+| ss, 27 °C | 0.797 | XQ6 |
+| ss, 125 °C | 0.973 | XQ6 |
+
+The margin at 125 °C is 16 mV. A bleeder from TAIL to VEE would remove the hazard, but one that draws little current in operation (about 100 kΩ) takes 194 µm of rppd, more than all the other resistors of the cell, so it is not drawn.
 
 ## Wire resistance
 
