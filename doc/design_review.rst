@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first review of the plan, before design work, gave the findings R1 to R11, and a second set of cases came later from a reading of the plan. The change that case 1 of the second set brought (followers biased by rppd) was reviewed once in the plan, which gave P1 and P2, and once more on the redrawn CMLLAT_X1. We keep one row per finding here, with the part or run that covers it. A finding whose part is not built yet has a row in signoff/pending under ``library:review`` or ``library:case``, and stays there until that part exists.
+The first review of the plan, before design work, gave the findings R1 to R11, and a second set of cases came later from a reading of the plan. The change that case 1 of the second set brought (followers biased by rppd) was read by one reviewer in the plan, which gave P1 and P2, and by another on the redrawn CMLLAT_X1, which gave L1 to L6. We keep one row per finding here, with the part or run that covers it. A finding whose part is not built yet has a row in signoff/pending under ``library:review`` or ``library:case``, and stays there until that part exists.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - An npn13G2 tail source saturates at ss, −40 °C, 3.135 V.
      - high
      - sg13_lv_nmos sources at one drain voltage, biased by a replica.
-     - Tail current against drain voltage at that point. The ``latch_swing`` bench already prints the change of a copy of the tail (−7.1 % from 0.8 V down to 0.449 V); the gated run comes with the device-limit bench.
+     - Tail current against drain voltage at that point. The ``latch_swing`` bench already prints the change of a copy of the tail (−7.1 % from 0.8 V down to 0.451 V at ss, −40 °C, 3.135 V, in the run of ``.ci/run``); the gated run comes with the device-limit bench.
    * - R7
      - 300 mV of swing against 233 mV of V_dig at 125 °C expects misses over 200 samples.
      - medium
@@ -134,7 +134,7 @@ Each case below was run at one point on CMLLAT_X1 where that could show it. The 
 Review of the power-up change
 -----------------------------
 
-The plan's change for case 1 was reviewed with the requirements and the changed plan, and the two findings below changed the plan.
+One reviewer was given the requirements and the plan's change for case 1, and simulated copies of CMLLAT_X1 and of a one-level switch. The two findings below changed the plan.
 
 .. list-table::
    :header-rows: 1

@@ -214,20 +214,15 @@ class CmlCell:
                 self.router.wire(2, name, tap.x, tap.y, tap.x, far)
             self.router.via(2, name, tap.x, y)
 
-    def collector_to_chain(self, npn, chain):
-        pad = chain.pads[0]
-        if abs(pad.cx - npn.x) > 1e-6:
-            raise RoutingError(f"{npn.name}: its collector column misses the chain's first pad")
-        self.router.via(1, chain.nets[0], npn.x, npn.collector.cy)
-        self.router.wire(2, chain.nets[0], npn.x, npn.collector.cy, npn.x, pad.cy)
-        self.router.via(1, chain.nets[0], npn.x, pad.cy)
+    def column_to_vcc(self, x, y):
+        top = self.height - TEMPLATE.landing_band_um - 0.2
+        self.router.via(1, "VCC", x, y)
+        self.router.wire(2, "VCC", x, y, x, top)
+        self.router.via(1, "VCC", x, top)
+        self.router.add(1, "VCC", Box(x - 0.15, top - 0.15, x + 0.15, self.height))
 
     def collector_to_vcc(self, npn):
-        top = self.height - TEMPLATE.landing_band_um - 0.2
-        self.router.via(1, "VCC", npn.x, npn.collector.cy)
-        self.router.wire(2, "VCC", npn.x, npn.collector.cy, npn.x, top)
-        self.router.via(1, "VCC", npn.x, top)
-        self.router.add(1, "VCC", Box(npn.x - 0.15, top - 0.15, npn.x + 0.15, self.height))
+        self.column_to_vcc(npn.x, npn.collector.cy)
 
     def end_to_vcc(self, chain, index):
         pad = chain.pads[index]
@@ -235,11 +230,7 @@ class CmlCell:
 
     def base_to_vcc(self, npn):
         tap = self.base(npn)
-        top = self.height - TEMPLATE.landing_band_um - 0.2
-        self.router.via(1, "VCC", tap.x, tap.y)
-        self.router.wire(2, "VCC", tap.x, tap.y, tap.x, top)
-        self.router.via(1, "VCC", tap.x, top)
-        self.router.add(1, "VCC", Box(tap.x - 0.15, top - 0.15, tap.x + 0.15, self.height))
+        self.column_to_vcc(tap.x, tap.y)
 
     def end_to_vee(self, chain, index):
         """Row 4 drops to the VEE rail, row 3 rises to the npn13G2 ring strip."""

@@ -8,7 +8,7 @@ Build the library and sign it off:
 
     make signoff
 
-Run the tests (build from source, the project's tests, the rule probes, then the whole sign-off):
+Run the tests (build from source, the project's tests with the benches' measuring lines on stand-in devices, the rule probes, then the whole sign-off):
 
     make test
 
@@ -33,5 +33,5 @@ Python packages are listed in requirements.txt and installed into `.venv` by the
 
 | Cell | State |
 |---|---|
-| CMLLAT_X1 | drc, abutment, lvs, pex, lef, original and logic pass; VBIAS from an ideal fixture |
+| CMLLAT_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef, original and logic pass, and so do its rows, power-up and power-down with VBIAS absent among them; VBIAS from an ideal fixture |
 | all others | not drawn yet |

@@ -52,7 +52,7 @@ The follower currents over the same runs (`latch_op`, tt and ss at their own poi
 | XQ7, XQ8 (outputs) | 0.249 mA, ss, −40 °C, 3.135 V, output low | 0.380 mA, tt, 125 °C, 3.465 V, output high |
 | XQ9, XQ10 (clock shift) | 0.195 mA, ss, −40 °C, 3.135 V, CK side low | 0.410 mA, tt, 125 °C, 3.465 V, CK side high |
 
-The shift followers' pull-downs sit on L2, whose level moves by about 0.95 V across process, supply and temperature, so no one resistor keeps them inside 0.25 to 0.4 mA. This is listed in signoff/pending. The cell draws 1.68 mA from VCC at tt.
+The shift followers' pull-downs sit on L2, whose level moves by about 1 V across process, supply and temperature, so no one resistor keeps them inside 0.25 to 0.4 mA. This is listed in signoff/pending. The cell draws 1.68 mA from VCC at tt.
 
 By hand, the output high at tt is 2.469 V (bench) over XR7, 260 Ω/sq × 13.5 / 0.506 plus 70 Ω at each head, 7.08 kΩ, which gives 0.349 mA against 0.350 mA from the bench. The shift follower's settled VCE with CK high is VBE of the driver (0.3 mA) plus VBE of XQ9 (0.35 mA) less VBE of XQ11 (0.62 mA), 0.844 + 0.848 − 0.863 = 0.83 V from the card's 0.875 V at 1 mA and 27 °C, against 0.80 V from the bench.
 
