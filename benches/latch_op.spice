@@ -92,20 +92,6 @@ let shift_vce_max_v = 0.5 * (shift_vce_max_v_2 + cklow_vce_q10_v + abs(shift_vce
 let shift_vce_min_v_1 = 0.5 * (ckhigh_vce_q9_v + ckhigh_vce_q10_v - abs(ckhigh_vce_q9_v - ckhigh_vce_q10_v))
 let shift_vce_min_v_2 = 0.5 * (shift_vce_min_v_1 + cklow_vce_q9_v - abs(shift_vce_min_v_1 - cklow_vce_q9_v))
 let shift_vce_min_v = 0.5 * (shift_vce_min_v_2 + cklow_vce_q10_v - abs(shift_vce_min_v_2 - cklow_vce_q10_v))
-let follower_min_ma_1 = 0.5 * (ckhigh_q7_ma + ckhigh_q8_ma - abs(ckhigh_q7_ma - ckhigh_q8_ma))
-let follower_min_ma_2 = 0.5 * (follower_min_ma_1 + ckhigh_q9_ma - abs(follower_min_ma_1 - ckhigh_q9_ma))
-let follower_min_ma_3 = 0.5 * (follower_min_ma_2 + ckhigh_q10_ma - abs(follower_min_ma_2 - ckhigh_q10_ma))
-let follower_min_ma_4 = 0.5 * (follower_min_ma_3 + cklow_q7_ma - abs(follower_min_ma_3 - cklow_q7_ma))
-let follower_min_ma_5 = 0.5 * (follower_min_ma_4 + cklow_q8_ma - abs(follower_min_ma_4 - cklow_q8_ma))
-let follower_min_ma_6 = 0.5 * (follower_min_ma_5 + cklow_q9_ma - abs(follower_min_ma_5 - cklow_q9_ma))
-let follower_min_ma = 0.5 * (follower_min_ma_6 + cklow_q10_ma - abs(follower_min_ma_6 - cklow_q10_ma))
-let follower_max_ma_1 = 0.5 * (ckhigh_q7_ma + ckhigh_q8_ma + abs(ckhigh_q7_ma - ckhigh_q8_ma))
-let follower_max_ma_2 = 0.5 * (follower_max_ma_1 + ckhigh_q9_ma + abs(follower_max_ma_1 - ckhigh_q9_ma))
-let follower_max_ma_3 = 0.5 * (follower_max_ma_2 + ckhigh_q10_ma + abs(follower_max_ma_2 - ckhigh_q10_ma))
-let follower_max_ma_4 = 0.5 * (follower_max_ma_3 + cklow_q7_ma + abs(follower_max_ma_3 - cklow_q7_ma))
-let follower_max_ma_5 = 0.5 * (follower_max_ma_4 + cklow_q8_ma + abs(follower_max_ma_4 - cklow_q8_ma))
-let follower_max_ma_6 = 0.5 * (follower_max_ma_5 + cklow_q9_ma + abs(follower_max_ma_5 - cklow_q9_ma))
-let follower_max_ma = 0.5 * (follower_max_ma_6 + cklow_q10_ma + abs(follower_max_ma_6 - cklow_q10_ma))
-print shift_vce_max_v shift_vce_min_v follower_min_ma follower_max_ma
+print shift_vce_max_v shift_vce_min_v
 .endc
 .end

@@ -8,20 +8,7 @@ VCC VCC 0 pwl(0 0 {ramp} {vdd} {hold} {vdd} {hold + ramp} 0)
 VEE VEE 0 0
 VBIAS VBIAS 0 0
 
-* L1 DRIVERS
-* Upstream followers biased as the library's own are, by a 13.5 um rppd to VEE. D and CK are held high.
-VDB VCC DB 0
-VDNB VCC DNB {vswing}
-VCKB VCC CKB 0
-VCKNB VCC CKNB {vswing}
-XQD VCC DB D VEE npn13G2 Nx=1
-XQDN VCC DNB DN VEE npn13G2 Nx=1
-XQCK VCC CKB CK VEE npn13G2 Nx=1
-XQCKN VCC CKNB CKN VEE npn13G2 Nx=1
-XRD D VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
-XRDN DN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
-XRCK CK VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
-XRCKN CKN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
+.include rppd_drivers.spice
 
 XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
 

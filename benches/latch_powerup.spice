@@ -10,20 +10,7 @@ VEE VEE 0 0
 * Held at 0 V by a source for over 100 ns after the ramp, then raised over bias_ramp to about its settled value.
 VBIAS VBIAS 0 pwl(0 0 {bias_start} 0 {bias_start + bias_ramp} {vbias_end})
 
-* L1 DRIVERS
-* Upstream followers biased as the library's own are, by a 13.5 um rppd to VEE. D and CK are held high.
-VDB VCC DB 0
-VDNB VCC DNB {vswing}
-VCKB VCC CKB 0
-VCKNB VCC CKNB {vswing}
-XQD VCC DB D VEE npn13G2 Nx=1
-XQDN VCC DNB DN VEE npn13G2 Nx=1
-XQCK VCC CKB CK VEE npn13G2 Nx=1
-XQCKN VCC CKNB CKN VEE npn13G2 Nx=1
-XRD D VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
-XRDN DN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
-XRCK CK VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
-XRCKN CKN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
+.include rppd_drivers.spice
 
 XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
 

@@ -132,6 +132,9 @@ class CmlCell:
     def ring_strip_y(self):
         return NPN_Y + self.device.ring.y0
 
+    def ring_strip_top(self):
+        return self.ring_strip_y() + self.device.ring_bar
+
     def rppd_chain(self, row, x, length, nets):
         """Segments in series along a row; x is the centre of the first pad."""
         width = 0.5
@@ -238,14 +241,14 @@ class CmlCell:
         if chain.row == 4:
             box = Box(pad.x0, 0, pad.x1, pad.y1)
         elif chain.row == 3:
-            box = Box(pad.x0, pad.y0, pad.x1, self.ring_strip_y() + self.device.ring_bar)
+            box = Box(pad.x0, pad.y0, pad.x1, self.ring_strip_top())
         else:
             raise RoutingError(f"row {chain.row} has no VEE beside it")
         self.router.add(1, "VEE", box)
 
     def vee_strap(self, x):
         """Ties the ring strip to the VEE rail where no source does."""
-        self.router.add(1, "VEE", Box(x - 0.15, 0, x + 0.15, self.ring_strip_y() + self.device.ring_bar))
+        self.router.add(1, "VEE", Box(x - 0.15, 0, x + 0.15, self.ring_strip_top()))
 
     def ptap(self, x0, x1):
         activ = Box(x0, 0.65, x1, 1.05)

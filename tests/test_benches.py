@@ -24,10 +24,12 @@ def run_bench(tmp_path, bench, cell=None, **params):
         assert count == 1, f"the stand-in latch has no parameter {name}"
     (tmp_path / "latch.spice").write_text(cell)
     shutil.copy(CASES / "bench_devices.spice", tmp_path)
-    shutil.copy(ROOT / "benches" / "vbias_fixture.spice", tmp_path)
 
     deck = (ROOT / "benches" / f"{bench}.spice").read_text()
     assert CELL_INCLUDE in deck
+    for include in re.findall(r"^\.include (\S+)$", deck, re.M):
+        if (ROOT / "benches" / include).is_file():
+            shutil.copy(ROOT / "benches" / include, tmp_path)
     deck = deck.replace(CELL_INCLUDE, ".include bench_devices.spice\n.include latch.spice")
     (tmp_path / "deck.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)

@@ -15,13 +15,17 @@ PORTS = ["D", "DN", "CK", "CKN", "Q", "QN", "VCC", "VEE", "VBIAS"]
 STEP = 0.005
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def load_generator():
     spec = importlib.util.spec_from_file_location("CMLLAT_X1", GENERATOR)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
     path = tmp_path_factory.mktemp("cell") / "CMLLAT_X1.gds"
-    module.draw().write(path)
+    load_generator().draw().write(path)
     return path
 
 
@@ -74,7 +78,8 @@ def frame(layout):
     return db.Box(0, 0, round(WIDTH / layout.dbu), round(TEMPLATE.height_um / layout.dbu))
 
 
-WIDTH, HEIGHT = 70.56, TEMPLATE.height_um
+SITES = load_generator().SITES
+WIDTH, HEIGHT = round(SITES * TEMPLATE.site_um, 3), TEMPLATE.height_um
 RAIL = TEMPLATE.rail_width_um / 2
 TRACK = TEMPLATE.track_width_um / 2
 VEE = (0.0, -RAIL, WIDTH, RAIL)
@@ -93,7 +98,7 @@ def test_built_cell_passes(copy):
 def test_command_passes_built_cell(built, capsys):
     assert check.main([str(built)]) == 0
     line = capsys.readouterr().out.strip()
-    assert line == "CMLLAT_X1: pass (70.56 x 15.12 um, 147 sites, pin pairs D/DN CK/CKN Q/QN, VDD track unlabelled)"
+    assert line == f"CMLLAT_X1: pass ({WIDTH:g} x 15.12 um, {SITES} sites, pin pairs D/DN CK/CKN Q/QN, VDD track unlabelled)"
 
 
 def test_ports_from_the_schematic_match_the_generator():
@@ -115,7 +120,7 @@ def test_boundary_width_off_the_site_fails(copy):
     layout, cell = copy
     replace(layout, cell, "prBoundary", "boundary", (0.0, 0.0, WIDTH, HEIGHT), (0, 0, WIDTH + STEP, HEIGHT))
     misses = check.check_cell(layout, cell, PORTS)
-    assert "boundary: width 70.565 um is not a whole multiple of the 0.48 um site" in misses
+    assert f"boundary: width {WIDTH + STEP:g} um is not a whole multiple of the 0.48 um site" in misses
 
 
 def test_boundary_off_the_origin_fails(copy):
@@ -162,7 +167,7 @@ def test_rail_one_step_short_fails(copy):
     layout, cell = copy
     replace(layout, cell, "Metal1", "drawing", VEE, (0, -RAIL, WIDTH - STEP, RAIL))
     misses = check.check_cell(layout, cell, PORTS)
-    assert misses[0] == "rails: VEE rail: no Metal1 spans the full width at y = 0 um (uncovered x 70.555 to 70.56)"
+    assert misses[0] == f"rails: VEE rail: no Metal1 spans the full width at y = 0 um (uncovered x {WIDTH - STEP:g} to {WIDTH:g})"
 
 
 def test_missing_vcc_label_fails(copy):
@@ -175,13 +180,13 @@ def test_rail_label_off_its_pin_shape_fails(copy):
     layout, cell = copy
     shapes_of(layout, cell, "Metal1", "pin").erase(find(layout, cell, "Metal1", "pin", VEE))
     add(layout, cell, "Metal1", (0, -RAIL, 10.0, RAIL), "pin")
-    assert check.check_cell(layout, cell, PORTS) == ["rails: VEE label at (35.28, 0) is on no Metal1 pin shape"]
+    assert check.check_cell(layout, cell, PORTS) == [f"rails: VEE label at ({WIDTH / 2:g}, 0) is on no Metal1 pin shape"]
 
 
 def test_rail_label_off_the_rail_fails(copy):
     layout, cell = copy
     move([label(layout, cell, "Metal1", "VEE")], 0, 2.0)
-    assert check.check_cell(layout, cell, PORTS) == ["rails: VEE label at (35.28, 2) is off the rail"]
+    assert check.check_cell(layout, cell, PORTS) == [f"rails: VEE label at ({WIDTH / 2:g}, 2) is off the rail"]
 
 
 # TRACKS
@@ -198,7 +203,7 @@ def test_missing_vdd_track_fails(copy):
     layout, cell = copy
     shapes_of(layout, cell, "Metal3").erase(find(layout, cell, "Metal3", "drawing", VDD))
     assert check.check_cell(layout, cell, PORTS) == [
-        "tracks: VDD track: no Metal3 spans the full width at y = 13.02 um (uncovered x 0 to 70.56)"]
+        f"tracks: VDD track: no Metal3 spans the full width at y = 13.02 um (uncovered x 0 to {WIDTH:g})"]
 
 
 def test_vdd_track_narrower_fails(copy):

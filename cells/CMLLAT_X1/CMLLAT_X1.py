@@ -36,6 +36,7 @@ RPPD = [
     (3, 50.8, 13.5, ["QN", "VEE"]),
 ]
 
+SITES = 147
 PORTS = ["D", "DN", "CK", "CKN", "Q", "QN", "VCC", "VEE", "VBIAS"]
 PINS = {"D": ("INPUT", "SIGNAL"), "DN": ("INPUT", "SIGNAL"), "CK": ("INPUT", "CLOCK"), "CKN": ("INPUT", "CLOCK"),
         "Q": ("OUTPUT", "SIGNAL"), "QN": ("OUTPUT", "SIGNAL"), "VCC": ("INOUT", "POWER"), "VEE": ("INOUT", "GROUND"),
@@ -43,7 +44,7 @@ PINS = {"D": ("INPUT", "SIGNAL"), "DN": ("INPUT", "SIGNAL"), "CK": ("INPUT", "CL
 
 
 def draw():
-    cell = CmlCell("CMLLAT_X1", sites=147)
+    cell = CmlCell("CMLLAT_X1", sites=SITES)
     npn = {name: cell.npn(index, name, *nets) for index, (name, *nets) in enumerate(NPN)}
     mos = {name: cell.mos(name, drain, width / fingers, length, fingers, x) for name, drain, width, length, fingers, x in MOS}
     chains = [cell.rppd_chain(row, x, length, nets) for row, x, length, nets in RPPD]
