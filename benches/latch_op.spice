@@ -1,11 +1,15 @@
 CMLLAT_X1 operating point with CK held high and held low
 .include ../cells/CMLLAT_X1/CMLLAT_X1.spice
-.include vbias_fixture.spice
+.include ../cells/BIASREF_X1/BIASREF_X1.spice
 .param vdd=3.3 vee_drop=0 vswing=0.35 ifollow=0.3m
 
 * SUPPLIES
 VCC VCC 0 {vdd}
 VEE VEE 0 {vee_drop}
+
+* VBIAS
+* The bias cell sits on the undropped VEE, so the VEE drop of the cold rows is the far cell's alone.
+XBIAS VBIAS VCC 0 BIASREF_X1
 
 * L1 DRIVERS
 * Each input is an npn13G2 follower at 0.3 mA whose base sits at VCC or one swing below it, as a CML output does.

@@ -1,6 +1,6 @@
 CMLLAT_X1 swing and tail headroom against the digital-operation swing
 .include ../cells/CMLLAT_X1/CMLLAT_X1.spice
-.include vbias_fixture.spice
+.include ../cells/BIASREF_X1/BIASREF_X1.spice
 .param vdd=3.3 vee_drop=0 vswing=0.35 ifollow=0.3m vdig=0.143
 .csparam vdig={vdig}
 * vdig is the digital-operation swing at the run's temperature, 143 mV from the current-switch sweep at -40 C.
@@ -8,6 +8,10 @@ CMLLAT_X1 swing and tail headroom against the digital-operation swing
 * SUPPLIES
 VCC VCC 0 {vdd}
 VEE VEE 0 {vee_drop}
+
+* VBIAS
+* The bias cell sits on the undropped VEE, so the VEE drop of the cold rows is the far cell's alone.
+XBIAS VBIAS VCC 0 BIASREF_X1
 
 * L1 DRIVERS
 * The latch settles in four states. D high passes the open latch and is held after CK and then D fall, and D low

@@ -34,17 +34,17 @@ First review
      - A 1.6 V VCE limit on every conducting device fails at every crossing, and 3.465 V was never run.
      - high
      - Settled, current-fed and transient limits as in the architecture, run through ``at`` at both supply and temperature ends.
-     - Device-limit bench over the toggle transient and aperture sweep. Not built yet.
+     - Bench ``limits`` over held states and a toggle transient of CMLLAT_X1 with VBIAS from BIASREF_X1, both cells judged, rows ``limits.*`` at tt and ss through ``at`` (results below and in doc/limits.md). The aperture sweep is not built yet (``library:row:aperture``).
    * - R5
      - BIASREF_X1's VBIAS follower ran open-base at VCE 2.32 V and its avalanche current moved every source by 7 %.
      - high
      - nMOS sources only, so VBIAS carries no DC current, and any current-fed base keeps VCE at or below 1.4 V.
-     - BIASREF_X1 bench at 3.135, 3.3 and 3.465 V. Comes with BIASREF_X1.
+     - BIASREF_X1 has no follower on VBIAS. Bench ``biasref`` at 3.135, 3.3 and 3.465 V (row ``biasref_r5_tail_copy``) prints each reference device's VCE and base current and one mirrored tail, and rows ``vce_current_fed``, ``biasref_startup_vce_current_fed`` and ``biasref_powerup_vce`` hold the current-fed bases to 1.4 V (results below and in doc/BIASREF_X1.md).
    * - R6
      - An npn13G2 tail source saturates at ss, −40 °C, 3.135 V.
      - high
      - sg13_lv_nmos sources at one drain voltage, biased by a replica.
-     - Tail current against drain voltage at that point. The ``latch_swing`` bench already prints the change of a copy of the tail (−7.1 % from 0.8 V down to 0.451 V at ss, −40 °C, 3.135 V, in the run of ``.ci/run``); the gated run comes with the device-limit bench.
+     - BIASREF_X1 biases its replica at the drain voltage of the tails. Bench ``tail_vds`` at that point with VBIAS from BIASREF_X1 (rows ``tail_vds_headroom`` and ``tail_vds_change``, reported; results below).
    * - R7
      - 300 mV of swing against 233 mV of V_dig at 125 °C expects misses over 200 samples.
      - medium
@@ -74,7 +74,7 @@ First review
 R3 results
 ----------
 
-The ``latch_op`` bench holds CK high and then low with the data held, on the extracted netlist of CMLLAT_X1, with VBIAS from the ideal fixture. The figures below are from ``signoff run signoff/plesiosync.toml`` (the run of ``.ci/run``), at tt and at the ``latch_shift_vce_cold`` point of ss (wcs, −40 °C, 3.135 V, 10 mV of VEE drop). Each pair is CK high, then CK low.
+The ``latch_op`` bench holds CK high and then low with the data held, on the extracted netlist of CMLLAT_X1, with VBIAS from BIASREF_X1. The figures below are from ``signoff run signoff/plesiosync.toml`` on the build of this commit (the run of ``.ci/run``), at tt and at the ``latch_shift_vce_cold`` point of ss (wcs, −40 °C, 3.135 V, 10 mV of VEE drop, BIASREF_X1 on the undropped VEE). Each pair is CK high, then CK low.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +86,8 @@ The ``latch_op`` bench holds CK high and then low with the data held, on the ext
      - 1.644 / 1.304
      - 1.358 / 1.018
    * - clock pair emitters, TAIL (V)
-     - 0.807 / 0.807
-     - 0.462 / 0.461
+     - 0.809 / 0.808
+     - 0.464 / 0.463
    * - VCE of XQ9 (V)
      - 0.802 / 1.142
      - 0.872 / 1.212
@@ -95,13 +95,63 @@ The ``latch_op`` bench holds CK high and then low with the data held, on the ext
      - 1.142 / 0.801
      - 1.212 / 0.871
    * - tail current (mA)
-     - 0.408
-     - 0.350
+     - 0.393
+     - 0.333
    * - swing of X and XN (V)
-     - 0.356
-     - 0.331
+     - 0.343
+     - 0.315
 
-By hand, L2 high is VCC minus two VBE at about 0.3 mA, 3.3 − 0.85 − 0.81 = 1.64 V at tt, which the bench gives as 1.644 V. The shift follower's VCE with its input high is the driver's VBE plus its own less the diode's, 0.844 + 0.848 − 0.863 = 0.83 V, against 0.80 V from the bench. The tail drain keeps 0.45 V at the worst headroom point, and the shift followers stay 0.39 V under the 1.6 V settled limit.
+By hand, L2 high is VCC minus two VBE at about 0.3 mA, 3.3 − 0.85 − 0.81 = 1.64 V at tt, which the bench gives as 1.644 V. The shift follower's VCE with its input high is the driver's VBE plus its own less the diode's, 0.844 + 0.848 − 0.863 = 0.83 V, against 0.80 V from the bench. The tail drain keeps 0.46 V at the worst headroom point, and the shift followers stay 0.39 V under the 1.6 V settled limit. With the ideal fixture the same point gave 0.350 mA and 0.331 V; the 10 mV of drop now also comes off the tail's gate, because the bias cell sits on the undropped VEE.
+
+R4 results
+----------
+
+Bench ``limits`` (doc/limits.md) judges every device of CMLLAT_X1 and BIASREF_X1 in six settled and two crossing states and over a toggle transient with CK at 4 GHz and D walking across its phase, one D edge landing on a falling CK edge. From the run of ``.ci/run``, 16 points (tt and ss, −40 and 125 °C, VCC 3.135 and 3.465 V, VDD 1.08 and 1.32 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Limit
+     - Device and point
+   * - ``vce_settled``
+     - 1.485 V
+     - 1.6 V
+     - BIASREF_X1 XQ8 at 0.09 mA, ss, −40 °C, 3.135 V (CMLLAT_X1: XQ3, 1.452 V, same point)
+   * - ``vce_current_fed``
+     - 1.065 V
+     - 1.4 V
+     - BIASREF_X1 XQ10, tt, 125 °C, 3.465 V
+   * - ``vcb``
+     - 1.294 V
+     - 3.8 V
+     - CMLLAT_X1 XQ4, ss, −40 °C, 3.465 V
+   * - ``reverse_base_current``
+     - 0.0042
+     - 0.1
+     - CMLLAT_X1 XQ2 at the D edge on a CK edge, ss, −40 °C, 3.135 V
+   * - ``reverse_vbe``
+     - −0.075 V
+     - 1.0 V
+     - no emitter junction reverse biased
+   * - ``ic_per_emitter``
+     - 0.851 mA
+     - 3.0 mA
+     - CMLLAT_X1 XQ2, tt, −40 °C, 3.465 V
+   * - ``mos_terminals``
+     - 1.284 V
+     - 1.65 V
+     - BIASREF_X1 XM5, VDS, tt, 125 °C, 3.465 V
+
+The avalanche row reads the card's VBIC avalanche current computed from terminal VBC and IC, because ngspice's terminal base current also carries the junction charge of every edge (0.41 of the driver's current at worst, reported). The formula came within 11 to 18 % of the drop of ngspice's DC base current between VCB of 0.3 and 2 V, on the high side, and within 1 % with the internal node (doc/limits.md). The settled VCE of the upper pair was also compared by hand, 7.8 mV from the bench. The crossing states reach 1.77 V of VCE at −40 °C and are judged only by the avalanche row, as the architecture asks.
+
+R5 and R6 results
+-----------------
+
+BIASREF_X1 (doc/BIASREF_X1.md) has no follower on VBIAS: the replica's loop drives the diode XM6, so VBIAS carries no DC current. At tt and 27 °C every reference device has a positive base current at 3.135, 3.3 and 3.465 V except the start-up XQ11, which is off. The reference moves by 0.49 % over VCC, against 4 % in the finding, and one mirrored tail with its drain held at 0.85 V carries 403.0, 397.5 and 392.4 µA (it moves because VBIAS follows the replica's drain, which tracks VCC). XQ5 and XQ10, the current-fed bases, stay at or below 1.012 V settled, 1.325 V through start-up and 1.180 V through the power-up with VBIAS held at 0 V.
+
+At ss, wcs, −40 °C, 3.135 V with 10 mV of VEE drop, ``tail_vds`` gives 0.454 V of VDS to the CMLLAT_X1 tail against 0.508 V on the replica's drain, and the tail current differs by −1.30 % between the two. The latch's tail is 7.4 % below four times the replica, most of it the 10 mV taken off its gate.
 
 Second review
 -------------
@@ -198,7 +248,7 @@ One reviewer was given the requirements of the change and the changed plan, with
    * - L6
      - The loads XR1 and XR2 carry 0.93 mA/µm settled and 1.16 mA/µm at a coincident CK and D edge at ff and bcs, 3.465 V, against 1.2 mA/µm. The loads are unchanged by this change.
      - low
-     - Not changed. A 1 µm wide load of twice the length keeps the swing, but the fixture and BIASREF_X1 must follow it.
+     - Not changed. A 1 µm wide load of twice the length keeps the swing, but the reference chain of BIASREF_X1 must follow it.
      - Listed (``library:review:L6``) until the device-limit bench and ``make corners`` run ff.
 
 The reviewer also found sound, by schematic runs: the settled VCE of every conducting device at most 1.449 V (the hold pair at ss, −40 °C, 3.135 V), crossing VCE at most 1.937 V with an avalanche current of at most 1.03 µA against a 20 µA budget, VCB at most 1.33 V, XQ11 at 0.47 to 0.84 mA with 10.6 mV of ripple on its node at 1 GHz, the L2 swing at least 340 mV with CK from a cell output, and V_dig from the sweep within 10 % of the hand formula.

@@ -13,7 +13,11 @@ TRACK_PITCH = 0.42    # the kit's Metal3 pitch
 NPN_PITCH = 6.3       # substrate rings of neighbours touch
 NPN_Y = 6.93          # ring clears the VBIAS track and the gate bars below
 ACTIV_Y = 1.03        # nMOS Activ bottom, so that the gate bar centres on VBIAS
-ROW_Y = {1: 11.2, 2: 12.55, 3: 2.3, 4: 0.95}   # rppd body bottoms; rows 1 and 2 under VCC, 3 and 4 over VEE
+PMOS_Y = 11.6         # pMOS Activ bottom; its NWell clears the npn13G2 rings below and holds the ntap above
+PMOS_FINGER = 2.0
+NTAP_Y = (14.15, 14.5)
+ROW_Y = {1: 11.2, 2: 12.55, 3: 2.3, 4: 0.95, 5: 4.95, 6: 6.3, 7: 7.65, 8: 9.0}
+# rppd body bottoms; rows 1 and 2 under VCC, 3 and 4 over VEE, 5 to 8 only where no npn13G2 stands
 PIN_SPAN = (4.1, 10.3)
 MIN_COLUMN = 0.75     # Metal2 minimum area over a 0.2 um wire
 ARM = 1.45            # emitter and base columns beside each npn13G2
@@ -67,14 +71,15 @@ class CmlCell:
 
     # DEVICES
 
-    def npn(self, index, name, collector, base, emitter, count=1):
-        """npn13G2 at its slot on the row, centred on the slot's Nx = 1 position."""
+    def npn(self, index, name, collector, base, emitter, count=1, x=None):
+        """npn13G2 at its slot on the row, centred on the slot's Nx = 1 position, or with its first emitter at x."""
         for needed in {1, count}:
             if needed not in self.devices:
                 self.devices[needed] = devices.Npn(needed)
         self.device = self.devices[1]
         left = TEMPLATE.psd_inset_um - self.device.outline.x0
-        placed = devices.place_npn(self.canvas, self.devices[count], left + index * NPN_PITCH, NPN_Y)
+        x = left + index * NPN_PITCH if x is None else x
+        placed = devices.place_npn(self.canvas, self.devices[count], x, NPN_Y)
         placed.name = name
         placed.nets = {"C": collector, "B": base, "E": emitter}
         ring = placed.ring
@@ -111,13 +116,15 @@ class CmlCell:
 
         # gates to VBIAS through stacked vias
         gate = mos.gate_bar
+        places = [gate_finger.cx for gate_finger in mos.gates[::2]]
         inset = 0.42
+        if not any(gate.x0 + inset + 0.15 <= x <= gate.x1 - inset - 0.15 for x in places):
+            inset = 0.2   # a short bar of two narrow fingers: the metal reaches the first gate's centre
         metal = Box(gate.x0 + inset, gate.cy - 0.13, gate.x1 - inset, gate.cy + 0.13)
         canvas.cuts("Cont", Box(metal.x0 + 0.05, gate.cy - 0.08, metal.x1 - 0.05, gate.cy + 0.08), rule("Cnt_a"), rule("Cnt_b"))
         router.add(1, "VBIAS", metal)
         mos.gate_vias = []
-        for gate_finger in mos.gates[::2]:
-            x = gate_finger.cx
+        for x in places:
             if metal.x0 + 0.15 <= x <= metal.x1 - 0.15:
                 canvas.via(1, x, gate.cy)
                 canvas.via(2, x, gate.cy)
@@ -128,6 +135,45 @@ class CmlCell:
             raise RoutingError(f"{name}: no gate via fits on its gate bar")
         mos.name = name
         return mos
+
+    def pmos(self, name, drain_net, gate_net, finger, length, fingers, x):
+        """sg13_lv_pmos in the band under VCC, sources on the rail; a drain net of VCC makes it a capacitor."""
+        mos = devices.pmos(self.canvas, x, PMOS_Y, finger, length, fingers)
+        canvas, router = self.canvas, self.router
+        tied = mos.strips if drain_net == "VCC" else mos.sources
+        for strip in tied:
+            router.add(1, "VCC", Box(strip.x0, strip.y0, strip.x1, self.height))
+        mos.drain_y = PMOS_Y + finger / 2
+        if drain_net != "VCC":
+            for strip in mos.drains:
+                canvas.via(1, strip.cx, mos.drain_y)
+                router.keep(1, drain_net, strip)
+            pad = 0.145
+            bar = Box(mos.drains[0].cx - pad, mos.drain_y - pad, mos.drains[-1].cx + pad, mos.drain_y + pad)
+            router.add(2, drain_net, bar)
+            mos.drain_bar = bar
+        mos.drain_net, mos.gate_net, mos.name = drain_net, gate_net, name
+
+        # gate bar contacted along its length
+        gate = mos.gate_bar
+        metal = Box(gate.x0 + 0.1, gate.cy - 0.13, gate.x1 - 0.1, gate.cy + 0.13)
+        canvas.cuts("Cont", Box(metal.x0 + 0.05, gate.cy - 0.08, metal.x1 - 0.05, gate.cy + 0.08), rule("Cnt_a"), rule("Cnt_b"))
+        router.add(1, gate_net, metal)
+        mos.gate_metal = metal
+        return mos
+
+    def nwell(self, x0, x1):
+        """NWell over the pMOS band, with an ntap to VCC along its top."""
+        activ = Box(x0 + 0.4, NTAP_Y[0], x1 - 0.4, NTAP_Y[1])
+        devices.ntap(self.canvas, activ)
+        self.router.add(1, "VCC", Box(activ.x0, activ.y0, activ.x1, self.height))
+        self.canvas.rect("NWell", Box(x0, PMOS_Y - rule("NW_c"), x1, self.height - TEMPLATE.nwell_inset_um))
+
+    def gate(self, mos, x):
+        metal = mos.gate_metal
+        if not metal.x0 + 0.1 <= x <= metal.x1 - 0.1:
+            raise RoutingError(f"{mos.name}: x = {x} is off its gate bar")
+        return Tap(x, metal.cy, 1)
 
     def ring_strip_y(self):
         return NPN_Y + self.device.ring.y0
@@ -179,6 +225,17 @@ class CmlCell:
         extension = Box(npn.base.x1 - 0.1, npn.base.y0, npn.x + ARM + 0.15, npn.base.y1)
         self.router.add(1, npn.nets["B"], extension)
         return Tap(npn.x + ARM, npn.base.cy, 1)
+
+    def diode(self, npn, above):
+        """Collector strapped to base beside the emitter column; the tap faces the track above or below."""
+        x = npn.x + ARM
+        collector = npn.collector
+        self.router.add(1, npn.nets["C"], Box(collector.x1 - 0.1, collector.y0, x + 0.15, collector.y1))
+        self.base(npn)
+        self.router.via(1, npn.nets["C"], x, collector.cy)
+        self.router.via(1, npn.nets["C"], x, npn.base.cy)
+        self.router.wire(2, npn.nets["C"], x, npn.base.cy, x, collector.cy)
+        return Tap(x, collector.cy if above else npn.base.cy, 2)
 
     def drain(self, mos, x):
         if not mos.drain_bar.x0 + 0.1 <= x <= mos.drain_bar.x1 - 0.1:

@@ -15,7 +15,7 @@ SD_STRIP = 0.22   # Metal1 on a source or drain, wide enough for a Via1 with its
 
 # NPN13G2 FROM THE KIT PCELL
 
-def make_npn_pcells(counts=(1, 2)):
+def make_npn_pcells(counts=(1, 2, 8)):
     """Instance npn13G2 through the kit's PCell in klayout -zz and write it to build/pcell."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
     if not kit.is_dir():
@@ -89,10 +89,21 @@ class Placed:
 
 
 def nmos(canvas, x, y, finger, length, fingers):
-    """sg13_lv_nmos with vertical fingers from (x, y), the lower left corner of Activ.
+    """sg13_lv_nmos with vertical fingers from (x, y), the lower left corner of Activ, and its gate bar above.
 
     Sources are the even strips, counted from the left, so an even finger count puts sources at both ends.
     """
+    return mosfet(canvas, x, y, finger, length, fingers, bar_below=False)
+
+
+def pmos(canvas, x, y, finger, length, fingers):
+    """sg13_lv_pmos as nmos(), with its gate bar below Activ and pSD over it; the caller draws the NWell."""
+    mos = mosfet(canvas, x, y, finger, length, fingers, bar_below=True)
+    canvas.rect("pSD", mos.activ.grown(rule("pSD_c"), 0.3))
+    return mos
+
+
+def mosfet(canvas, x, y, finger, length, fingers, bar_below):
     contact = rule("Cnt_a")
     enclosure, to_gate = rule("Cnt_c"), rule("Cnt_f")
     end = enclosure + contact + to_gate
@@ -121,8 +132,9 @@ def nmos(canvas, x, y, finger, length, fingers):
         mos.strips.append(strip)
     mos.sources, mos.drains = mos.strips[0::2], mos.strips[1::2]
 
-    bar_y0 = top + rule("Gat_c")
-    bar = Box(mos.gates[0].x0, bar_y0, mos.gates[-1].x1, bar_y0 + contact + 2 * rule("Cnt_d"))
+    bar_height = contact + 2 * rule("Cnt_d")
+    bar_y0 = y - rule("Gat_c") - bar_height if bar_below else top + rule("Gat_c")
+    bar = Box(mos.gates[0].x0, bar_y0, mos.gates[-1].x1, bar_y0 + bar_height)
     canvas.rect("GatPoly", bar)
     mos.gate_bar = bar
     mos.width = width

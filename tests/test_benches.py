@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELL_INCLUDE = ".include ../cells/CMLLAT_X1/CMLLAT_X1.spice"
+BIAS_INCLUDE = ".include ../cells/BIASREF_X1/BIASREF_X1.spice"
 FIGURE = re.compile(r"^(\w+)\s+=\s+([-+\d.eE]+)", re.M)
 
 
@@ -31,6 +32,9 @@ def run_bench(tmp_path, bench, cell=None, **params):
         if (ROOT / "benches" / include).is_file():
             shutil.copy(ROOT / "benches" / include, tmp_path)
     deck = deck.replace(CELL_INCLUDE, ".include bench_devices.spice\n.include latch.spice")
+    if BIAS_INCLUDE in deck:
+        shutil.copy(CASES / "vbias_standin.spice", tmp_path)
+        deck = deck.replace(BIAS_INCLUDE, ".include vbias_standin.spice")
     (tmp_path / "deck.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
@@ -154,3 +158,58 @@ def test_pin_current_takes_the_larger_state_in_both_orders(tmp_path, first, seco
 def test_pin_current_with_a_garbled_cell_gives_no_figure(tmp_path):
     cell = (CASES / "latch_standin.spice").read_text().replace("XQ9 cc CK e9 VEE npn13G2", "XQ9 cc CK e9 VEE")
     assert "pin_max_ua" not in run_bench(tmp_path, "latch_ck_load", cell=cell)
+
+
+# BIASREF_X1 POWER-UP
+
+def run_bias_powerup(tmp_path, cell=None, **params):
+    """The BIASREF_X1 power-up bench on a stand-in cell; params replace its .param values."""
+    cell = cell if cell is not None else (CASES / "powerup_bias_standin.spice").read_text()
+    for name, value in params.items():
+        cell, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", cell, count=1)
+        assert count == 1, f"the stand-in bias cell has no parameter {name}"
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "bias.spice").write_text(cell)
+    shutil.copy(CASES / "bench_devices.spice", tmp_path)
+    deck = (ROOT / "benches" / "biasref_powerup.spice").read_text()
+    assert BIAS_INCLUDE in deck
+    deck = deck.replace(BIAS_INCLUDE, ".include bench_devices.spice\n.include bias.spice")
+    (tmp_path / "deck.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def test_bias_powerup_reports_a_drain_just_past_the_limit(tmp_path):
+    figures = run_bias_powerup(tmp_path, d_v=1.66)
+    assert figures["mos_max_v"] == pytest.approx(1.66, abs=1e-3)
+
+
+def test_bias_powerup_takes_the_larger_pair_in_both_orders(tmp_path):
+    first = run_bias_powerup(tmp_path / "first", d_v=1.3, z_drop=1.5)
+    second = run_bias_powerup(tmp_path / "second", d_v=1.5, z_drop=1.3)
+    assert first["mos_max_v"] == pytest.approx(1.5, abs=1e-3)
+    assert second["mos_max_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_bias_powerup_reports_a_current_fed_vce_just_past_the_limit(tmp_path):
+    figures = run_bias_powerup(tmp_path, f_drop=2.16)
+    assert figures["vce_current_fed_max_v"] == pytest.approx(1.41, abs=1e-3)
+
+
+def test_bias_powerup_takes_the_larger_vce_in_both_orders(tmp_path):
+    first = run_bias_powerup(tmp_path / "first", f_drop=1.95, ke_drop=2.3)
+    second = run_bias_powerup(tmp_path / "second", f_drop=2.05, ke_drop=2.2)
+    assert first["vce_current_fed_max_v"] == pytest.approx(1.3, abs=1e-3)
+    assert second["vce_current_fed_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_bias_powerup_without_a_probed_node_gives_no_figure(tmp_path):
+    cell = re.sub(r"(?<=\s)kd(?=\s)", "kd_renamed", (CASES / "powerup_bias_standin.spice").read_text())
+    figures = run_bias_powerup(tmp_path, cell=cell)
+    assert "vce_current_fed_max_v" not in figures
+    assert "mos_max_v" in figures
+
+
+def test_bias_powerup_with_a_garbled_cell_gives_no_figure(tmp_path):
+    cell = (CASES / "powerup_bias_standin.spice").read_text().replace(".ends", "")
+    assert "mos_max_v" not in run_bias_powerup(tmp_path, cell=cell)

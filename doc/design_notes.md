@@ -14,6 +14,12 @@ Every tail source is an sg13_lv_nmos on VBIAS. A two-level tail needs nothing mo
 
 A one-level switch (a buffer, the reset switch of CMLDFFR_X1, the converter's switch) keeps its inputs at L1 and stands on an npn13G2 cascode whose base is a local rppd divider of about half of VCC. Its inputs are never shifted to L2, because nothing would then take the third VBE and the on device would settle at 3 VBE − Vs, 1.9 to 2.3 V.
 
+## Bias
+
+VBIAS is referenced to VEE at BIASREF_X1, so VEE drop at a cell comes straight off its tails' gate voltage as well as off their drain headroom. The benches therefore put BIASREF_X1 on the undropped VEE and the cell under test on the dropped one. In CMLLAT_X1 the 10 mV of drop of the cold rows takes about 5 % off the tail current (swing 315 mV against 331 mV with the bias on the cell's own VEE, ss, −40 °C, 3.135 V).
+
+A pMOS that feeds a node far below VCC would see the whole supply while that node is held low by the VBIAS line's capacitance during a fast ramp. In BIASREF_X1 every pMOS drain therefore sits on a node within about 1.4 V of VCC, and current reaches VBIAS through an npn13G2 emitter and an rppd.
+
 ## Rows every cell carries
 
 | Row | What it judges |
