@@ -104,15 +104,7 @@ class CmlCell:
             box = Box(strip.x0, half - 0.1, strip.x1, self.ring_strip_y() + 0.1 if outer else strip.y1)
             router.add(1, "VEE", box)
 
-        # drains joined on Metal2
-        mos.drain_y = ACTIV_Y + finger / 2
-        for strip in mos.drains:
-            canvas.via(1, strip.cx, mos.drain_y)
-            router.keep(1, drain_net, strip)
-        pad = 0.145
-        bar = Box(mos.drains[0].cx - pad, mos.drain_y - pad, mos.drains[-1].cx + pad, mos.drain_y + pad)
-        router.add(2, drain_net, bar)
-        mos.drain_bar, mos.drain_net = bar, drain_net
+        self.join_drains(mos, drain_net, ACTIV_Y + finger / 2)
 
         # gates to VBIAS through stacked vias
         gate = mos.gate_bar
@@ -136,6 +128,16 @@ class CmlCell:
         mos.name = name
         return mos
 
+    def join_drains(self, mos, net, y):
+        """Drains joined on a Metal2 bar through a Via1 each."""
+        mos.drain_y = y
+        for strip in mos.drains:
+            self.canvas.via(1, strip.cx, y)
+            self.router.keep(1, net, strip)
+        pad = 0.145
+        mos.drain_bar = self.router.add(2, net, Box(mos.drains[0].cx - pad, y - pad, mos.drains[-1].cx + pad, y + pad))
+        mos.drain_net = net
+
     def pmos(self, name, drain_net, gate_net, finger, length, fingers, x):
         """sg13_lv_pmos in the band under VCC, sources on the rail; a drain net of VCC makes it a capacitor."""
         mos = devices.pmos(self.canvas, x, PMOS_Y, finger, length, fingers)
@@ -143,15 +145,8 @@ class CmlCell:
         tied = mos.strips if drain_net == "VCC" else mos.sources
         for strip in tied:
             router.add(1, "VCC", Box(strip.x0, strip.y0, strip.x1, self.height))
-        mos.drain_y = PMOS_Y + finger / 2
         if drain_net != "VCC":
-            for strip in mos.drains:
-                canvas.via(1, strip.cx, mos.drain_y)
-                router.keep(1, drain_net, strip)
-            pad = 0.145
-            bar = Box(mos.drains[0].cx - pad, mos.drain_y - pad, mos.drains[-1].cx + pad, mos.drain_y + pad)
-            router.add(2, drain_net, bar)
-            mos.drain_bar = bar
+            self.join_drains(mos, drain_net, PMOS_Y + finger / 2)
         mos.drain_net, mos.gate_net, mos.name = drain_net, gate_net, name
 
         # gate bar contacted along its length
