@@ -139,14 +139,15 @@ foreach run 1 2
   meas tran {$speed}_iref_end_ua find iref at=$tstop
 
   * MOS TERMINAL PAIRS
-  * Every body is tied to its source, so VGB equals VGS and these nine differences are every VGS, VGD and VDS
-  * of XM1 to XM9. XM7, XM8 and XM9 are gate capacitors.
+  * Every body is tied to its source, so VGB equals VGS and these ten differences are every VGS, VGD and VDS
+  * of XM1 to XM9. XM7 (on T1), XM8 and XM9 are gate capacitors.
   let pa_vcc = abs(v(xdut.pa) - v(vcc))
   let pa_pb = abs(v(xdut.pa) - v(xdut.pb))
   let pb_vcc = abs(v(xdut.pb) - v(vcc))
   let zf_vcc = abs(v(xdut.zf) - v(vcc))
   let zf_z = abs(v(xdut.zf) - v(xdut.z))
   let z_vcc = abs(v(xdut.z) - v(vcc))
+  let z_t1 = abs(v(xdut.z) - v(xdut.t1))
   let vbias_vee = abs(v(vbias) - v(vee))
   let vbias_d = abs(v(vbias) - v(xdut.d))
   let d_vee = abs(v(xdut.d) - v(vee))
@@ -157,7 +158,8 @@ foreach run 1 2
   let mos_5 = 0.5 * (mos_4 + z_vcc + abs(mos_4 - z_vcc))
   let mos_6 = 0.5 * (mos_5 + vbias_vee + abs(mos_5 - vbias_vee))
   let mos_7 = 0.5 * (mos_6 + vbias_d + abs(mos_6 - vbias_d))
-  let mos_worst = 0.5 * (mos_7 + d_vee + abs(mos_7 - d_vee))
+  let mos_8 = 0.5 * (mos_7 + d_vee + abs(mos_7 - d_vee))
+  let mos_worst = 0.5 * (mos_8 + z_t1 + abs(mos_8 - z_t1))
   meas tran {$speed}_mos_max_v max mos_worst
 
   * CURRENT-FED NPN13G2

@@ -25,13 +25,14 @@ XDUT VBIAS VCC VEE BIASREF_X1
 tran 20p 400n 0 0.5n
 
 * MOS TERMINAL PAIRS
-* Every pair of XM1 to XM9 that is not shorted in the schematic
+* Every pair of XM1 to XM9 that is not shorted in the schematic (XM7 sits on T1)
 let vcc_pa = abs(v(vcc) - v(xdut.pa))
 let pa_pb = abs(v(xdut.pa) - v(xdut.pb))
 let vcc_pb = abs(v(vcc) - v(xdut.pb))
 let vcc_zf = abs(v(vcc) - v(xdut.zf))
 let zf_z = abs(v(xdut.zf) - v(xdut.z))
 let vcc_z = abs(v(vcc) - v(xdut.z))
+let t1_z = abs(v(xdut.t1) - v(xdut.z))
 let vbias_vee = abs(v(vbias) - v(vee))
 let vbias_d = abs(v(vbias) - v(xdut.d))
 let d_vee = abs(v(xdut.d) - v(vee))
@@ -41,6 +42,7 @@ meas tran vcc_pb_max_v max vcc_pb
 meas tran vcc_zf_max_v max vcc_zf
 meas tran zf_z_max_v max zf_z
 meas tran vcc_z_max_v max vcc_z
+meas tran t1_z_max_v max t1_z
 meas tran vbias_vee_max_v max vbias_vee
 meas tran vbias_d_max_v max vbias_d
 meas tran d_vee_max_v max d_vee
@@ -63,7 +65,8 @@ let mos_4 = 0.5 * (mos_3 + zf_z_max_v + abs(mos_3 - zf_z_max_v))
 let mos_5 = 0.5 * (mos_4 + vcc_z_max_v + abs(mos_4 - vcc_z_max_v))
 let mos_6 = 0.5 * (mos_5 + vbias_vee_max_v + abs(mos_5 - vbias_vee_max_v))
 let mos_7 = 0.5 * (mos_6 + vbias_d_max_v + abs(mos_6 - vbias_d_max_v))
-let mos_max_v = 0.5 * (mos_7 + d_vee_max_v + abs(mos_7 - d_vee_max_v))
+let mos_8 = 0.5 * (mos_7 + d_vee_max_v + abs(mos_7 - d_vee_max_v))
+let mos_max_v = 0.5 * (mos_8 + t1_z_max_v + abs(mos_8 - t1_z_max_v))
 let vce_current_fed_max_v = 0.5 * (vce_xq5_max_v + vce_xq10_max_v + abs(vce_xq5_max_v - vce_xq10_max_v))
 print mos_max_v
 print vce_current_fed_max_v

@@ -87,7 +87,7 @@ The ``latch_op`` bench holds CK high and then low with the data held, on the ext
      - 1.358 / 1.018
    * - clock pair emitters, TAIL (V)
      - 0.809 / 0.808
-     - 0.464 / 0.463
+     - 0.463 / 0.463
    * - VCE of XQ9 (V)
      - 0.802 / 1.142
      - 0.872 / 1.212
@@ -95,13 +95,13 @@ The ``latch_op`` bench holds CK high and then low with the data held, on the ext
      - 1.142 / 0.801
      - 1.212 / 0.871
    * - tail current (mA)
-     - 0.393
-     - 0.333
+     - 0.397
+     - 0.336
    * - swing of X and XN (V)
-     - 0.343
-     - 0.315
+     - 0.346
+     - 0.318
 
-By hand, L2 high is VCC minus two VBE at about 0.3 mA, 3.3 − 0.85 − 0.81 = 1.64 V at tt, which the bench gives as 1.644 V. The shift follower's VCE with its input high is the driver's VBE plus its own less the diode's, 0.844 + 0.848 − 0.863 = 0.83 V, against 0.80 V from the bench. The tail drain keeps 0.46 V at the worst headroom point, and the shift followers stay 0.39 V under the 1.6 V settled limit. With the ideal fixture the same point gave 0.350 mA and 0.331 V; the 10 mV of drop now also comes off the tail's gate, because the bias cell sits on the undropped VEE.
+By hand, L2 high is VCC minus two VBE at about 0.3 mA, 3.3 − 0.85 − 0.81 = 1.64 V at tt, which the bench gives as 1.644 V. The shift follower's VCE with its input high is the driver's VBE plus its own less the diode's, 0.844 + 0.848 − 0.863 = 0.83 V, against 0.80 V from the bench. The tail drain keeps 0.46 V at the worst headroom point, and the shift followers stay 0.39 V under the 1.6 V settled limit. With the ideal fixture the same point gave 0.350 mA and 0.331 V. The 10 mV of drop now also comes off the tail's gate, because the bias cell sits on the undropped VEE.
 
 R4 results
 ----------
@@ -116,15 +116,15 @@ Bench ``limits`` (doc/limits.md) judges every device of CMLLAT_X1 and BIASREF_X1
      - Limit
      - Device and point
    * - ``vce_settled``
-     - 1.485 V
+     - 1.491 V
      - 1.6 V
-     - BIASREF_X1 XQ8 at 0.09 mA, ss, −40 °C, 3.135 V (CMLLAT_X1: XQ3, 1.452 V, same point)
+     - BIASREF_X1 XQ8 at 0.09 mA, ss, −40 °C, 3.135 V (CMLLAT_X1: XQ3, 1.449 V, same point)
    * - ``vce_current_fed``
-     - 1.065 V
+     - 1.052 V
      - 1.4 V
      - BIASREF_X1 XQ10, tt, 125 °C, 3.465 V
    * - ``vcb``
-     - 1.294 V
+     - 1.297 V
      - 3.8 V
      - CMLLAT_X1 XQ4, ss, −40 °C, 3.465 V
    * - ``reverse_base_current``
@@ -132,15 +132,15 @@ Bench ``limits`` (doc/limits.md) judges every device of CMLLAT_X1 and BIASREF_X1
      - 0.1
      - CMLLAT_X1 XQ2 at the D edge on a CK edge, ss, −40 °C, 3.135 V
    * - ``reverse_vbe``
-     - −0.075 V
+     - 0.823 V
      - 1.0 V
-     - no emitter junction reverse biased
+     - BIASREF_X1 XQ15, the clamp across XQ1, at its steady reverse bias
    * - ``ic_per_emitter``
-     - 0.851 mA
+     - 0.853 mA
      - 3.0 mA
      - CMLLAT_X1 XQ2, tt, −40 °C, 3.465 V
    * - ``mos_terminals``
-     - 1.284 V
+     - 1.283 V
      - 1.65 V
      - BIASREF_X1 XM5, VDS, tt, 125 °C, 3.465 V
 
@@ -149,7 +149,7 @@ The avalanche row reads the card's VBIC avalanche current computed from terminal
 R5 and R6 results
 -----------------
 
-BIASREF_X1 (doc/BIASREF_X1.md) has no follower on VBIAS: the replica's loop drives the diode XM6, so VBIAS carries no DC current. At tt and 27 °C every reference device has a positive base current at 3.135, 3.3 and 3.465 V except the start-up XQ11, which is off. The reference moves by 0.49 % over VCC, against 4 % in the finding, and one mirrored tail with its drain held at 0.85 V carries 403.0, 397.5 and 392.4 µA (it moves because VBIAS follows the replica's drain, which tracks VCC). XQ5 and XQ10, the current-fed bases, stay at or below 1.012 V settled, 1.325 V through start-up and 1.180 V through the power-up with VBIAS held at 0 V.
+BIASREF_X1 (doc/BIASREF_X1.md) has no follower on VBIAS: the replica's loop drives the diode XM6, so VBIAS carries no DC current. At tt and 27 °C every reference device has a positive base current at 3.135, 3.3 and 3.465 V except the start-up XQ11, which is off. The reference moves by 0.52 % over VCC, against 4 % in the finding, and one mirrored tail with its drain held at 0.85 V carries 406.5, 401.2 and 396.0 µA (it moves because VBIAS follows the replica's drain, which tracks VCC). XQ5 and XQ10, the current-fed bases, stay at or below 0.993 V settled, 1.240 V through start-up and 1.196 V through the power-up with VBIAS held at 0 V.
 
 At ss, wcs, −40 °C, 3.135 V with 10 mV of VEE drop, ``tail_vds`` gives 0.454 V of VDS to the CMLLAT_X1 tail against 0.508 V on the replica's drain, and the tail current differs by −1.30 % between the two. The latch's tail is 7.4 % below four times the replica, most of it the 10 mV taken off its gate.
 
@@ -252,3 +252,57 @@ One reviewer was given the requirements of the change and the changed plan, with
      - Listed (``library:review:L6``) until the device-limit bench and ``make corners`` run ff.
 
 The reviewer also found sound, by schematic runs: the settled VCE of every conducting device at most 1.449 V (the hold pair at ss, −40 °C, 3.135 V), crossing VCE at most 1.937 V with an avalanche current of at most 1.03 µA against a 20 µA budget, VCB at most 1.33 V, XQ11 at 0.47 to 0.84 mA with 10.6 mV of ripple on its node at 1 GHz, the L2 swing at least 340 mV with CK from a cell output, and V_dig from the sweep within 10 % of the hand formula.
+
+Review of BIASREF_X1
+--------------------
+
+One reviewer was given the requirements of BIASREF_X1 and the plan, with its schematic and design note, and worked with schematic and extracted ngspice runs at tt, ss, ff, and the mixed corners (mos ff with res wcs and hbt bcs, mos ss with hbt bcs), by 1 ns to 1 ms ramps, stalled and dipping supplies, forced off states, loop and output-impedance runs and 100 to 200 mismatch samples. The findings and what we did about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - What we did
+     - Test or run
+   * - B1
+     - VCC falling from 3.465 V in 1 ns drags Z to about −1 V through XM7, whose plate was VCC, while VBIAS holds KE: XQ10 sees 1.42 to 1.53 V of reverse VBE at tt and ss, above 1.0 V for up to 63 ns. Our own run of the same event also showed 1.16 to 1.24 V on XQ1, whose base PA the mirror's gates pull down.
+     - high
+     - XM7 now hangs Z from T1, in an NWell island on T1, and the diode XQ15 (KA to PA) clamps XQ1.
+     - New row ``biasref_powerdown_vbe`` (every npn13G2, tt and ss, −40, 27 and 125 °C, 3.465 V, stated fanout). Results below.
+   * - B2
+     - After a 1 ns ramp at ff (bcs and wcs passives), 125 °C, 3.465 V, XQ10 reached 1.38 to 1.45 V of VCE, and 1.52 V with 20 pF more on VBIAS, against 1.4 V.
+     - medium
+     - The same change lowers the undershoot of Z: schematic runs at ff with both passive sets gave 1.26 to 1.36 V with the stated fanout. Not run with added decoupling.
+     - Listed (``library:review:B2``) until ``make corners`` and FILLCML_X1 exist.
+   * - B3
+     - With VBIAS held at 0 V, XM5's VDS reaches 1.674 V at mos ss with hbt bcs, 125 °C, 3.465 V (1.598 V at ss), because XQ8 carries only leakage and lets D rise.
+     - medium
+     - Not changed. A bleeder on D would load the replica's current.
+     - ``biasref_powerup_mos`` at tt and ss; the mixed corner is listed with L1 (``library:review:B3``).
+   * - B4
+     - VBIAS reaches 0.7556 V at ss with res bcs, 125 °C (schematic), against the 0.45 to 0.75 V of the supply table.
+     - medium
+     - Not changed; the plan gives the range as about 0.45 to 0.75 V. The note now gives VBIAS over the CI corners only.
+     - Listed (``library:review:B4``) for ``make corners``.
+   * - B5
+     - The kit's one area factor per npn13G2 instance gives B a σ of 34 to 46 mV and the reference a σ of 3.4 to 4.4 %, almost all from the HBTs, so the swing of a whole row moves by about 4 % σ.
+     - medium
+     - Not changed in this commit. Building XQ3 from eight separate Nx = 1 devices and XQ4 from parallel ones would average the factor.
+     - Listed (``library:review:B5``) until the Monte Carlo bench samples BIASREF_X1.
+   * - B6
+     - While VCC passes 2.45 to 2.9 V, below the supply range, the replica cannot conduct and XQ8 reaches 2.3 to 2.5 V of VCE, at up to 36 µA on a slow ramp. Its VCB (1.70 V) and reverse base current (0.15 % of its driver) stay inside the transient rule.
+     - low
+     - Not changed; the settled rule applies inside the supply range.
+     - Listed (``library:review:B6``) so that a held supply below 3.135 V is stated in the datasheet.
+   * - B7
+     - Phase margin of the VBIAS loop is 41 to 52° with the stated fanout and 19 to 34° with 100 pF lumped at the cell, and start-up passes 100 ns with more than about 4 pF of added decoupling.
+     - low
+     - Not changed. The decoupling of FILLCML_X1 must be sized against this.
+     - Listed (``library:review:B7``) with FILLCML_X1.
+
+With the change, ``biasref_powerdown_vbe`` gives at most 0.846 V of reverse VBE (the clamp XQ15 at ss, −40 °C, which is XQ1's own VBE reversed), XQ10 stays at 0.62 V or less in that run, and the start-up rows give XQ10 at most 1.240 V (run of ``.ci/run``).
+
+The reviewer found sound: start-up at 11 corner combinations, −40 to 125 °C, both supply ends, for ramps of 1 ns to 1 ms, supplies stalled at 1.0 to 2.8 V for 200 µs and dips to 0 to 2.8 V, and from forced off states; settled VCE at most 1.534 V (XQ8, ss with res bcs, −40 °C); VCB at most 1.71 V; a tail at the replica's drain within 0 to +2.2 % of four times the reference over corners, and 0.8 to 1.1 % σ of local mismatch against it.

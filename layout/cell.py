@@ -16,6 +16,7 @@ ACTIV_Y = 1.03        # nMOS Activ bottom, so that the gate bar centres on VBIAS
 PMOS_Y = 11.6         # pMOS Activ bottom; its NWell clears the npn13G2 rings below and holds the ntap above
 PMOS_FINGER = 2.0
 NTAP_Y = (14.15, 14.5)
+ISLAND_TOP = 13.55    # an NWell on another net than VCC stays 1.8 um (NW.b1) from the next row's VCC NWell
 ROW_Y = {1: 11.2, 2: 12.55, 3: 2.3, 4: 0.95, 5: 4.95, 6: 6.3, 7: 7.65, 8: 9.0}
 # rppd body bottoms; rows 1 and 2 under VCC, 3 and 4 over VEE, 5 to 8 only where no npn13G2 stands
 PIN_SPAN = (4.1, 10.3)
@@ -42,6 +43,7 @@ class CmlCell:
         self.device = None
         self.devices = {}
         self.ring_strip_x = None
+        self.islands = {}
         self.frame()
 
     # TEMPLATE
@@ -138,14 +140,30 @@ class CmlCell:
         mos.drain_bar = self.router.add(2, net, Box(mos.drains[0].cx - pad, y - pad, mos.drains[-1].cx + pad, y + pad))
         mos.drain_net = net
 
-    def pmos(self, name, drain_net, gate_net, finger, length, fingers, x):
-        """sg13_lv_pmos in the band under VCC, sources on the rail; a drain net of VCC makes it a capacitor."""
+    def pmos(self, name, drain_net, gate_net, finger, length, fingers, x, well="VCC"):
+        """sg13_lv_pmos in the band under VCC with its sources on the well's net.
+
+        A drain on the well's net makes it a capacitor. A well other than VCC takes its strips up into the low ntap,
+        and its drains keep a Metal2 bar for the net's column.
+        """
         mos = devices.pmos(self.canvas, x, PMOS_Y, finger, length, fingers)
         canvas, router = self.canvas, self.router
-        tied = mos.strips if drain_net == "VCC" else mos.sources
-        for strip in tied:
-            router.add(1, "VCC", Box(strip.x0, strip.y0, strip.x1, self.height))
-        if drain_net != "VCC":
+        if well == "VCC":
+            tied = mos.strips if drain_net == "VCC" else mos.sources
+            for strip in tied:
+                router.add(1, "VCC", Box(strip.x0, strip.y0, strip.x1, self.height))
+        elif drain_net == well:
+            # every strip and the island's ntap on one Metal2 bar
+            y = PMOS_Y + finger / 2
+            places = [strip.cx for strip in mos.strips] + [self.islands[well].cx]
+            for place in places:
+                canvas.via(1, place, y)
+            pad = 0.145
+            mos.drain_bar = router.add(2, well, Box(min(places) - pad, y - pad, max(places) + pad, y + pad))
+            mos.drain_y, mos.drain_net = y, well
+        else:
+            raise RoutingError(f"{name}: a pMOS on the {well} island must be a capacitor")
+        if drain_net != "VCC" and drain_net != well:
             self.join_drains(mos, drain_net, PMOS_Y + finger / 2)
         mos.drain_net, mos.gate_net, mos.name = drain_net, gate_net, name
 
@@ -157,11 +175,21 @@ class CmlCell:
         mos.gate_metal = metal
         return mos
 
-    def nwell(self, x0, x1):
-        """NWell over the pMOS band, with an ntap to VCC along its top."""
-        activ = Box(x0 + 0.4, NTAP_Y[0], x1 - 0.4, NTAP_Y[1])
-        devices.ntap(self.canvas, activ)
-        self.router.add(1, "VCC", Box(activ.x0, activ.y0, activ.x1, self.height))
+    def nwell(self, x0, x1, net="VCC"):
+        """NWell over the pMOS band, with an ntap along its top, on the VCC rail or on the well's own net."""
+        if net == "VCC":
+            activ = Box(x0 + 0.4, NTAP_Y[0], x1 - 0.4, NTAP_Y[1])
+            devices.ntap(self.canvas, activ)
+            self.router.add(1, "VCC", Box(activ.x0, activ.y0, activ.x1, self.height))
+        else:
+            # an island under the band, its ntap upright at the right-hand end
+            width = rule("Cnt_a") + 2 * rule("Cnt_c") + 0.06
+            activ = Box(x1 - rule("NW_e") - width, PMOS_Y, x1 - rule("NW_e"), ISLAND_TOP - rule("NW_e"))
+            devices.ntap(self.canvas, activ)
+            self.router.keep(1, net, activ)
+            self.islands[net] = activ
+            self.canvas.rect("NWell", Box(x0, PMOS_Y - rule("NW_c"), x1, ISLAND_TOP))
+            return
         self.canvas.rect("NWell", Box(x0, PMOS_Y - rule("NW_c"), x1, self.height - TEMPLATE.nwell_inset_um))
 
     def gate(self, mos, x):

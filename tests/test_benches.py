@@ -213,3 +213,48 @@ def test_bias_powerup_without_a_probed_node_gives_no_figure(tmp_path):
 def test_bias_powerup_with_a_garbled_cell_gives_no_figure(tmp_path):
     cell = (CASES / "powerup_bias_standin.spice").read_text().replace(".ends", "")
     assert "mos_max_v" not in run_bias_powerup(tmp_path, cell=cell)
+
+
+# BIASREF_X1 POWER-DOWN
+
+def run_bias_powerdown(tmp_path, cell=None, **params):
+    """The BIASREF_X1 power-down bench on a stand-in cell; params replace its .param values."""
+    cell = cell if cell is not None else (CASES / "powerdown_bias_standin.spice").read_text()
+    for name, value in params.items():
+        cell, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", cell, count=1)
+        assert count == 1, f"the stand-in bias cell has no parameter {name}"
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "bias.spice").write_text(cell)
+    shutil.copy(CASES / "bench_devices.spice", tmp_path)
+    deck = (ROOT / "benches" / "biasref_powerdown.spice").read_text()
+    assert BIAS_INCLUDE in deck
+    deck = deck.replace(BIAS_INCLUDE, ".include bench_devices.spice\n.include bias.spice")
+    (tmp_path / "deck.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def test_bias_powerdown_reports_a_reverse_vbe_just_past_the_limit(tmp_path):
+    # XQ15 sees KA - PA reversed, ka_drop - pa_drop
+    figures = run_bias_powerdown(tmp_path, ka_drop=1.81)
+    assert figures["vbe_reverse_max_v"] == pytest.approx(1.01, abs=1e-3)
+
+
+def test_bias_powerdown_takes_the_larger_device_in_both_orders(tmp_path):
+    # XQ15 at ka_drop - 0.8, XQ10 at z_drop - ke_drop
+    first = run_bias_powerdown(tmp_path / "first", ka_drop=1.6, z_drop=1.8, ke_drop=0.9)
+    second = run_bias_powerdown(tmp_path / "second", ka_drop=1.7, z_drop=1.7, ke_drop=0.9)
+    assert first["xq10_veb_max_v"] > first["xq15_veb_max_v"]
+    assert second["xq15_veb_max_v"] > second["xq10_veb_max_v"]
+    assert first["vbe_reverse_max_v"] == pytest.approx(0.9, abs=1e-3)
+    assert second["vbe_reverse_max_v"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_bias_powerdown_without_a_probed_node_gives_no_figure(tmp_path):
+    cell = re.sub(r"(?<=\s)ke(?=\s)", "ke_renamed", (CASES / "powerdown_bias_standin.spice").read_text())
+    assert "vbe_reverse_max_v" not in run_bias_powerdown(tmp_path, cell=cell)
+
+
+def test_bias_powerdown_with_a_garbled_cell_gives_no_figure(tmp_path):
+    cell = (CASES / "powerdown_bias_standin.spice").read_text().replace(".ends", "")
+    assert "vbe_reverse_max_v" not in run_bias_powerdown(tmp_path, cell=cell)

@@ -22,25 +22,26 @@ NPN = [
     ("Q8", "Y", "T2", "D", 1, 79.5),
     ("Q9", "VCC", "VCC", "KC", 1, 85.8),
     ("Q10", "KD", "Z", "KE", 1, 92.1),
+    ("Q15", "KA", "KA", "PA", 1, 98.4),
 ]
 
 # sg13_lv_nmos on VBIAS: name, drain net, total width, length, fingers, left edge of Activ
 NMOS = [
     ("M5", "D", 4.0, 1.0, 2, 76.52),
     ("M6", "VBIAS", 4.0, 1.0, 2, 81.0),
-    ("M9", "VEE", 12.0, 3.0, 6, 96.6),
+    ("M9", "VEE", 12.0, 3.0, 6, 102.9),
 ]
 
-# sg13_lv_pmos under VCC: name, drain net, gate net, total width, length, fingers, left edge of Activ
+# sg13_lv_pmos under VCC: name, drain net, gate net, total width, length, fingers, left edge of Activ, well net
 PMOS = [
-    ("M8", "VCC", "PB", 2.0, 2.0, 1, 36.4),
-    ("M1", "PA", "PA", 4.0, 2.0, 2, 39.8),
-    ("M2", "PB", "PA", 4.0, 2.0, 2, 45.6),
-    ("M3", "ZF", "ZF", 16.0, 1.0, 8, 51.4),
-    ("M4", "Z", "ZF", 16.0, 1.0, 8, 63.5),
-    ("M7", "VCC", "Z", 8.0, 4.0, 4, 99.6),
+    ("M8", "VCC", "PB", 2.0, 2.0, 1, 36.4, "VCC"),
+    ("M1", "PA", "PA", 4.0, 2.0, 2, 39.8, "VCC"),
+    ("M2", "PB", "PA", 4.0, 2.0, 2, 45.6, "VCC"),
+    ("M3", "ZF", "ZF", 16.0, 1.0, 8, 51.4, "VCC"),
+    ("M4", "Z", "ZF", 16.0, 1.0, 8, 63.5, "VCC"),
+    ("M7", "T1", "Z", 4.8, 4.0, 3, 105.9, "T1"),
 ]
-NWELLS = [(35.9, 75.2), (99.29, 117.74)]
+NWELLS = [(35.9, 75.2, "VCC"), (105.59, 120.5, "T1")]
 
 # rppd, 0.5 um wide: name, row, centre of the first pad, segment length, nets from left to right
 RPPD = [
@@ -52,21 +53,22 @@ RPPD = [
     ("R11", 3, 25.6, 38.0, ["SN", "T1"]),
     ("R1", 1, 15.5, 18.0, ["KA", "CA"]),
     ("R2", 2, 14.0, 18.0, ["CB", "KB"]),
-    ("R8", 5, 97.2, 9.0, ["Y", "Z"]),
-    ("R5", 6, 97.8, 13.0, ["F", "B"]),
-    ("R9", 7, 98.95, 18.0, ["VBIAS", "KE"]),
-    ("R12", 8, 96.6, 3.0, ["KC", "KD"]),
+    ("R8", 5, 103.5, 9.0, ["Y", "Z"]),
+    ("R5", 6, 104.1, 13.0, ["F", "B"]),
+    ("R9", 7, 105.25, 18.0, ["VBIAS", "KE"]),
+    ("R12", 8, 102.9, 3.0, ["KC", "KD"]),
 ]
 
 # Metal3 track of each net; 21 and above pass over the collectors, 13 and below under the bases
 TRACKS = {
-    "T1": 21, "KC": 21,
+    "T1": 21,
     "SN": 22, "Y": 22,
     "SND": 23, "CA": 23, "ZF": 23, "KD": 23,
-    "KA": 24, "PB": 24,
+    "PB": 24,
     "CB": 25, "Z": 25,
     "PA": 26,
-    "KB": 27,
+    "KB": 27, "KC": 27,
+    "KA": 28,
     "B": 10,
     "E": 11, "SE": 11, "KE": 11,
     "EA": 12, "F": 12,
@@ -74,7 +76,7 @@ TRACKS = {
 }
 VBIAS_TRACK = 8
 
-SITES = 246
+SITES = 260
 PORTS = ["VBIAS", "VCC", "VEE"]
 PINS = {"VBIAS": ("OUTPUT", "ANALOG"), "VCC": ("INOUT", "POWER"), "VEE": ("INOUT", "GROUND")}
 
@@ -87,8 +89,8 @@ def draw():
     nmos = {name: cell.mos(name, drain, width / fingers, length, fingers, x) for name, drain, width, length, fingers, x in NMOS}
     for nwell in NWELLS:
         cell.nwell(*nwell)
-    pmos = {name: cell.pmos(name, drain, gate, width / fingers, length, fingers, x)
-            for name, drain, gate, width, length, fingers, x in PMOS}
+    pmos = {name: cell.pmos(name, drain, gate, width / fingers, length, fingers, x, well)
+            for name, drain, gate, width, length, fingers, x, well in PMOS}
     chains = {name: cell.rppd_chain(row, x, length, nets) for name, row, x, length, nets in RPPD}
     taps = {net: [] for net in TRACKS}
 

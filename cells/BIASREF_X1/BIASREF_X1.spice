@@ -8,6 +8,8 @@ XM1 PA PA VCC VCC sg13_lv_pmos w=4e-6 l=2e-6 ng=2 m=1
 XM2 PB PA VCC VCC sg13_lv_pmos w=4e-6 l=2e-6 ng=2 m=1
 XQ1 PA PA KA VEE npn13G2 Nx=1
 XR1 KA CA VEE rppd w=0.5e-6 l=18e-6 m=1 b=0
+* XQ15 clamps the reverse VBE of XQ1 when VCC falls fast and the mirror's gates pull PA down with it.
+XQ15 KA KA PA VEE npn13G2 Nx=1
 XQ2 PB PB KB VEE npn13G2 Nx=1
 XR2 KB CB VEE rppd w=0.5e-6 l=18e-6 m=1 b=0
 XQ3 CA B EA VEE npn13G2 Nx=8
@@ -43,7 +45,8 @@ XR7 T2 VEE VEE rppd w=0.5e-6 l=10e-6 m=1 b=0
 XR8 Z Y VEE rppd w=0.5e-6 l=9e-6 m=1 b=0
 XQ8 Y T2 D VEE npn13G2 Nx=1
 XM5 D VBIAS VEE VEE sg13_lv_nmos w=4e-6 l=1e-6 ng=2 m=1
-XM7 VCC Z VCC VCC sg13_lv_pmos w=8e-6 l=4e-6 ng=4 m=1
+* XM7 hangs Z from T1, which falls only as fast as XR7 discharges it, so a fast VCC fall cannot drag Z below KE.
+XM7 T1 Z T1 T1 sg13_lv_pmos w=4.8e-6 l=4e-6 ng=3 m=1
 
 * VBIAS DRIVER
 * Z integrates the reference current less the replica's, and XQ10 turns it into the current of the diode XM6.

@@ -12,13 +12,15 @@ The replica XM5 (a quarter of the CMLLAT_X1 tail) has its drain D held by XQ8 th
 
 XQ11 pulls current out of PA while the core carries none, which turns the mirror on. XQ12 copies XQ4's current, and its collector current through XR11 lowers SN by about 0.5 V, which leaves XQ11 with a few nA once the core runs (VBE 0.51 V at −40 °C and 0.08 V at 125 °C in the device-limit runs). The core has no stable state without current, and the VBIAS loop has none either, because Z rises whenever the reference flows and the replica does not.
 
+The loop's dominant pole is XM7 on Z. Its plate is T1, not VCC, because a VCC that falls in 1 ns would otherwise drag Z about 1 V below VEE while VBIAS holds KE up, and put 1.5 V of reverse VBE on XQ10. T1 falls only as fast as XR7 discharges it. For the same event XQ15 clamps the reverse VBE of XQ1, whose base PA the mirror's gates pull down with VCC.
+
 No pMOS drain feeds a low node. Every MOS sits within 1.65 V on every terminal pair during a 1 ns VCC ramp as well, because the nodes next to VBIAS are resistors (XR9) or npn13G2 emitters.
 
 ## Ports
 
 | Port | Direction | Level |
 |---|---|---|
-| VBIAS | output | 0.61 to 0.71 V over corners, Metal3 track, labelled at its left end |
+| VBIAS | output | 0.61 to 0.71 V over the CI corners (0.55 to 0.76 V over all corners in the review), Metal3 track, labelled at its left end |
 | VCC | supply | 3.135 to 3.465 V, Metal1 rail on the top edge |
 | VEE | ground | 0 V, Metal1 rail on the bottom edge, also the substrate |
 
@@ -33,11 +35,12 @@ No pMOS drain feeds a low node. Every MOS sits within 1.65 V on every terminal p
 | XQ6, XQ7, XQ8 | npn13G2, Nx = 1 | drain level of the replica (two diodes and a cascode) |
 | XQ9, XQ10 | npn13G2, Nx = 1 | VBIAS driver (collector diode and follower) |
 | XQ11, XQ12, XQ13 | npn13G2, Nx = 1 | start-up, core sense and its collector diode |
+| XQ15 | npn13G2, Nx = 1, diode from KA to PA | clamp across XQ1 when VCC falls |
 | XM1, XM2 | sg13_lv_pmos, w = 4 µm, l = 2 µm, 2 fingers | core mirror |
 | XM3, XM4 | sg13_lv_pmos, w = 16 µm, l = 1 µm, 8 fingers | reference mirror into Z |
 | XM5 | sg13_lv_nmos, w = 4 µm, l = 1 µm, 2 fingers | replica of a quarter of the CMLLAT_X1 tail |
 | XM6 | sg13_lv_nmos, w = 4 µm, l = 1 µm, 2 fingers | VBIAS diode |
-| XM7 | sg13_lv_pmos capacitor on Z, w = 8 µm, l = 4 µm, 4 fingers | dominant pole of the VBIAS loop, slows Z's undershoot at start-up |
+| XM7 | sg13_lv_pmos capacitor from Z to T1, w = 4.8 µm, l = 4 µm, 3 fingers, in its own NWell on T1 | dominant pole of the VBIAS loop, slows Z's undershoot at start-up |
 | XM8 | sg13_lv_pmos capacitor on PB, w = 2 µm, l = 2 µm | holds PB to VCC on a fast ramp |
 | XM9 | sg13_lv_nmos, w = 12 µm, l = 3 µm, 6 fingers | VBIAS decoupling |
 | XR6A to XR6L | rppd 0.5 × 1.45 µm, twelve in series | reference resistor |
@@ -45,7 +48,7 @@ No pMOS drain feeds a low node. Every MOS sits within 1.65 V on every terminal p
 
 ## Layout
 
-The cell is 118.08 µm by 15.12 µm (246 sites), 1785.4 µm². The thirteen npn13G2 stand in one row with their rings touching, XQ3 taking three slots. XM1 to XM4 and XM8 stand under VCC in one NWell above XQ1 to XQ5, and XM7 in a second NWell at the right-hand end, each NWell tied to VCC by an ntap along its top. XM5 and XM6 stand on the VEE rail under XQ8 and XQ9, with their gate bars on the VBIAS track, and XM9 fills the bottom of the right-hand block, whose middle holds XR5, XR8, XR9 and XR12 in four rows. The other resistors lie in the rppd rows along VEE and under VCC. XR6 is twelve separate segments joined by Metal1 bridges, so its ratio to the logic cells' loads holds at the end resistances too. VBIAS leaves the cell only on its Metal3 track, labelled at the left end as in every cell.
+The cell is 124.8 µm by 15.12 µm (260 sites), 1887.0 µm². The fourteen npn13G2 stand in one row with their rings touching, XQ3 taking three slots. XM1 to XM4 and XM8 stand under VCC in one NWell above XQ1 to XQ5, tied to VCC by an ntap along its top. XM7 stands in an NWell island on T1 at the right-hand end, with an upright ntap, and the island keeps 1.8 µm from any VCC NWell of the cells around it (NW.b1), which is why it stops 1.57 µm under the top edge. XM5 and XM6 stand on the VEE rail under XQ8 and XQ9, with their gate bars on the VBIAS track, and XM9 fills the bottom of the right-hand block, whose middle holds XR5, XR8, XR9 and XR12 in four rows. The other resistors lie in the rppd rows along VEE and under VCC. XR6 is twelve separate segments joined by Metal1 bridges, so its ratio to the logic cells' loads holds at the end resistances too. VBIAS leaves the cell only on its Metal3 track, labelled at the left end as in every cell.
 
 ## Benches
 
@@ -75,31 +78,33 @@ From `signoff run signoff/plesiosync.toml` on the build of this commit (the run 
 
 | Point | VBIAS (V) | Reference (µA) | Swing reference (mV) | Replica drain D (V) | Start-up (ns) | MOS pair (V) | VCE of XQ5, XQ10 (V) | Reference over VCC (%) | Reference over temperature (%) | VBIAS over VCC (mV) | VBIAS over temperature (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, −40 °C, 3.135 V | 0.615 | 97.4 | 342.0 | 0.524 | 35.4 | 0.818 | 1.132 | 0.37 | 0.35 | 6.5 | 55.1 |
-| tt, −40 °C, 3.465 V | 0.608 | 97.7 | 343.3 | 0.842 | 50.1 | 1.275 | 1.142 | 0.37 | 0.52 | 6.5 | 58.5 |
-| tt, 27 °C, 3.135 V | 0.633 | 97.7 | 342.5 | 0.697 | 53.1 | 0.901 | 1.039 | 0.49 | 0.35 | 5.3 | 55.1 |
-| tt, 27 °C, 3.3 V | 0.631 | 98.0 | 343.5 | 0.854 | 56.6 | 1.125 | 1.041 | 0.49 | 0.45 | 5.3 | 57.2 |
-| tt, 27 °C, 3.465 V | 0.628 | 98.2 | 344.2 | 1.012 | 56.5 | 1.350 | 1.223 | 0.49 | 0.51 | 5.3 | 58.5 |
-| tt, 125 °C, 3.135 V | 0.670 | 97.4 | 342.1 | 0.969 | 67.8 | 1.105 | 0.993 | 0.82 | 0.35 | 3.0 | 55.1 |
-| tt, 125 °C, 3.465 V | 0.667 | 98.2 | 344.9 | 1.283 | 66.9 | 1.447 | 1.325 | 0.81 | 0.51 | 3.0 | 58.5 |
-| ss, −40 °C, 3.135 V | 0.654 | 90.4 | 343.9 | 0.508 | 36.5 | 0.830 | 1.174 | 0.38 | 0.36 | 6.3 | 50.2 |
-| ss, −40 °C, 3.465 V | 0.648 | 90.7 | 345.3 | 0.825 | 51.1 | 1.185 | 1.177 | 0.38 | 0.49 | 6.3 | 53.4 |
-| ss, 27 °C, 3.135 V | 0.672 | 90.7 | 344.7 | 0.677 | 41.3 | 0.922 | 1.082 | 0.50 | 0.36 | 5.2 | 50.2 |
-| ss, 27 °C, 3.3 V | 0.669 | 91.0 | 345.8 | 0.834 | 57.3 | 1.036 | 1.084 | 0.50 | 0.43 | 5.2 | 52.2 |
-| ss, 27 °C, 3.465 V | 0.666 | 91.2 | 346.4 | 0.992 | 58.6 | 1.260 | 1.126 | 0.50 | 0.49 | 5.2 | 53.4 |
-| ss, 125 °C, 3.135 V | 0.705 | 90.4 | 344.8 | 0.945 | 68.9 | 1.098 | 0.947 | 0.82 | 0.36 | 3.0 | 50.2 |
-| ss, 125 °C, 3.465 V | 0.702 | 91.1 | 347.6 | 1.257 | 69.8 | 1.397 | 1.231 | 0.81 | 0.49 | 3.0 | 53.4 |
+| tt, −40 °C, 3.135 V | 0.616 | 98.3 | 345.4 | 0.524 | 25.9 | 1.070 | 1.110 | 0.39 | 0.40 | 6.4 | 55.8 |
+| tt, −40 °C, 3.465 V | 0.610 | 98.7 | 346.7 | 0.841 | 30.8 | 1.298 | 1.169 | 0.39 | 0.51 | 6.4 | 59.3 |
+| tt, 27 °C, 3.135 V | 0.635 | 98.7 | 345.9 | 0.696 | 28.6 | 1.028 | 1.019 | 0.52 | 0.40 | 5.2 | 55.8 |
+| tt, 27 °C, 3.3 V | 0.633 | 99.0 | 347.0 | 0.854 | 33.5 | 1.151 | 1.020 | 0.52 | 0.44 | 5.2 | 58.0 |
+| tt, 27 °C, 3.465 V | 0.630 | 99.2 | 347.7 | 1.012 | 39.0 | 1.317 | 1.185 | 0.52 | 0.50 | 5.2 | 59.3 |
+| tt, 125 °C, 3.135 V | 0.672 | 98.3 | 345.3 | 0.969 | 33.9 | 1.119 | 0.954 | 0.88 | 0.40 | 2.8 | 55.8 |
+| tt, 125 °C, 3.465 V | 0.669 | 99.1 | 348.4 | 1.282 | 51.0 | 1.419 | 1.240 | 0.87 | 0.50 | 2.8 | 59.3 |
+| ss, −40 °C, 3.135 V | 0.656 | 91.2 | 347.1 | 0.508 | 28.2 | 1.080 | 1.151 | 0.40 | 0.41 | 6.3 | 50.8 |
+| ss, −40 °C, 3.465 V | 0.649 | 91.6 | 348.5 | 0.825 | 24.1 | 1.256 | 1.154 | 0.40 | 0.48 | 6.3 | 54.2 |
+| ss, 27 °C, 3.135 V | 0.673 | 91.5 | 347.8 | 0.677 | 31.1 | 1.041 | 1.061 | 0.53 | 0.41 | 5.1 | 50.8 |
+| ss, 27 °C, 3.3 V | 0.671 | 91.8 | 348.9 | 0.834 | 28.6 | 1.085 | 1.063 | 0.53 | 0.42 | 5.1 | 52.9 |
+| ss, 27 °C, 3.465 V | 0.668 | 92.0 | 349.6 | 0.992 | 37.7 | 1.277 | 1.146 | 0.52 | 0.48 | 5.1 | 54.2 |
+| ss, 125 °C, 3.135 V | 0.707 | 91.2 | 347.7 | 0.944 | 36.4 | 1.115 | 0.913 | 0.88 | 0.41 | 2.8 | 50.8 |
+| ss, 125 °C, 3.465 V | 0.704 | 92.0 | 350.8 | 1.257 | 51.3 | 1.412 | 1.171 | 0.87 | 0.48 | 2.8 | 54.2 |
 
-Both start-up flags are 1 at every point. The largest MOS pair over the ramps is VCC − Z, the VDS of XM4, while Z undershoots after VBIAS has overshot, and XQ10 reaches its largest VCE at the same moment (1.325 V at tt, 125 °C, 3.465 V). With XM7 at half its area and no XR12, the schematic reached 1.478 V on XQ10 there, which is why both were changed. VBIAS follows the threshold of the tail sources over temperature (50 to 59 mV), as it should.
+Both start-up flags are 1 at every point. The largest MOS pair over the ramps comes while Z undershoots after VBIAS has overshot, and XQ10 reaches its largest VCE at the same moment (1.240 V at tt, 125 °C, 3.465 V). With a smaller XM7 on VCC and no XR12, the schematic reached 1.478 V on XQ10 there, which is why XR12 was added and XM7 grown and moved to T1. VBIAS follows the threshold of the tail sources over temperature (50 to 59 mV), as it should.
 
-The power-up row with VBIAS held at 0 V (`biasref_powerup_mos`, `_vce`, `_restart`) gives at most 1.598 V on a MOS pair (VDS of the replica XM5 at ss, 125 °C, while XM5 is off and XQ8 holds D three small VBE below VCC), at most 1.180 V on XQ5 and XQ10, and VBIAS back at its operating point 300 ns after release (0.608 to 0.702 V) at every temperature.
+The power-up row with VBIAS held at 0 V (`biasref_powerup_mos`, `_vce`, `_restart`) gives at most 1.598 V on a MOS pair (VDS of the replica XM5 at ss, 125 °C, while XM5 is off and XQ8 holds D three small VBE below VCC), at most 1.196 V on XQ5 and XQ10, and VBIAS back at its operating point 300 ns after release (0.610 to 0.704 V) at every temperature.
+
+The power-down row (`biasref_powerdown_vbe`, VCC falling in 1 ns from a running state into the stated fanout) gives at most 0.846 V of reverse VBE, on the clamp XQ15 at ss, −40 °C, which is its own VBE across XQ1 reversed. Before the change of XM7 and without XQ15, the schematic gave 1.52 to 1.65 V on XQ10 and 1.16 to 1.24 V on XQ1 there.
 
 ## Clock coupling
 
 | Corner | Excursion at the far end (mV) | Excursion at the cell (mV) | CKL − CKN step at the far latch (V) |
 |---|---|---|---|
-| tt, 27 °C, 3.3 V | 6.45 | 2.24 | 0.670 |
-| ss, 125 °C, 3.135 V | 5.40 | 1.94 | 0.662 |
+| tt, 27 °C, 3.3 V | 6.44 | 2.27 | 0.670 |
+| ss, 125 °C, 3.135 V | 5.41 | 1.97 | 0.662 |
 
 Both miss the 5 mV of row `biasref_coupling`, which is listed in signoff/pending. At the clock crossing every tail's drain drops by about 140 mV, and each XM1 passes that step to VBIAS through its gate-to-drain capacitance. With the whole fanout on one edge the ratio of that capacitance to the rest of VBIAS sets the dip, so the dip is about the same for any number of latches, and nothing in the cell answers within it (6.8 mV everywhere on a track with no resistance, schematic run at tt). The decoupling that FILLCML_X1 will carry along the row is meant for this.
 
@@ -109,21 +114,21 @@ Reference devices at tt and 27 °C, from the operating point of the `biasref` ru
 
 | Device | VCE at 3.135 V | VCE at 3.3 V | VCE at 3.465 V | IB at 3.135 V (µA) | IB at 3.3 V (µA) | IB at 3.465 V (µA) |
 |---|---|---|---|---|---|---|
-| XQ1 | 0.752 | 0.752 | 0.752 | 0.0328 | 0.0330 | 0.0331 |
-| XQ2 | 0.752 | 0.752 | 0.752 | 0.0324 | 0.0327 | 0.0329 |
-| XQ3 | 0.891 | 1.051 | 1.213 | 0.0357 | 0.0354 | 0.0332 |
-| XQ4 | 1.217 | 1.216 | 1.216 | 0.0308 | 0.0312 | 0.0314 |
-| XQ5 | 0.691 | 0.850 | 1.012 | 0.1221 | 0.1225 | 0.1226 |
-| XQ6 | 0.826 | 0.830 | 0.833 | 0.3986 | 0.4416 | 0.4853 |
+| XQ1 | 0.752 | 0.752 | 0.752 | 0.0328 | 0.0330 | 0.0330 |
+| XQ2 | 0.751 | 0.752 | 0.752 | 0.0323 | 0.0327 | 0.0329 |
+| XQ3 | 0.892 | 1.051 | 1.212 | 0.0356 | 0.0353 | 0.0332 |
+| XQ4 | 1.236 | 1.235 | 1.235 | 0.0304 | 0.0308 | 0.0310 |
+| XQ5 | 0.672 | 0.831 | 0.992 | 0.1232 | 0.1237 | 0.1239 |
+| XQ6 | 0.826 | 0.830 | 0.833 | 0.3985 | 0.4415 | 0.4853 |
 | XQ7 | 0.823 | 0.827 | 0.830 | 0.3637 | 0.4055 | 0.4482 |
-| XQ8 | 1.168 | 0.990 | 0.813 | 0.1204 | 0.1235 | 0.1244 |
-| XQ9 | 0.789 | 0.789 | 0.788 | 0.1209 | 0.1191 | 0.1175 |
-| XQ10 | 0.641 | 0.824 | 1.007 | 0.1210 | 0.1193 | 0.1175 |
-| XQ11 | 0.759 | 0.765 | 0.772 | −7.6e−8 | −1.0e−7 | −1.2e−7 |
-| XQ12 | 0.768 | 0.920 | 1.075 | 0.0322 | 0.0326 | 0.0326 |
-| XQ13 | 0.751 | 0.752 | 0.752 | 0.0322 | 0.0326 | 0.0329 |
+| XQ8 | 1.175 | 0.997 | 0.820 | 0.1214 | 0.1247 | 0.1256 |
+| XQ9 | 0.790 | 0.789 | 0.789 | 0.1220 | 0.1204 | 0.1187 |
+| XQ10 | 0.627 | 0.811 | 0.993 | 0.1221 | 0.1205 | 0.1188 |
+| XQ11 | 0.758 | 0.765 | 0.771 | −6.9e−08 | −9.8e−08 | −1.1e−07 |
+| XQ12 | 0.770 | 0.921 | 1.076 | 0.0321 | 0.0325 | 0.0325 |
+| XQ13 | 0.751 | 0.752 | 0.752 | 0.0321 | 0.0325 | 0.0328 |
 
-XQ11 is off once the core runs, and its base current is junction leakage. Every other base current is positive, so no device runs into avalanche. The reference changes by 0.49 % from 3.135 to 3.465 V, against the 4 % of the review's design, and one CMLLAT_X1 tail copy on VBIAS with its drain held at 0.85 V carries 403.0, 397.5 and 392.4 µA. That copy moves by 2.6 % because VBIAS follows the replica's drain, which moves from 0.70 to 1.01 V with VCC, while the copy's drain is held. Over all points the largest settled VCE is 1.485 V on XQ8 at ss, −40 °C, 3.135 V (device-limit bench), whose base is driven by the diode stack, so its limit is 1.6 V.
+XQ11 is off once the core runs, and its base current is junction leakage. The clamp XQ15 is off too and is not printed. Every other base current is positive, so no device runs into avalanche. The reference changes by 0.52 % from 3.135 to 3.465 V, against the 4 % of the review's design, and one CMLLAT_X1 tail copy on VBIAS with its drain held at 0.85 V carries 406.5, 401.2 and 396.0 µA. That copy moves by 2.6 % because VBIAS follows the replica's drain, which moves from 0.70 to 1.01 V with VCC, while the copy's drain is held. Over all points the largest settled VCE is 1.491 V on XQ8 at ss, −40 °C, 3.135 V (device-limit bench), whose base is driven by the diode stack, so its limit is 1.6 V.
 
 ## Review R6
 
@@ -133,8 +138,8 @@ At ss with the wcs card, −40 °C, VCC 3.135 V and 10 mV of VEE drop (`tail_vds
 |---|---|
 | available VDS of the CMLLAT_X1 tail | 0.454 V |
 | drain voltage of the replica XM5 | 0.508 V |
-| tail copy at the replica's drain voltage | 339.6 µA |
-| tail copy at the available VDS | 335.2 µA |
+| tail copy at the replica's drain voltage | 342.5 µA |
+| tail copy at the available VDS | 338.0 µA |
 | current change | −1.30 % |
 | latch tail against four times the replica | −7.4 % |
 
@@ -142,7 +147,7 @@ The last figure includes the 10 mV that the drop takes off the tail's gate volta
 
 ## Hand comparison
 
-With the reference through twelve segments, iref = B / (12 R(segment)) and the swing reference 4 iref R(segment) is B/3. At tt, 27 °C and 3.3 V the bench prints B = 1.0550 V and a segment of 876.4 Ω, so B / 10 516 Ω = 100.32 µA. The schematic gave 100.30 µA from XQ5 (within 0.02 % at every point), and the extracted netlist gives 98.0 µA, 2.4 % lower, because the extraction adds the wiring of the reference chain, which the bench's own test segment does not have. The swing of CMLLAT_X1 at tt (343 mV in `latch_op`) shows the same 2 % against 350 mV. By sheet resistance a segment is 260 Ω/sq × 1.45 / 0.506 µm plus 70 Ω at each head, 885 Ω, against 876 Ω from the bench.
+With the reference through twelve segments, iref = B / (12 R(segment)) and the swing reference 4 iref R(segment) is B/3. At tt, 27 °C and 3.3 V the bench prints B = 1.0546 V and a segment of 876.4 Ω, so B / 10 516 Ω = 100.28 µA. The schematic gave 100.30 µA from XQ5 for B = 1.0550 V (within 0.02 % at every point), and the extracted netlist gives 98.98 µA, 1.3 % lower, because the extraction adds the wiring of the reference chain (the B track alone is 112 Ω), which the bench's own test segment does not have. By sheet resistance a segment is 260 Ω/sq × 1.45 / 0.506 µm plus 70 Ω at each head, 885 Ω, against 876 Ω from the bench.
 
 ## Not run
 

@@ -39,7 +39,7 @@ From `signoff run signoff/plesiosync.toml` in `.ci/run`, on the netlist extracte
 | latch_shift_vce_cold | 1.212 V at ss, −40 °C, 3.135 V, 10 mV of VEE drop | at most 1.6 V |
 | latch_shift_vce_hot | 1.055 V at ss, 125 °C, 3.465 V | at most 1.6 V |
 | latch_shift_vce_floor | 0.703 V at tt, 125 °C, 3.465 V | at least 0.4 V |
-| latch_swing_cold | 0.315 V at ss, −40 °C, 3.135 V, 10 mV of VEE drop | at least 0.143 V |
+| latch_swing_cold | 0.318 V at ss, −40 °C, 3.135 V, 10 mV of VEE drop | at least 0.143 V |
 | latch_ck_pin_current | 1.22 µA at ss | at most 3 µA |
 | latch_powerup_mos | 1.511 V at ss, 125 °C, 3.465 V | at most 1.65 V |
 | latch_powerup_state | 0.263 V at ss, 125 °C, 3.465 V | at least 0.1 V |
@@ -52,7 +52,7 @@ The follower currents over the same runs (`latch_op`, tt and ss at their own poi
 | XQ7, XQ8 (outputs) | 0.251 mA, ss, −40 °C, 3.135 V, output low | 0.380 mA, tt, 125 °C, 3.465 V, output high |
 | XQ9, XQ10 (clock shift) | 0.195 mA, ss, −40 °C, 3.135 V, CK side low | 0.410 mA, tt, 125 °C, 3.465 V, CK side high |
 
-The shift followers' pull-downs sit on L2, whose level moves by about 1 V across process, supply and temperature, so no one resistor keeps them inside 0.25 to 0.4 mA. This is listed in signoff/pending. The cell draws 1.66 mA from VCC at tt, and its swing there is 343 mV, 2 % under 350 mV, because the extracted reference chain of BIASREF_X1 carries 2.4 % more resistance than twelve load segments (doc/BIASREF_X1.md).
+The shift followers' pull-downs sit on L2, whose level moves by about 1 V across process, supply and temperature, so no one resistor keeps them inside 0.25 to 0.4 mA. This is listed in signoff/pending. The cell draws 1.67 mA from VCC at tt, and its swing there is 346 mV, 1 % under 350 mV, because the extracted reference chain of BIASREF_X1 carries 1.3 % more resistance than twelve load segments (doc/BIASREF_X1.md).
 
 By hand, the output high at tt is 2.469 V (bench) over XR7, 260 Ω/sq × 13.5 / 0.506 plus 70 Ω at each head, 7.08 kΩ, which gives 0.349 mA against 0.350 mA from the bench. The shift follower's settled VCE with CK high is VBE of the driver (0.3 mA) plus VBE of XQ9 (0.35 mA) less VBE of XQ11 (0.62 mA), 0.844 + 0.848 − 0.863 = 0.83 V from the card's 0.875 V at 1 mA and 27 °C, against 0.80 V from the bench.
 

@@ -16,7 +16,7 @@ A one-level switch (a buffer, the reset switch of CMLDFFR_X1, the converter's sw
 
 ## Bias
 
-VBIAS is referenced to VEE at BIASREF_X1, so VEE drop at a cell comes straight off its tails' gate voltage as well as off their drain headroom. The benches therefore put BIASREF_X1 on the undropped VEE and the cell under test on the dropped one. In CMLLAT_X1 the 10 mV of drop of the cold rows takes about 5 % off the tail current (swing 315 mV against 331 mV with the bias on the cell's own VEE, ss, −40 °C, 3.135 V).
+VBIAS is referenced to VEE at BIASREF_X1, so VEE drop at a cell comes straight off its tails' gate voltage as well as off their drain headroom. The benches therefore put BIASREF_X1 on the undropped VEE and the cell under test on the dropped one. In CMLLAT_X1 the 10 mV of drop of the cold rows takes about 4 % off the tail current (swing 318 mV against 331 mV with the bias on the cell's own VEE, ss, −40 °C, 3.135 V).
 
 A pMOS that feeds a node far below VCC would see the whole supply while that node is held low by the VBIAS line's capacitance during a fast ramp. In BIASREF_X1 every pMOS drain therefore sits on a node within about 1.4 V of VCC, and current reaches VBIAS through an npn13G2 emitter and an rppd.
 

@@ -186,14 +186,14 @@ Voltages are in V, the avalanche ratio has no unit.
 
 | Point (VCC) | VCE settled (V) | VCE current-fed (V) | VCB (V) | avalanche ratio | reverse VBE (V) | IC per emitter (mA) | MOS pair (V) |
 |---|---|---|---|---|---|---|---|
-| tt, −40 °C, 3.135 V | 1.439 | 0.906 | 1.280 | 0.00417 | -0.223 | 0.846 | 0.802 |
-| tt, −40 °C, 3.465 V | 1.436 | 1.038 | 1.284 | 0.00375 | -0.214 | 0.851 | 1.122 |
-| tt, 125 °C, 3.135 V | 1.148 | 0.778 | 1.129 | 0.00251 | -0.078 | 0.788 | 1.033 |
-| tt, 125 °C, 3.465 V | 1.149 | 1.065 | 1.143 | 0.0022 | -0.075 | 0.826 | 1.284 |
-| ss, −40 °C, 3.135 V | 1.485 | 0.914 | 1.287 | 0.0042 | -0.230 | 0.817 | 0.830 |
-| ss, −40 °C, 3.465 V | 1.449 | 0.986 | 1.294 | 0.00383 | -0.221 | 0.823 | 1.054 |
-| ss, 125 °C, 3.135 V | 1.166 | 0.788 | 1.141 | 0.0029 | -0.090 | 0.728 | 1.052 |
-| ss, 125 °C, 3.465 V | 1.166 | 1.000 | 1.155 | 0.00263 | -0.084 | 0.755 | 1.259 |
+| tt, −40 °C, 3.135 V | 1.436 | 0.906 | 1.280 | 0.00421 | 0.818 | 0.848 | 0.803 |
+| tt, −40 °C, 3.465 V | 1.433 | 1.019 | 1.287 | 0.00377 | 0.818 | 0.853 | 1.117 |
+| tt, 125 °C, 3.135 V | 1.146 | 0.778 | 1.133 | 0.00249 | 0.649 | 0.791 | 1.034 |
+| tt, 125 °C, 3.465 V | 1.146 | 1.052 | 1.146 | 0.0022 | 0.649 | 0.826 | 1.283 |
+| ss, −40 °C, 3.135 V | 1.491 | 0.914 | 1.287 | 0.00422 | 0.823 | 0.818 | 0.831 |
+| ss, −40 °C, 3.465 V | 1.446 | 0.968 | 1.297 | 0.00383 | 0.823 | 0.825 | 1.050 |
+| ss, 125 °C, 3.135 V | 1.164 | 0.788 | 1.144 | 0.00292 | 0.656 | 0.731 | 1.053 |
+| ss, 125 °C, 3.465 V | 1.164 | 0.987 | 1.158 | 0.00264 | 0.657 | 0.758 | 1.258 |
 
 ### Worst point of each figure
 
@@ -201,43 +201,42 @@ Voltages are in V, the avalanche ratio has no unit.
 
 | Figure | Worst | Limit | Device, quantity and time | Point |
 |---|---|---|---|---|
-| `vce_settled_max_v` | 1.452 | 1.6 V | VCE of CMLLAT_X1 XQ3 at 7.027 ns (settled, ck_low_hold_high), IC 0.355 mA | ss, −40 °C, 3.135 V |
+| `vce_settled_max_v` | 1.449 | 1.6 V | VCE of CMLLAT_X1 XQ3 at 7.018 ns (settled, ck_low_hold_high), IC 0.358 mA | ss, −40 °C, 3.135 V |
 | `vce_current_fed_max_v` | 0.923 | 1.4 V | VCE of CMLLAT_X1 XQ11 at 35.844 ns, base diode | ss, −40 °C, 3.465 V |
-| `vcb_max_v` | 1.294 | 3.8 V | VCB of CMLLAT_X1 XQ4 at 32.057 ns | ss, −40 °C, 3.465 V |
-| `reverse_ib_ratio_max` | 0.0042 | 0.1 | avalanche current of CMLLAT_X1 XQ2 at 33.605 ns, 1.048 µA at VCB 0.954 V, IC 0.650 mA and 1.2 K of self-heating, over 0.2495 mA of its pin driver | ss, −40 °C, 3.135 V |
-| `reverse_ib_terminal_ratio_max` | 0.406 | none | −IB of CMLLAT_X1 XQ5 at 33.978 ns, over 0.1977 mA of its follower driver | ss, −40 °C, 3.135 V |
-| `reverse_ib_held_ratio_max` | 0.00027 | none | −IB of CMLLAT_X1 XQ2 at 27.013 ns (crossing, ck_high_d_equal), over 0.2747 mA of its pin driver | tt, −40 °C, 3.135 V |
-| `vbe_reverse_max_v` | −0.075 | 1.0 V | VEB of CMLLAT_X1 XQ4 at 4.007 ns | tt, 125 °C, 3.465 V |
-| `ic_per_emitter_max_ma` | 0.851 | 3.0 mA | IC/Nx of CMLLAT_X1 XQ2 at 33.605 ns, Nx 1 | tt, −40 °C, 3.465 V |
+| `vcb_max_v` | 1.297 | 3.8 V | VCB of CMLLAT_X1 XQ4 at 32.058 ns | ss, −40 °C, 3.465 V |
+| `reverse_ib_ratio_max` | 0.00422 | 0.1 | avalanche current of CMLLAT_X1 XQ2 at 33.605 ns, 1.052 µA at VCB 0.955 V, IC 0.650 mA and 1.3 K of self-heating, over 0.2495 mA of its pin driver | ss, −40 °C, 3.135 V |
+| `reverse_ib_terminal_ratio_max` | 0.406 | none | −IB of CMLLAT_X1 XQ5 at 33.979 ns, over 0.1977 mA of its follower driver | ss, −40 °C, 3.135 V |
+| `reverse_ib_held_ratio_max` | 0.000266 | none | −IB of CMLLAT_X1 XQ2 at 27.013 ns (crossing, ck_high_d_equal), over 0.2747 mA of its pin driver | tt, −40 °C, 3.135 V |
+| `vbe_reverse_max_v` | −0.072 | 1.0 V | VEB of CMLLAT_X1 XQ4 at 4.007 ns | tt, 125 °C, 3.465 V |
+| `ic_per_emitter_max_ma` | 0.853 | 3.0 mA | IC/Nx of CMLLAT_X1 XQ2 at 33.605 ns, Nx 1 | tt, −40 °C, 3.465 V |
 | `mos_max_v` | 1.225 | 1.65 V | VDS of CMLLAT_X1 XM1 at 36.200 ns | tt, 125 °C, 3.465 V |
 
 #### BIASREF_X1
 
 | Figure | Worst | Limit | Device, quantity and time | Point |
 |---|---|---|---|---|
-| `vce_settled_max_v` | 1.485 | 1.6 V | VCE of BIASREF_X1 XQ8 at 7.027 ns (settled, ck_low_hold_high), IC 0.090 mA | ss, −40 °C, 3.135 V |
-| `vce_current_fed_max_v` | 1.065 | 1.4 V | VCE of BIASREF_X1 XQ10 at 36.114 ns, base current | tt, 125 °C, 3.465 V |
-| `vcb_max_v` | 0.634 | 3.8 V | VCB of BIASREF_X1 XQ8 at 28.214 ns | ss, −40 °C, 3.135 V |
-| `reverse_ib_ratio_max` | 9.48e−05 | 0.1 | avalanche current of BIASREF_X1 XQ8 at 28.251 ns, 0.02261 µA at VCB 0.634 V, IC 0.089 mA and 1.5 K of self-heating, over 0.2384 mA of its follower driver | ss, −40 °C, 3.135 V |
-| `reverse_ib_terminal_ratio_max` | 0.00321 | none | −IB of BIASREF_X1 XQ8 at 35.601 ns, over 0.2384 mA of its follower driver | ss, −40 °C, 3.135 V |
-| `reverse_ib_held_ratio_max` | 1.04e−06 | none | −IB of BIASREF_X1 XQ11 at 32.000 ns (crossing, ck_equal_d_high), over 0.0195 mA of its resistor driver | tt, −40 °C, 3.135 V |
-| `vbe_reverse_max_v` | −0.076 | 1.0 V | VEB of BIASREF_X1 XQ11 at 32.237 ns | tt, 125 °C, 3.465 V |
-| `ic_per_emitter_max_ma` | 0.402 | 3.0 mA | IC/Nx of BIASREF_X1 XQ6 at 33.216 ns, Nx 1 | tt, 125 °C, 3.465 V |
-| `mos_max_v` | 1.284 | 1.65 V | VDS of BIASREF_X1 XM5 at 36.357 ns | tt, 125 °C, 3.465 V |
-
+| `vce_settled_max_v` | 1.491 | 1.6 V | VCE of BIASREF_X1 XQ8 at 23.049 ns (settled, ck_low_hold_low_d_high), IC 0.091 mA | ss, −40 °C, 3.135 V |
+| `vce_current_fed_max_v` | 1.052 | 1.4 V | VCE of BIASREF_X1 XQ10 at 34.738 ns, base current | tt, 125 °C, 3.465 V |
+| `vcb_max_v` | 0.642 | 3.8 V | VCB of BIASREF_X1 XQ8 at 28.797 ns | ss, −40 °C, 3.135 V |
+| `reverse_ib_ratio_max` | 0.000102 | 0.1 | avalanche current of BIASREF_X1 XQ8 at 28.947 ns, 0.02443 µA at VCB 0.642 V, IC 0.090 mA and 1.5 K of self-heating, over 0.2384 mA of its follower driver | ss, −40 °C, 3.135 V |
+| `reverse_ib_terminal_ratio_max` | 0.00298 | none | −IB of BIASREF_X1 XQ8 at 36.350 ns, over 0.2384 mA of its follower driver | ss, −40 °C, 3.135 V |
+| `reverse_ib_held_ratio_max` | 4.95e−05 | none | −IB of BIASREF_X1 XQ11 at 31.942 ns (crossing, ck_equal_d_high), over 0.0181 mA of its resistor driver | ss, −40 °C, 3.465 V |
+| `vbe_reverse_max_v` | 0.823 | 1.0 V | VEB of BIASREF_X1 XQ15 at 34.721 ns | ss, −40 °C, 3.465 V |
+| `ic_per_emitter_max_ma` | 0.403 | 3.0 mA | IC/Nx of BIASREF_X1 XQ6 at 32.218 ns, Nx 1 | tt, 125 °C, 3.465 V |
+| `mos_max_v` | 1.283 | 1.65 V | VDS of BIASREF_X1 XM5 at 36.357 ns | tt, 125 °C, 3.465 V |
 
 ### Misses and margins
 
-Every figure meets its limit at all 16 points. `reverse_ib_ratio_max` is at most 4.2e-3 against its 0.1, in XQ2 of CMLLAT_X1 at ss, −40 °C, 3.135 V, where a D edge meets a falling CK edge (33.605 ns). The terminal IC there (0.686 mA, about twice the tail current) still holds the edge's charge current.
+Every figure meets its limit at all 16 points. `reverse_ib_ratio_max` is at most 4.2e-3 against its 0.1, in XQ2 of CMLLAT_X1 at ss, −40 °C, 3.135 V, where a D edge meets a falling CK edge (33.605 ns). The largest reverse VBE (0.823 V) is the clamp XQ15 of BIASREF_X1, which carries the forward VBE of XQ1 in reverse at every moment.
 
 The settled VCE exceeds 1.4 V, to which the architecture asks for the margin to be reported, at −40 °C in both cells:
 
 | Point | CMLLAT_X1 | BIASREF_X1 |
 |---|---|---|
-| ss, −40 °C, 3.135 V | 1.452 V (XQ3 at 0.355 mA) | 1.485 V (XQ8 at 0.090 mA) |
-| ss, −40 °C, 3.465 V | 1.448 V (XQ3 at 0.364 mA) | 1.348 V (XQ3) |
-| tt, −40 °C, 3.135 V | 1.439 V (XQ3 at 0.385 mA) | 1.406 V (XQ8) |
-| tt, −40 °C, 3.465 V | 1.436 V (XQ3 at 0.394 mA) | 1.381 V (XQ3) |
+| ss, −40 °C, 3.135 V | 1.449 V (XQ3) | 1.491 V (XQ8 at 0.091 mA) |
+| ss, −40 °C, 3.465 V | 1.446 V (XQ3) | 1.361 V (XQ4) |
+| tt, −40 °C, 3.135 V | 1.436 V (XQ3) | 1.412 V (XQ8) |
+| tt, −40 °C, 3.465 V | 1.433 V (XQ3) | 1.381 V (XQ3) |
 
 At 125 °C no settled VCE is above 1.17 V.
 
