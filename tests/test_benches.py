@@ -162,21 +162,25 @@ def test_pin_current_with_a_garbled_cell_gives_no_figure(tmp_path):
 
 # BIASREF_X1 POWER-UP
 
-def run_bias_powerup(tmp_path, cell=None, **params):
-    """The BIASREF_X1 power-up bench on a stand-in cell; params replace its .param values."""
-    cell = cell if cell is not None else (CASES / "powerup_bias_standin.spice").read_text()
+def run_bias_bench(tmp_path, bench, standin, cell=None, **params):
+    """A BIASREF_X1 bench on a stand-in cell; params replace the stand-in's .param values."""
+    cell = cell if cell is not None else (CASES / standin).read_text()
     for name, value in params.items():
         cell, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", cell, count=1)
         assert count == 1, f"the stand-in bias cell has no parameter {name}"
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "bias.spice").write_text(cell)
     shutil.copy(CASES / "bench_devices.spice", tmp_path)
-    deck = (ROOT / "benches" / "biasref_powerup.spice").read_text()
+    deck = (ROOT / "benches" / f"{bench}.spice").read_text()
     assert BIAS_INCLUDE in deck
     deck = deck.replace(BIAS_INCLUDE, ".include bench_devices.spice\n.include bias.spice")
     (tmp_path / "deck.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def run_bias_powerup(tmp_path, cell=None, **params):
+    return run_bias_bench(tmp_path, "biasref_powerup", "powerup_bias_standin.spice", cell, **params)
 
 
 def test_bias_powerup_reports_a_drain_just_past_the_limit(tmp_path):
@@ -218,20 +222,7 @@ def test_bias_powerup_with_a_garbled_cell_gives_no_figure(tmp_path):
 # BIASREF_X1 POWER-DOWN
 
 def run_bias_powerdown(tmp_path, cell=None, **params):
-    """The BIASREF_X1 power-down bench on a stand-in cell; params replace its .param values."""
-    cell = cell if cell is not None else (CASES / "powerdown_bias_standin.spice").read_text()
-    for name, value in params.items():
-        cell, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", cell, count=1)
-        assert count == 1, f"the stand-in bias cell has no parameter {name}"
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "bias.spice").write_text(cell)
-    shutil.copy(CASES / "bench_devices.spice", tmp_path)
-    deck = (ROOT / "benches" / "biasref_powerdown.spice").read_text()
-    assert BIAS_INCLUDE in deck
-    deck = deck.replace(BIAS_INCLUDE, ".include bench_devices.spice\n.include bias.spice")
-    (tmp_path / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return run_bias_bench(tmp_path, "biasref_powerdown", "powerdown_bias_standin.spice", cell, **params)
 
 
 def test_bias_powerdown_reports_a_reverse_vbe_just_past_the_limit(tmp_path):
