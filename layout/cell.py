@@ -14,7 +14,6 @@ NPN_PITCH = 6.3       # substrate rings of neighbours touch
 NPN_Y = 6.93          # ring clears the VBIAS track and the gate bars below
 ACTIV_Y = 1.03        # nMOS Activ bottom, so that the gate bar centres on VBIAS
 PMOS_Y = 11.6         # pMOS Activ bottom; its NWell clears the npn13G2 rings below and holds the ntap above
-PMOS_FINGER = 2.0
 NTAP_Y = (14.15, 14.5)
 ISLAND_TOP = 13.55    # an NWell on another net than VCC stays 1.8 um (NW.b1) from the next row's VCC NWell
 ROW_Y = {1: 11.2, 2: 12.55, 3: 2.3, 4: 0.95, 5: 4.95, 6: 6.3, 7: 7.65, 8: 9.0}
@@ -114,9 +113,7 @@ class CmlCell:
         inset = 0.42
         if not any(gate.x0 + inset + 0.15 <= x <= gate.x1 - inset - 0.15 for x in places):
             inset = 0.2   # a short bar of two narrow fingers: the metal reaches the first gate's centre
-        metal = Box(gate.x0 + inset, gate.cy - 0.13, gate.x1 - inset, gate.cy + 0.13)
-        canvas.cuts("Cont", Box(metal.x0 + 0.05, gate.cy - 0.08, metal.x1 - 0.05, gate.cy + 0.08), rule("Cnt_a"), rule("Cnt_b"))
-        router.add(1, "VBIAS", metal)
+        metal = self.contact_gate(mos, "VBIAS", inset)
         mos.gate_vias = []
         for x in places:
             if metal.x0 + 0.15 <= x <= metal.x1 - 0.15:
@@ -130,49 +127,47 @@ class CmlCell:
         mos.name = name
         return mos
 
-    def join_drains(self, mos, net, y):
-        """Drains joined on a Metal2 bar through a Via1 each."""
-        mos.drain_y = y
-        for strip in mos.drains:
-            self.canvas.via(1, strip.cx, y)
+    def join_drains(self, mos, net, y, strips=None, extra=()):
+        """Drains, or the given strips and extra Metal1 places, joined on a Metal2 bar through a Via1 each."""
+        strips = mos.drains if strips is None else strips
+        places = [strip.cx for strip in strips] + list(extra)
+        for strip in strips:
             self.router.keep(1, net, strip)
+        for place in places:
+            self.canvas.via(1, place, y)
         pad = 0.145
-        mos.drain_bar = self.router.add(2, net, Box(mos.drains[0].cx - pad, y - pad, mos.drains[-1].cx + pad, y + pad))
-        mos.drain_net = net
+        mos.drain_bar = self.router.add(2, net, Box(min(places) - pad, y - pad, max(places) + pad, y + pad))
+        mos.drain_y, mos.drain_net = y, net
+
+    def contact_gate(self, mos, net, inset):
+        """Metal1 along the gate bar, contacted, with inset left free at both ends."""
+        gate = mos.gate_bar
+        metal = Box(gate.x0 + inset, gate.cy - 0.13, gate.x1 - inset, gate.cy + 0.13)
+        self.canvas.cuts("Cont", Box(metal.x0 + 0.05, gate.cy - 0.08, metal.x1 - 0.05, gate.cy + 0.08),
+                         rule("Cnt_a"), rule("Cnt_b"))
+        self.router.add(1, net, metal)
+        mos.gate_metal = metal
+        return metal
 
     def pmos(self, name, drain_net, gate_net, finger, length, fingers, x, well="VCC"):
         """sg13_lv_pmos in the band under VCC with its sources on the well's net.
 
-        A drain on the well's net makes it a capacitor. A well other than VCC takes its strips up into the low ntap,
-        and its drains keep a Metal2 bar for the net's column.
+        A drain on the well's net makes it a capacitor. On an island other than VCC only a capacitor stands, and its
+        strips join the island's ntap on one Metal2 bar, which is the net's tap.
         """
         mos = devices.pmos(self.canvas, x, PMOS_Y, finger, length, fingers)
-        canvas, router = self.canvas, self.router
         if well == "VCC":
             tied = mos.strips if drain_net == "VCC" else mos.sources
             for strip in tied:
-                router.add(1, "VCC", Box(strip.x0, strip.y0, strip.x1, self.height))
-        elif drain_net == well:
-            # every strip and the island's ntap on one Metal2 bar
-            y = PMOS_Y + finger / 2
-            places = [strip.cx for strip in mos.strips] + [self.islands[well].cx]
-            for place in places:
-                canvas.via(1, place, y)
-            pad = 0.145
-            mos.drain_bar = router.add(2, well, Box(min(places) - pad, y - pad, max(places) + pad, y + pad))
-            mos.drain_y, mos.drain_net = y, well
-        else:
+                self.router.add(1, "VCC", Box(strip.x0, strip.y0, strip.x1, self.height))
+        elif drain_net != well:
             raise RoutingError(f"{name}: a pMOS on the {well} island must be a capacitor")
-        if drain_net != "VCC" and drain_net != well:
+        if well != "VCC":
+            self.join_drains(mos, well, PMOS_Y + finger / 2, mos.strips, [self.islands[well].cx])
+        elif drain_net != "VCC":
             self.join_drains(mos, drain_net, PMOS_Y + finger / 2)
         mos.drain_net, mos.gate_net, mos.name = drain_net, gate_net, name
-
-        # gate bar contacted along its length
-        gate = mos.gate_bar
-        metal = Box(gate.x0 + 0.1, gate.cy - 0.13, gate.x1 - 0.1, gate.cy + 0.13)
-        canvas.cuts("Cont", Box(metal.x0 + 0.05, gate.cy - 0.08, metal.x1 - 0.05, gate.cy + 0.08), rule("Cnt_a"), rule("Cnt_b"))
-        router.add(1, gate_net, metal)
-        mos.gate_metal = metal
+        self.contact_gate(mos, gate_net, 0.1)
         return mos
 
     def nwell(self, x0, x1, net="VCC"):

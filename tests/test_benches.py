@@ -1,43 +1,23 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-CELL_INCLUDE = ".include ../cells/CMLLAT_X1/CMLLAT_X1.spice"
-BIAS_INCLUDE = ".include ../cells/BIASREF_X1/BIASREF_X1.spice"
-FIGURE = re.compile(r"^(\w+)\s+=\s+([-+\d.eE]+)", re.M)
+from benches import limits
+from tests.benchrun import BIAS_INCLUDE, CASES, LATCH_INCLUDE, ROOT, renamed, run_deck, with_params
 
 
 def without_node(node, standin="latch_standin.spice"):
     """The stand-in latch with one inner node renamed everywhere, as if the netlist had lost it."""
-    return re.sub(rf"(?<=\s){node}(?=\s)", f"{node}_renamed", (CASES / standin).read_text())
+    return renamed((CASES / standin).read_text(), node)
 
 
 def run_bench(tmp_path, bench, cell=None, **params):
     """Run a bench on the stand-in devices and latch; params replace the stand-in latch's .param values."""
     cell = cell if cell is not None else (CASES / "latch_standin.spice").read_text()
-    for name, value in params.items():
-        cell, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", cell, count=1)
-        assert count == 1, f"the stand-in latch has no parameter {name}"
-    (tmp_path / "latch.spice").write_text(cell)
-    shutil.copy(CASES / "bench_devices.spice", tmp_path)
-
-    deck = (ROOT / "benches" / f"{bench}.spice").read_text()
-    assert CELL_INCLUDE in deck
-    for include in re.findall(r"^\.include (\S+)$", deck, re.M):
-        if (ROOT / "benches" / include).is_file():
-            shutil.copy(ROOT / "benches" / include, tmp_path)
-    deck = deck.replace(CELL_INCLUDE, ".include bench_devices.spice\n.include latch.spice")
-    if BIAS_INCLUDE in deck:
-        shutil.copy(CASES / "vbias_standin.spice", tmp_path)
-        deck = deck.replace(BIAS_INCLUDE, ".include vbias_standin.spice")
-    (tmp_path / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    cell, rest = with_params(cell, params)
+    assert not rest, f"the stand-in latch has no parameters {sorted(rest)}"
+    standins = {LATCH_INCLUDE: cell, BIAS_INCLUDE: (CASES / "vbias_standin.spice").read_text()}
+    return run_deck(tmp_path, bench, standins, required=[LATCH_INCLUDE])
 
 
 # POWER-UP
@@ -165,18 +145,9 @@ def test_pin_current_with_a_garbled_cell_gives_no_figure(tmp_path):
 def run_bias_bench(tmp_path, bench, standin, cell=None, **params):
     """A BIASREF_X1 bench on a stand-in cell; params replace the stand-in's .param values."""
     cell = cell if cell is not None else (CASES / standin).read_text()
-    for name, value in params.items():
-        cell, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", cell, count=1)
-        assert count == 1, f"the stand-in bias cell has no parameter {name}"
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "bias.spice").write_text(cell)
-    shutil.copy(CASES / "bench_devices.spice", tmp_path)
-    deck = (ROOT / "benches" / f"{bench}.spice").read_text()
-    assert BIAS_INCLUDE in deck
-    deck = deck.replace(BIAS_INCLUDE, ".include bench_devices.spice\n.include bias.spice")
-    (tmp_path / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    cell, rest = with_params(cell, params)
+    assert not rest, f"the stand-in bias cell has no parameters {sorted(rest)}"
+    return run_deck(tmp_path, bench, {BIAS_INCLUDE: cell}, required=[BIAS_INCLUDE])
 
 
 def run_bias_powerup(tmp_path, cell=None, **params):
@@ -208,7 +179,7 @@ def test_bias_powerup_takes_the_larger_vce_in_both_orders(tmp_path):
 
 
 def test_bias_powerup_without_a_probed_node_gives_no_figure(tmp_path):
-    cell = re.sub(r"(?<=\s)kd(?=\s)", "kd_renamed", (CASES / "powerup_bias_standin.spice").read_text())
+    cell = renamed((CASES / "powerup_bias_standin.spice").read_text(), "kd")
     figures = run_bias_powerup(tmp_path, cell=cell)
     assert "vce_current_fed_max_v" not in figures
     assert "mos_max_v" in figures
@@ -242,10 +213,49 @@ def test_bias_powerdown_takes_the_larger_device_in_both_orders(tmp_path):
 
 
 def test_bias_powerdown_without_a_probed_node_gives_no_figure(tmp_path):
-    cell = re.sub(r"(?<=\s)ke(?=\s)", "ke_renamed", (CASES / "powerdown_bias_standin.spice").read_text())
+    cell = renamed((CASES / "powerdown_bias_standin.spice").read_text(), "ke")
     assert "vbe_reverse_max_v" not in run_bias_powerdown(tmp_path, cell=cell)
 
 
 def test_bias_powerdown_with_a_garbled_cell_gives_no_figure(tmp_path):
     cell = (CASES / "powerdown_bias_standin.spice").read_text().replace(".ends", "")
     assert "vbe_reverse_max_v" not in run_bias_powerdown(tmp_path, cell=cell)
+
+
+# BIASREF_X1 DECKS AGAINST THE SCHEMATIC
+# The power and start-up decks of BIASREF_X1 name their node pairs by hand, so a changed device must change them.
+
+BIAS_PORTS = {"vcc": "vcc", "vee": "vee", "vbias": "vbias"}
+
+
+def bias_node(net):
+    return BIAS_PORTS.get(net, f"xdut.{net}")
+
+
+def deck_pairs(bench):
+    deck = (ROOT / "benches" / f"{bench}.spice").read_text()
+    return {frozenset(pair) for pair in re.findall(r"v\(([\w.]+)\)\s*-\s*v\(([\w.]+)\)", deck)}
+
+
+def bias_devices(model):
+    cell = limits.read_cells([ROOT / "cells" / "BIASREF_X1" / "BIASREF_X1.spice"])["biasref_x1"]
+    return [device for device in cell.devices if device.model in model]
+
+
+@pytest.mark.parametrize("bench", ["biasref", "biasref_powerup"])
+def test_bias_decks_judge_every_mos_terminal_pair(bench):
+    pairs = deck_pairs(bench)
+    missing = []
+    for device in bias_devices(limits.MOS):
+        drain, gate, source, body = (bias_node(net) for net in device.nets)
+        for first, second in ((gate, source), (gate, drain), (drain, source), (gate, body)):
+            if first != second and frozenset((first, second)) not in pairs:
+                missing.append(f"{device.name} {first} {second}")
+    assert not missing
+
+
+def test_bias_powerdown_judges_every_emitter_junction():
+    pairs = deck_pairs("biasref_powerdown")
+    missing = [device.name for device in bias_devices((limits.NPN,))
+               if frozenset((bias_node(device.nets[2]), bias_node(device.nets[1]))) not in pairs]
+    assert not missing

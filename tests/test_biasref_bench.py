@@ -1,15 +1,6 @@
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-BIAS_INCLUDE = ".include ../cells/BIASREF_X1/BIASREF_X1.spice"
-LATCH_INCLUDE = ".include ../cells/CMLLAT_X1/CMLLAT_X1.spice"
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)", re.M)
+from tests.benchrun import BIAS_INCLUDE, CASES, LATCH_INCLUDE, renamed, run_deck, with_params
 
 BIAS = (CASES / "biasref_standin.spice").read_text()
 LATCH = (CASES / "biasref_latch_standin.spice").read_text()
@@ -18,41 +9,12 @@ LATCH = (CASES / "biasref_latch_standin.spice").read_text()
 SEGMENT_OHM = 260 * 1.45 / 0.5
 
 
-def with_params(text, params):
-    """The stand-in text with the .param values that it holds replaced, and the params it does not hold."""
-    rest = {}
-    for name, value in params.items():
-        text, count = re.subn(rf"(?<=\s){name}=[^\s]+", f"{name}={value}", text, count=1)
-        if count == 0:
-            rest[name] = value
-    return text, rest
-
-
 def run_bench(tmp_path, bench, bias=BIAS, latch=LATCH, **params):
     """Run a bench on the stand-in devices and cells; params replace .param values of either stand-in."""
     bias, rest = with_params(bias, params)
     latch, rest = with_params(latch, rest)
     assert not rest, f"no stand-in has the parameters {sorted(rest)}"
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "bias.spice").write_text(bias)
-    (tmp_path / "latch.spice").write_text(latch)
-    shutil.copy(CASES / "bench_devices.spice", tmp_path)
-
-    deck = (ROOT / "benches" / f"{bench}.spice").read_text()
-    assert BIAS_INCLUDE in deck
-    for include in re.findall(r"^\.include (\S+)$", deck, re.M):
-        if (ROOT / "benches" / include).is_file():
-            shutil.copy(ROOT / "benches" / include, tmp_path)
-    deck = deck.replace(BIAS_INCLUDE, ".include bench_devices.spice\n.include bias.spice")
-    deck = deck.replace(LATCH_INCLUDE, ".include latch.spice")
-    (tmp_path / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-
-
-def renamed(text, node):
-    """The stand-in with one inner node renamed everywhere, as if the netlist had lost it."""
-    return re.sub(rf"(?<=\s){node}(?=\s)", f"{node}_renamed", text)
+    return run_deck(tmp_path, bench, {BIAS_INCLUDE: bias, LATCH_INCLUDE: latch}, required=[BIAS_INCLUDE])
 
 
 # OPERATING POINT
