@@ -9,7 +9,8 @@ XQ10 CC CKN CKLN VEE npn13G2 Nx=1
 XR12 CKLN VEE VEE rppd w=0.5e-6 l=9e-6 m=1 b=0
 
 * MASTER LATCH
-* Transparent while CK is low: its data pair hangs from CKLN.
+* Transparent while CK is low: its data pair hangs from CKLN. While R is asserted, MX and SX sit up to 2.25 swings
+* below VCC, so each output follower has its collector on an rppd that takes about 0.2 V off its VCE.
 XR1 VCC MX VEE rppd w=0.5e-6 l=1.45e-6 m=1 b=0
 XR2 VCC MXN VEE rppd w=0.5e-6 l=1.45e-6 m=1 b=0
 XQ1 MXN D MNA VEE npn13G2 Nx=1
@@ -19,9 +20,11 @@ XQ4 MX MQN MNB VEE npn13G2 Nx=1
 XQ5 MNA CKLN MTAIL VEE npn13G2 Nx=1
 XQ6 MNB CKL MTAIL VEE npn13G2 Nx=1
 XM1 MTAIL VBIAS VEE VEE sg13_lv_nmos w=16e-6 l=1e-6 ng=8 m=1
-XQ7 VCC MX MQ VEE npn13G2 Nx=1
+XR9 VCC MQC VEE rppd w=0.5e-6 l=0.95e-6 m=1 b=0
+XQ7 MQC MX MQ VEE npn13G2 Nx=1
 XR7 MQ VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
-XQ8 VCC MXN MQN VEE npn13G2 Nx=1
+XR10 VCC MQNC VEE rppd w=0.5e-6 l=0.95e-6 m=1 b=0
+XQ8 MQNC MXN MQN VEE npn13G2 Nx=1
 XR8 MQN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
 
 * SLAVE LATCH
@@ -35,22 +38,25 @@ XQ24 SX QN SNB VEE npn13G2 Nx=1
 XQ25 SNA CKL STAIL VEE npn13G2 Nx=1
 XQ26 SNB CKLN STAIL VEE npn13G2 Nx=1
 XM2 STAIL VBIAS VEE VEE sg13_lv_nmos w=16e-6 l=1e-6 ng=8 m=1
-XQ27 VCC SX Q VEE npn13G2 Nx=1
+XR29 VCC QC VEE rppd w=0.5e-6 l=0.95e-6 m=1 b=0
+XQ27 QC SX Q VEE npn13G2 Nx=1
 XR27 Q VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
-XQ28 VCC SXN QN VEE npn13G2 Nx=1
+XR30 VCC QNC VEE rppd w=0.5e-6 l=0.95e-6 m=1 b=0
+XQ28 QNC SXN QN VEE npn13G2 Nx=1
 XR28 QN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
 
 * RESET SWITCH
-* One-level switch at L1 on a cascode; R pulls the Q side (MX, SX) of both latches by twice a latch tail each.
-* The RN side's collectors share one load, so that its on device settles at 2 VBE less that drop.
+* One-level switch at L1 on a cascode. R pulls the Q side (MX, SX) of both latches by 1.25 latch tails each, which
+* outweighs a latch holding 1; the RN side's collectors share one load, so that its on device settles at 2 VBE less
+* that drop.
 XQ12 MX R RE VEE npn13G2 Nx=1
 XQ13 SX R RE VEE npn13G2 Nx=1
 XQ14 RC RN RE VEE npn13G2 Nx=1
 XQ15 RC RN RE VEE npn13G2 Nx=1
-XR13 VCC RC VEE rppd w=0.5e-6 l=2.2e-6 m=4 b=0
-XQ16 RE RB RS VEE npn13G2 Nx=4
+XR13 VCC RC VEE rppd w=0.5e-6 l=1.55e-6 m=2 b=0
+XQ16 RE RB RS VEE npn13G2 Nx=2
 XR16 VCC RB VEE rppd w=0.5e-6 l=27e-6 m=1 b=0
 XR17 RB VEE VEE rppd w=0.5e-6 l=27e-6 m=1 b=0
-XR15 RS RT VEE rppd w=0.5e-6 l=0.5e-6 m=4 b=0
-XM3 RT VBIAS VEE VEE sg13_lv_nmos w=64e-6 l=1e-6 ng=32 m=1
+XR15 RS RT VEE rppd w=0.5e-6 l=0.5e-6 m=2 b=0
+XM3 RT VBIAS VEE VEE sg13_lv_nmos w=40e-6 l=1e-6 ng=20 m=1
 .ends
