@@ -19,12 +19,12 @@ NPN = [
     ("Q7", "MQC", "MX", "MQ", 1, 41.35),
     ("Q8", "MQNC", "MXN", "MQN", 1, 47.65),
     ("Q12", "MX", "R", "RE", 1, 53.95),
-    ("Q14", "RC", "RN", "RE", 1, 60.25),
+    ("Q14", "RC1", "RN", "RE", 1, 60.25),
     ("Q11", "VCC", "VCC", "CC", 1, 66.55),
     ("Q9", "CC", "CK", "CKL", 1, 72.85),
     ("Q10", "CC", "CKN", "CKLN", 1, 79.15),
     ("Q16", "RE", "RB", "RS", 2, 85.45),
-    ("Q15", "RC", "RN", "RE", 1, 93.6),
+    ("Q15", "RC2", "RN", "RE", 1, 93.6),
     ("Q13", "SX", "R", "RE", 1, 99.9),
     ("Q21", "SXN", "MQ", "SNA", 1, 106.2),
     ("Q22", "SX", "MQN", "SNA", 1, 112.5),
@@ -47,7 +47,7 @@ MOS = [
 ]
 
 # rppd, 0.5 um wide: name, row, centre of the first pad, segment length, nets from left to right.
-# XR13 and XR15 are two segments in parallel on a shared middle pad.
+# XR15 is two segments in parallel on a shared middle pad.
 RPPD = [
     ("R11", 3, 25.9, 9.0, ["CKL", "VEE"]),
     ("R12", 4, 25.9, 9.0, ["VEE", "CKLN"]),
@@ -61,7 +61,8 @@ RPPD = [
     ("R9", 1, 41.35, 0.95, ["MQC", "VCC"]),
     ("R2", 2, 44.3, 1.45, ["MXN", "VCC"]),
     ("R10", 1, 47.65, 0.95, ["MQNC", "VCC"]),
-    ("R13", 2, 70.0, 1.55, ["VCC", "RC", "VCC"]),
+    ("R13", 2, 58.2, 1.55, ["RC1", "VCC"]),
+    ("R14", 2, 90.8, 1.55, ["RC2", "VCC"]),
     ("R16", 1, 89.8, 27.0, ["RB", "VCC"]),
     ("R3", 2, 134.6, 1.45, ["SX", "VCC"]),
     ("R4", 2, 140.6, 1.45, ["SXN", "VCC"]),
@@ -86,7 +87,7 @@ TRACKS = {
     "MX": 21, "SX": 21,
     "MXN": 22, "SXN": 22,
     "RE": 23,
-    "RC": 24,
+    "RC1": 24, "RC2": 24,
 }
 PIN_X = {"D": 5.76, "DN": 6.72, "R": 56.16, "RN": 57.12, "CK": 74.88, "CKN": 75.84, "Q": 146.4, "QN": 147.36}
 
