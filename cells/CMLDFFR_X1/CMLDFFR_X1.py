@@ -19,55 +19,53 @@ NPN = [
     ("Q7", "MQC", "MX", "MQ", 1, 41.35),
     ("Q8", "MQNC", "MXN", "MQN", 1, 47.65),
     ("Q12", "MX", "R", "RE", 1, 53.95),
-    ("Q14", "RC1", "RN", "RE", 1, 60.25),
+    ("Q14", "RC", "RN", "RE", 1, 60.25),
     ("Q11", "VCC", "VCC", "CC", 1, 66.55),
     ("Q9", "CC", "CK", "CKL", 1, 72.85),
     ("Q10", "CC", "CKN", "CKLN", 1, 79.15),
     ("Q16", "RE", "RB", "RS", 2, 85.45),
-    ("Q15", "RC2", "RN", "RE", 1, 93.6),
-    ("Q13", "SX", "R", "RE", 1, 99.9),
-    ("Q21", "SXN", "MQ", "SNA", 1, 106.2),
-    ("Q22", "SX", "MQN", "SNA", 1, 112.5),
-    ("Q25", "SNA", "CKL", "STAIL", 1, 118.8),
-    ("Q26", "SNB", "CKLN", "STAIL", 1, 125.1),
-    ("Q23", "SXN", "Q", "SNB", 1, 131.4),
-    ("Q24", "SX", "QN", "SNB", 1, 137.7),
-    ("Q27", "QC", "SX", "Q", 1, 144.0),
-    ("Q28", "QNC", "SXN", "QN", 1, 150.3),
+    ("Q13", "SX", "R", "RE", 1, 93.6),
+    ("Q21", "SXN", "MQ", "SNA", 1, 99.9),
+    ("Q22", "SX", "MQN", "SNA", 1, 106.2),
+    ("Q25", "SNA", "CKL", "STAIL", 1, 112.5),
+    ("Q26", "SNB", "CKLN", "STAIL", 1, 118.8),
+    ("Q23", "SXN", "Q", "SNB", 1, 125.1),
+    ("Q24", "SX", "QN", "SNB", 1, 131.4),
+    ("Q27", "QC", "SX", "Q", 1, 137.7),
+    ("Q28", "QNC", "SXN", "QN", 1, 144),
 ]
 
 # series-gate tails: the clock pair, its source, and where the drain rises between the gate vias
-TAILS = {"MTAIL": ("Q5", "Q6", "M1", 19.3), "STAIL": ("Q25", "Q26", "M2", 120.9)}
+TAILS = {"MTAIL": ("Q5", "Q6", "M1", 19.3), "STAIL": ("Q25", "Q26", "M2", 114.6)}
 
 # sg13_lv_nmos on VBIAS: name, drain net, total width, length, fingers, left edge of Activ
 MOS = [
     ("M1", "MTAIL", 16.0, 1.0, 8, 13.63),
     ("M3", "RT", 40.0, 1.0, 20, 52.5),
-    ("M2", "STAIL", 16.0, 1.0, 8, 118.6),
+    ("M2", "STAIL", 16.0, 1.0, 8, 112.3),
 ]
 
 # rppd, 0.5 um wide: name, row, centre of the first pad, segment length, nets from left to right.
-# XR15 is two segments in parallel on a shared middle pad.
+# XR13 and XR15 are two segments in parallel on a shared middle pad.
 RPPD = [
     ("R11", 3, 25.9, 9.0, ["CKL", "VEE"]),
     ("R12", 4, 25.9, 9.0, ["VEE", "CKLN"]),
     ("R7", 3, 36.6, 13.5, ["VEE", "MQ"]),
     ("R8", 4, 37.6, 13.5, ["MQN", "VEE"]),
     ("R15", 3, 82.44, 0.5, ["RT", "RS", "RT"]),
-    ("R17", 4, 89.8, 27.0, ["RB", "VEE"]),
-    ("R27", 3, 130.8, 13.5, ["Q", "VEE"]),
-    ("R28", 4, 131.8, 13.5, ["QN", "VEE"]),
+    ("R17", 4, 89.8, 19.5, ["RB", "VEE"]),
+    ("R27", 3, 124.5, 13.5, ["Q", "VEE"]),
+    ("R28", 4, 125.5, 13.5, ["QN", "VEE"]),
     ("R1", 2, 38.3, 1.45, ["MX", "VCC"]),
     ("R9", 1, 41.35, 0.95, ["MQC", "VCC"]),
     ("R2", 2, 44.3, 1.45, ["MXN", "VCC"]),
     ("R10", 1, 47.65, 0.95, ["MQNC", "VCC"]),
-    ("R13", 2, 58.2, 1.55, ["RC1", "VCC"]),
-    ("R14", 2, 90.8, 1.55, ["RC2", "VCC"]),
-    ("R16", 1, 89.8, 27.0, ["RB", "VCC"]),
-    ("R3", 2, 134.6, 1.45, ["SX", "VCC"]),
-    ("R4", 2, 140.6, 1.45, ["SXN", "VCC"]),
-    ("R29", 1, 144.0, 0.95, ["QC", "VCC"]),
-    ("R30", 1, 150.3, 0.95, ["QNC", "VCC"]),
+    ("R13", 2, 70.0, 1.55, ["VCC", "RC", "VCC"]),
+    ("R16", 1, 89.8, 19.5, ["RB", "VCC"]),
+    ("R3", 2, 128.3, 1.45, ["SX", "VCC"]),
+    ("R4", 2, 134.3, 1.45, ["SXN", "VCC"]),
+    ("R29", 1, 137.7, 0.95, ["QC", "VCC"]),
+    ("R30", 1, 144, 0.95, ["QNC", "VCC"]),
 ]
 
 # output followers: collector straight up into its load above
@@ -87,14 +85,14 @@ TRACKS = {
     "MX": 21, "SX": 21,
     "MXN": 22, "SXN": 22,
     "RE": 23,
-    "RC1": 24, "RC2": 24,
+    "RC": 24,
 }
-PIN_X = {"D": 5.76, "DN": 6.72, "R": 56.16, "RN": 57.12, "CK": 74.88, "CKN": 75.84, "Q": 146.4, "QN": 147.36}
+PIN_X = {"D": 5.76, "DN": 6.72, "R": 56.16, "RN": 57.12, "CK": 74.88, "CKN": 75.84, "Q": 140.16, "QN": 141.12}
 
 # the divider node RB on one Metal2 column right of the XQ16 emitters, from XR17 below to XR16 above
 RB_X = 89.8
 
-SITES = 321
+SITES = 308
 PORTS = ["D", "DN", "CK", "CKN", "R", "RN", "Q", "QN", "VCC", "VEE", "VBIAS"]
 PINS = {"D": ("INPUT", "SIGNAL"), "DN": ("INPUT", "SIGNAL"), "CK": ("INPUT", "CLOCK"), "CKN": ("INPUT", "CLOCK"),
         "R": ("INPUT", "SIGNAL"), "RN": ("INPUT", "SIGNAL"), "Q": ("OUTPUT", "SIGNAL"), "QN": ("OUTPUT", "SIGNAL"),
@@ -192,9 +190,9 @@ def draw():
         cell.vee_strap(x)
     cell.ptap(2.0, 11.0)
     cell.ptap(82.8, 88.8)
-    cell.ptap(146.8, 152.8)
+    cell.ptap(140.5, 146.5)
     cell.ntap(20.0, 24.0)
-    cell.ntap(121.0, 125.0)
+    cell.ntap(114.7, 118.7)
     return cell.finish(PORTS)
 
 

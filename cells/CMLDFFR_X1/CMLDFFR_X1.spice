@@ -47,17 +47,16 @@ XR28 QN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
 
 * RESET SWITCH
 * One-level switch at L1 on a cascode. R pulls the Q side (MX, SX) of both latches by 1.25 latch tails each, which
-* outweighs a latch holding 1. Each device of the RN side has its own load, so that it settles at 2 VBE less that
-* drop; with one shared load the two would be parallel, and the extraction would merge them under another name.
+* outweighs a latch holding 1. XQ14 carries the whole current while R is low, into the load XR13, so that it
+* settles at 2 VBE less that drop. It is one device because the extraction would give two devices in its place
+* new names.
 XQ12 MX R RE VEE npn13G2 Nx=1
 XQ13 SX R RE VEE npn13G2 Nx=1
-XQ14 RC1 RN RE VEE npn13G2 Nx=1
-XR13 VCC RC1 VEE rppd w=0.5e-6 l=1.55e-6 m=1 b=0
-XQ15 RC2 RN RE VEE npn13G2 Nx=1
-XR14 VCC RC2 VEE rppd w=0.5e-6 l=1.55e-6 m=1 b=0
+XQ14 RC RN RE VEE npn13G2 Nx=1
+XR13 VCC RC VEE rppd w=0.5e-6 l=1.55e-6 m=2 b=0
 XQ16 RE RB RS VEE npn13G2 Nx=2
-XR16 VCC RB VEE rppd w=0.5e-6 l=27e-6 m=1 b=0
-XR17 RB VEE VEE rppd w=0.5e-6 l=27e-6 m=1 b=0
+XR16 VCC RB VEE rppd w=0.5e-6 l=19.5e-6 m=1 b=0
+XR17 RB VEE VEE rppd w=0.5e-6 l=19.5e-6 m=1 b=0
 XR15 RS RT VEE rppd w=0.5e-6 l=0.5e-6 m=2 b=0
 XM3 RT VBIAS VEE VEE sg13_lv_nmos w=40e-6 l=1e-6 ng=20 m=1
 .ends
