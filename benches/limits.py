@@ -332,17 +332,25 @@ def resolve_roles(instance, cell, pins, roles, drivers, waves, settled):
                 raise BenchError(f"{cell.name} {device.name}: {driver_name!r} is no resistor on {base_net}")
             probes = [f"@q.{instance}.{fed.name.lower()}.qnpn13g2[ic]"
                       for fed in cell.devices if fed.model == NPN and fed.nets[0] == base_net]
-            if not probes and "bias" not in role:
+            if not probes and "bias" not in role and "bias_ua" not in role:
                 raise BenchError(f"{cell.name} {device.name}: {driver_name} feeds no collector")
         elif base == "diode" and collector != base_net:
             raise BenchError(f"{cell.name} {device.name} is listed as a diode, but its base is not its collector")
+        if "bias" in role and "bias_ua" in role:
+            raise BenchError(f"{cell.name} {device.name}: give a bias column or a least bias current, not both")
         if "bias" in role:
             probes = [str(role["bias"]).replace("{instance}", instance)]
-        elif base == "vbias":
+        elif base == "vbias" and "bias_ua" not in role:
             raise BenchError(f"{cell.name} {device.name}: a base on VBIAS needs the column of its bias current")
 
         bias = None
-        if base in DRIVEN:
+        if "bias_ua" in role:
+            # a driver whose current no column carries, such as a resistor divider, is given its least current
+            least = role["bias_ua"]
+            if isinstance(least, bool) or not isinstance(least, (int, float)) or not 0 < least < math.inf:
+                raise BenchError(f"{cell.name} {device.name}: bias_ua = {least!r} is no positive current")
+            bias = least * 1e-6
+        elif base in DRIVEN:
             columns = [waves(probe) for probe in probes]
             conducting = [total for total in (sum(abs(column[row]) for column in columns) for row in settled)
                           if total > CONDUCTING_A]

@@ -206,6 +206,17 @@ CELL_WITH_PULL_DOWN = CELL.replace(".ends", "XR2 Y VEE VEE rppd w=0.5e-6 l=2e-6 
 THROUGH_PULL_DOWN = 'XQ3 = {base = "resistor", driver = "XR2", bias = "@q.{instance}.xq2.qnpn13g2[ie]"}'
 
 
+def test_a_least_bias_current_in_the_role_table_is_the_bias(run_limits, tmp_path):
+    # a divider carries no column, so its least current stands for the bias of the base it drives
+    roles = ROLES.replace('XQ3 = {base = "follower", driver = "XQ2"}',
+                          'XQ3 = {base = "resistor", driver = "XR2", bias_ua = 150}')
+    figures, worst, code, error = run_limits(tmp_path, {"xdut.z": {4: 2.2 + vcb_for(0.101, 0.2e-3, 0.15e-3)}},
+                                             roles=roles, cell=CELL_WITH_PULL_DOWN)
+    assert code == 0, error
+    assert figures["reverse_ib_ratio_max"] == pytest.approx(0.101, rel=1e-5)
+    assert "over 0.1500 mA of its resistor driver" in worst["reverse_ib_ratio_max"]
+
+
 def test_a_resistor_that_feeds_no_collector_takes_its_bias_column(run_limits, tmp_path):
     roles = ROLES.replace('XQ3 = {base = "follower", driver = "XQ2"}', THROUGH_PULL_DOWN)
     figures, worst, code, error = run_limits(tmp_path, xq3_at(0.101), roles=roles, cell=CELL_WITH_PULL_DOWN)
@@ -289,6 +300,20 @@ BROKEN = {
     },
     "a missing thermal node column": {"drop": ("xdut.xq3.t",)},
     "no model file": {"card": False},
+    "a least bias current beside a bias column": {
+        "roles": ROLES.replace('XQ3 = {base = "follower", driver = "XQ2"}', THROUGH_PULL_DOWN[:-1] + ', bias_ua = 150}'),
+        "cell": CELL_WITH_PULL_DOWN,
+    },
+    "a least bias current of zero": {
+        "roles": ROLES.replace('XQ3 = {base = "follower", driver = "XQ2"}',
+                               'XQ3 = {base = "resistor", driver = "XR2", bias_ua = 0}'),
+        "cell": CELL_WITH_PULL_DOWN,
+    },
+    "a least bias current that is no number": {
+        "roles": ROLES.replace('XQ3 = {base = "follower", driver = "XQ2"}',
+                               'XQ3 = {base = "resistor", driver = "XR2", bias_ua = "150"}'),
+        "cell": CELL_WITH_PULL_DOWN,
+    },
     "a model file with a missing parameter": {"card": without_line(CARD, "+ avc2")},
     "a model parameter that does not parse": {"card": CARD.replace("+ avc1 = 2.40", "+ avc1 = '2.4*vbic_avc'")},
     "a model parameter set twice": {"card": CARD.replace("+ mc = 0.12", "+ mc = 0.12 mc = 0.2")},

@@ -1,6 +1,6 @@
 # Device-limit bench
 
-The `limits` bench holds every device of every library cell against the device limits of the architecture, in held states and over a toggle transient. `benches/limits.spice` drives the cells and writes their waveforms. `benches/limits.py` runs after each simulation as the bench's `post` script and reads those waveforms together with the cells' schematics, the role table `benches/device_roles.toml` and the npn13G2 card of the kit. It then prints the figures of the locked rows `limits.*` and two reported figures. The deck holds CMLLAT_X1 and BIASREF_X1, and BIASREF_X1 drives the VBIAS of CMLLAT_X1.
+The `limits` bench holds every device of every library cell against the device limits of the architecture, in held states and over a toggle transient. `benches/limits.spice` drives the cells and writes their waveforms. `benches/limits.py` runs after each simulation as the bench's `post` script and reads those waveforms together with the cells' schematics, the role table `benches/device_roles.toml` and the npn13G2 card of the kit. It then prints the figures of the locked rows `limits.*` and two reported figures. The deck holds CMLLAT_X1, CMLDFFR_X1 and BIASREF_X1. CMLLAT_X1 and CMLDFFR_X1 share the D and CK drivers, and BIASREF_X1 drives the VBIAS of both.
 
 The bench entry is:
 
@@ -13,9 +13,9 @@ post = "python3 benches/limits.py"
 
 ## Stimulus
 
-Every input of CMLLAT_X1 is driven as a library output would drive it. The driver is an npn13G2 follower pulled down by 13.5 µm of rppd, and its base sits at VCC or one swing (350 mV) below it. VBIAS comes from the instance XBIAS of BIASREF_X1, which signoff replaces by its extracted netlist like every other cell. VCC is the corner's `vdd`, and VDD is `vdd_cmos`, which no pin of either cell uses.
+Every input of CMLLAT_X1 and CMLDFFR_X1 is driven as a library output would drive it. The driver is an npn13G2 follower pulled down by 13.5 µm of rppd, and its base sits at VCC or one swing (350 mV) below it. VBIAS comes from the instance XBIAS of BIASREF_X1, which signoff replaces by its extracted netlist like every other cell. VCC is the corner's `vdd`, and VDD is `vdd_cmos`, which no pin of these cells uses.
 
-The run starts with eight held states of 4 ns each. Each window below is the last nanosecond of its state:
+The run starts with twelve held states of 4 ns each. Each window below is the last nanosecond of its state. The states are named for CMLLAT_X1; CMLDFFR_X1 takes D on each rising CK edge, so it holds Q high from 24 to 36 ns and low before that. R is low up to 36 ns.
 
 | Window | Kind | State |
 |---|---|---|
@@ -27,10 +27,14 @@ The run starts with eight held states of 4 ns each. Each window below is the las
 | 23 to 24 ns | settled | CK low, holding Q low, D high |
 | 27 to 28 ns | crossing | CK high, D equal to DN |
 | 31 to 32 ns | crossing | CK equal to CKN, D high |
+| 35 to 36 ns | settled | CK high, D high, CMLDFFR_X1 holding Q high |
+| 39 to 40 ns | settled | R high, CK high, D high |
+| 43 to 44 ns | settled | R high, CK low, D high: the open master's data pair against the reset current |
+| 47 to 48 ns | crossing | R equal to RN, CK low, D high: the reset switch splits its current |
 
 In a crossing state, one pair has equal inputs and each of its devices carries half of the tail current. This is the state that the transient rule of the architecture is written for, and its upper-pair VCE (1.77 V at −40 °C) is above the settled limit, so crossing windows are never used for the settled VCE.
 
-From 32.2 ns, CK runs at 4 GHz for 17 cycles. D changes every 370 ps with no relation to CK, so its edges walk across the CK phase in steps of 120 ps. One D edge falls exactly on a falling CK edge (33.965 ns), where the latch closes on a moving input. The transient ends at 36.5 ns with a largest step of 50 ps. A run with a 10 ps step gave the same figures within 0.1 mV (ss, −40 °C, 3.135 V, with the former ideal VBIAS fixture).
+From 48.2 ns, CK runs at 4 GHz for 17 cycles. D changes every 370 ps with no relation to CK, so its edges walk across the CK phase in steps of 120 ps. One D edge falls exactly on a falling CK edge (49.965 ns), where the latch closes on a moving input. R is asserted against the running clock at 49.4 ns, while CK is high, and released at 50.84 ns, on a rising CK edge, so CMLDFFR_X1 also sees a reset removal of zero. The transient ends at 52.5 ns with a largest step of 50 ps. A run with a 10 ps step gave the same figures within 0.1 mV (ss, −40 °C, 3.135 V, with the former ideal VBIAS fixture).
 
 A device that has just turned on is still heating 3 ns later, because the self-heating time constant of npn13G2 is about 10 ns in these runs. At the worst point, the VCE of XQ3 in CMLLAT_X1 falls by 0.3 mV across its window, so the settled VCE is overstated by a fraction of a millivolt.
 
@@ -135,7 +139,7 @@ Every npn13G2 of every cell has one row in `benches/device_roles.toml`:
 | `current` | a mirror or reference node | none |
 | `diode` | its own collector | none |
 
-A `bias` column in a row overrides the driver's probe for any role, and `{instance}` in it stands for the instance path. A `resistor` row whose resistor feeds no collector must have one. The bias current is one number per device and run. It is the smallest value of the probe, in the settled windows, that is above 10 µA. A follower conducts in every state, so its smallest current is the safe choice. A load carries either the tail's share or nothing, and it is the tail's share that sets the swing.
+A `bias` column in a row overrides the driver's probe for any role, and `{instance}` in it stands for the instance path. A `resistor` row whose resistor feeds no collector must have one, or else `bias_ua`, the least current of a driver that no column carries (a resistor divider), in µA. A row with both, or with a `bias_ua` that is not a positive number, fails the run. The bias current is one number per device and run. It is the smallest value of the probe, in the settled windows, that is above 10 µA. A follower conducts in every state, so its smallest current is the safe choice. A load carries either the tail's share or nothing, and it is the tail's share that sets the swing.
 
 The script checks each row against the schematic: a `pin` base must be on a pin, a `follower` must have its emitter on the base net, a `resistor` must touch the base net, and a `diode` must have its base on its collector.
 
@@ -153,6 +157,20 @@ The rows of BIASREF_X1 are:
 | XQ11 | SN, driven by XR11 from T1 | `resistor`, XR11 | emitter current of XQ13, which is the current of XR11 less the base current of XQ11 |
 
 XM1 to XM9 are judged on every terminal pair like any other MOS, the capacitors XM7, XM8 and XM9 included.
+
+The rows of CMLDFFR_X1 follow those of CMLLAT_X1 for both latches. The master's data-side clock device XQ5 hangs from CKLN and its hold-side XQ6 from CKL, so their followers are XQ10 and XQ9. The loads XR1 and XR3 of the Q side also carry the reset current of XQ12 and XQ13, which enters the bias of XQ7 and XQ27 with the collector currents on MX and SX.
+
+| Devices | Base on | Role | Bias current |
+|---|---|---|---|
+| XQ1, XQ2, XQ9, XQ10, XQ12 to XQ15 | D, DN, CK, CKN, R, RN | `pin` | the bench's follower |
+| XQ3, XQ4, XQ21, XQ22 | MQ, MQN | `follower`, XQ7 or XQ8 | emitter current of the follower |
+| XQ23, XQ24 | Q, QN | `follower`, XQ27 or XQ28 | emitter current of the follower |
+| XQ5, XQ26 and XQ6, XQ25 | CKLN and CKL | `follower`, XQ10 and XQ9 | emitter current of the follower |
+| XQ7, XQ8, XQ27, XQ28 | MX, MXN, SX, SXN | `resistor`, XR1 to XR4 | collector currents on the net |
+| XQ11 | its own collector | `diode` | none |
+| XQ16 | RB, the divider XR16 and XR17 | `resistor`, XR17 | `bias_ua = 90`, below the divider's 101 µA at ss, 125 °C, 3.135 V (`dffr_op`, copy of the divider outside the cell) |
+
+XM1, XM2 and XM3 are judged on every terminal pair.
 
 ## Checks that cannot run
 
@@ -177,6 +195,10 @@ The script takes the cells from `[library]` in `signoff/plesiosync.toml` and fai
 - a `[bench.drivers]` entry for every new deck net that feeds an input pin.
 
 The deck writes every node voltage and every npn13G2 current (`save nointernals alli`), so no probe has to be added.
+
+## Other decks
+
+The script judges any deck that writes `limits.dat` and `limits_windows.txt` the same way, with `--deck` naming it and `--schematic` naming the cells it holds. The power-up bench of CMLDFFR_X1 (`benches/dffr_powerup.spice`) is judged so, and its row `dffr_powerup_mos` reads `mos_max_v` over the whole ramp with VBIAS held at 0 V. Its settled windows are the two held states after VBIAS is up, with R asserted and after one captured edge, and its drivers are the followers of the limits bench under the same names.
 
 ## Results
 
