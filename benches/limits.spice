@@ -15,9 +15,10 @@ VDD VDD 0 {vdd_cmos}
 * VCC less the sum of two sources: the held states up to 48 ns, then the toggle pattern.
 * Settled states, 4 ns each: CK high and D high, CK low (hold high), D low in hold, CK high and D low,
 * CK low (hold low), D high in hold. Then two crossing states, in which one pair has equal inputs and splits its
-* current: the data pair with CK high, and the clock pair with D high. R is low up to 36 ns, so that CMLDFFR_X1
-* holds Q high from 32 to 36 ns with CK high; then, with D high, R is high with CK high and with CK low, and R and RN
-* are equal with CK low, which splits the reset switch.
+* current: the data pair with CK high, and the clock pair with D high. R is high for the first nanosecond, because
+* the master of CMLDFFR_X1 holds from the operating point and can rest there at its balance point. R is then low up
+* to 36 ns, so that CMLDFFR_X1 holds Q high from 32 to 36 ns with CK high; then, with D high, R is high with CK high
+* and with CK low, and R and RN are equal with CK low, which splits the reset switch.
 VDB VCC DB1 pwl(0 0 8n 0 8.05n {vswing} 20n {vswing} 20.05n 0 24n 0 24.05n {vswing / 2} 28n {vswing / 2} 28.05n 0)
 VDNB VCC DNB1 pwl(0 {vswing} 8n {vswing} 8.05n 0 20n 0 20.05n {vswing} 24n {vswing} 24.05n {vswing / 2}
 + 28n {vswing / 2} 28.05n {vswing})
@@ -25,8 +26,9 @@ VCKB VCC CKB1 pwl(0 0 4n 0 4.05n {vswing} 12n {vswing} 12.05n 0 16n 0 16.05n {vs
 + 28n 0 28.05n {vswing / 2} 32n {vswing / 2} 32.05n 0 40n 0 40.05n {vswing} 48n {vswing} 48.05n 0)
 VCKNB VCC CKNB1 pwl(0 {vswing} 4n {vswing} 4.05n 0 12n 0 12.05n {vswing} 16n {vswing} 16.05n 0 24n 0 24.05n {vswing}
 + 28n {vswing} 28.05n {vswing / 2} 32n {vswing / 2} 32.05n {vswing} 40n {vswing} 40.05n 0 48n 0 48.05n {vswing})
-VRB VCC RB1 pwl(0 {vswing} 36n {vswing} 36.05n 0 44n 0 44.05n {vswing / 2} 48n {vswing / 2} 48.05n {vswing})
-VRNB VCC RNB1 pwl(0 0 36n 0 36.05n {vswing} 44n {vswing} 44.05n {vswing / 2} 48n {vswing / 2} 48.05n 0)
+VRB VCC RB1 pwl(0 0 1n 0 1.05n {vswing} 36n {vswing} 36.05n 0 44n 0 44.05n {vswing / 2} 48n {vswing / 2} 48.05n {vswing})
+VRNB VCC RNB1 pwl(0 {vswing} 1n {vswing} 1.05n 0 36n 0 36.05n {vswing} 44n {vswing} 44.05n {vswing / 2} 48n {vswing / 2}
++ 48.05n 0)
 
 * Toggle: CK at 4 GHz from 48.2 ns, D every 370 ps from 48.1 ns, so D walks across the CK phase in steps of
 * 120 ps. The sixth D edge falls on the eighth falling CK edge (49.965 ns), where the latch closes on a moving input.

@@ -15,7 +15,7 @@ post = "python3 benches/limits.py"
 
 Every input of CMLLAT_X1 and CMLDFFR_X1 is driven as a library output would drive it. The driver is an npn13G2 follower pulled down by 13.5 µm of rppd, and its base sits at VCC or one swing (350 mV) below it. VBIAS comes from the instance XBIAS of BIASREF_X1, which signoff replaces by its extracted netlist like every other cell. VCC is the corner's `vdd`, and VDD is `vdd_cmos`, which no pin of these cells uses.
 
-The run starts with twelve held states of 4 ns each. Each window below is the last nanosecond of its state. The states are named for CMLLAT_X1; CMLDFFR_X1 takes D on each rising CK edge, so it holds Q high from 24 to 36 ns and low before that. R is low up to 36 ns.
+The run starts with twelve held states of 4 ns each. Each window below is the last nanosecond of its state. The states are named for CMLLAT_X1; CMLDFFR_X1 takes D on each rising CK edge, so it holds Q high from 24 to 36 ns and low before that. R is high for the first nanosecond, because the master holds from the operating point and can rest there at its balance point (a run at ss, −40 °C, 3.465 V did, with the hold pair at 1.77 V of VCE), and low from then up to 36 ns.
 
 | Window | Kind | State |
 |---|---|---|
