@@ -199,7 +199,7 @@ One reviewer was given the requirements and the plan's change for case 1, and si
      - A one-level switch with its inputs shifted to L2 settles its on device at VCE = 3 VBE − Vs, 2.14 V at tt and 2.31 V at ss and −40 °C.
      - high
      - One-level switches keep L1 inputs and stand on an npn13G2 cascode with its base on an rppd divider of VCC.
-     - Device-limit bench (``vce_settled``) on every cell with a one-level switch. No such cell is drawn yet, so the row is listed (``library:review:P1``).
+     - Device-limit bench (``vce_settled``) on CMLDFFR_X1, whose reset switch is the first one-level switch drawn. Over the 16 points of the rows, in the settled windows, the switch devices XQ12 to XQ14 reach at most 1.377 V, the cascode XQ16 0.68 to 0.99 V, and the source XM3 keeps 0.45 to 0.80 V of VDS (ss, −40 °C, 3.135 V to tt, 125 °C, 3.465 V). With VBIAS held at 0 V, ``dffr_powerup_mos`` gives at most 1.513 V (ss, 125 °C, 3.465 V). Figures from ``signoff run`` on commit 8f9c30c, the devices read from its ``limits.dat`` with a short script that is not kept.
    * - P2
      - A clock-shift follower pulled down by rppd with an rppd in its collector has a VCE that tracks L2, and no ratio keeps it out of saturation at 125 °C and under 1.6 V at −40 °C.
      - medium
