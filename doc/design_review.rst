@@ -306,3 +306,52 @@ One reviewer was given the requirements of BIASREF_X1 and the plan, with its sch
 With the change, ``biasref_powerdown_vbe`` gives at most 0.846 V of reverse VBE (the clamp XQ15 at ss, −40 °C, which is XQ1's own VBE reversed), XQ10 stays at 0.62 V or less in that run, and the start-up rows give XQ10 at most 1.240 V (run of ``.ci/run``).
 
 The reviewer found sound: start-up at 11 corner combinations, −40 to 125 °C, both supply ends, for ramps of 1 ns to 1 ms, supplies stalled at 1.0 to 2.8 V for 200 µs and dips to 0 to 2.8 V, and from forced off states; settled VCE at most 1.534 V (XQ8, ss with res bcs, −40 °C); VCB at most 1.71 V; a tail at the replica's drain within 0 to +2.2 % of four times the reference over corners, and 0.8 to 1.1 % σ of local mismatch against it.
+
+Review of CMLDFFR_X1
+--------------------
+
+One reviewer was given the requirement of CMLDFFR_X1, the plan and its review, and the schematic with its reset switch at 1.25 latch tails, two devices on the released side and collector rppd on the output followers. The reviewer worked with about 790 schematic-level ngspice runs: a 20-state bench at 12 corners (tt at −40, 27 and 125 °C, ss, ff, sf, fs and mixed corners with bcs and wcs passives, VCC 3.135 to 3.465 V), 700 Monte Carlo samples with fixed seeds, power-up and power-down runs, a reset against a 4 GHz clock at 13 phases, a sweep of the reset current and output-load runs. Before this review we had raised the reset current from one tail to 1.25, in the belief that a latch holding 1 rests at zero differential against exactly one tail. The reviewer showed that its hold loop folds at about 0.69 tails, and we went back to one tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - What we did
+     - Test or run
+   * - D1
+     - With R asserted, the Q-side loads XR1 and XR3 (0.5 µm rppd) carry the reset share and the latch's own tail, 0.89 mA (1.79 mA/µm) at tt and 1.96 mA/µm at worst, against 1.2 mA/µm.
+     - high
+     - The reset current is one tail, so a Q-side load carries 0.8 mA in reset, and all four loads are 1 × 3.15 µm rppd, the resistance of a 0.5 × 1.45 µm segment: 0.8 mA/µm.
+     - No bench judges rppd density yet (``library:row:limits_density``); the figure is the reset current over the drawn width.
+   * - D2
+     - The follower collector rppd (0.5 µm) peak at 1.16 to 1.32 mA/µm on edges unloaded and 2.05 mA/µm with 50 fF on Q (ff, bcs, 125 °C, 3.465 V); XR13 and XR15 settled at 1.08 to 1.10 mA/µm with 1.25 tails.
+     - medium
+     - XR13 and XR15 now carry two tails on two 0.5 µm segments, 0.8 mA/µm settled. The collector rppd stay 0.5 µm wide, because a 1 µm resistor in the row under them breaks the SalBlock and pSD spacing.
+     - Listed (``library:review:D2``).
+   * - D3
+     - In reset, the settled VCE of XQ7 and XQ27 crosses 1.6 V in 13 of 100 samples at ff, wcs, bcs, −40 °C, 3.135 V (at most 1.652 V) and 8 of 100 at ss, −40 °C, with 1.25 tails.
+     - high
+     - One tail of reset current. The reviewer's 100 samples at ff, wcs, bcs, −40 °C then gave none over 1.6 V (at most 1.548 V), with the reset winning in every sample.
+     - ``vce_settled`` of the limits bench, nominal, at 16 points (results below). No Monte Carlo row judges device limits, so the sample figures stand on the review (``library:review:D3``).
+   * - D4
+     - With R asserted, CK low and D high, the open master's collector pair settles at 70 to 90 mV with 1.25 tails, below V_dig, and near zero with one tail. It does no harm, since the slave holds in that phase and the master falls to 0 when CK rises.
+     - low
+     - Described in doc/CMLDFFR_X1.md. The swing bench, when built, must exempt this pair in this state and say so.
+     - Listed (``library:review:D4``) with the swing bench.
+   * - D5
+     - The output followers settle at VCE 0.499 V with the output high, falling to 0.40 V on edges unloaded and 0.29 V with 50 fF (ff, bcs, 125 °C, 3.465 V), at the bottom of the card's range; the collector rppd cost 1.3 to 1.9 ps of CK to Q at 50 fF.
+     - low
+     - ``dffr_follower_vce_floor`` reports the settled floor at the CI points. No datasheet states a largest load on Q yet.
+     - Listed (``library:review:D5``).
+   * - D6
+     - With one device on the released side (the version after the review started), XQ14 carries up to 1.30 mA and settles at 1.392 V at ss, wcs, bcs, −40 °C, 8 mV under the reported 1.4 V margin, and the switch has an 18 mV input offset.
+     - low
+     - With one tail XQ14 carries 0.8 mA, and XR13 is 1.96 µm long for the same drop.
+     - Limits bench: XQ14 at most 1.378 V settled at ss, −40 °C (runs below).
+
+The reviewer found sound: logic in 20 held states at all 12 corners, with 337 to 356 mV on Q, MQ, MX and SX and 330 to 336 mV on the shifted clock; a reset against a latch holding 1 in 600 of 600 samples; a reset against a running 4 GHz clock at 13 phases, with Q − QN at or below −598 mV from 60 ps after assertion and no glitch (−515 mV with one tail); R to Q in 16 to 22 ps and CK to Q in 14 to 21 ps unloaded; hold and data pairs at most 1.457 V of settled VCE, the cascode at 0.68 to 1.01 V, the shift followers at most 1.21 V; VCB at most 1.74 V and reverse VBE at most 0.35 V in operation; power-up with VBIAS held at 0 V at most 1.510 V on any MOS pair; power-down with VCC falling in 1 ns at most 0.923 V of reverse VBE (XQ16, ss, 125 °C); supply current 3.71 to 3.83 mA at tt and at most 4.56 mA (ff, 125 °C, 3.465 V); CK pin current 0.46 µA. It also saw Q − QN of CMLLAT_X1 itself dip from 348 mV to 191 mV for a few picoseconds after each edge of a 4 GHz clock with D held, below V_dig at 125 °C; CMLDFFR_X1 inherits this.
+
+The reviewer did not run the extracted netlist, the cold row with 10 mV of VEE drop, setup, hold, aperture or τ, chains of flops, or Monte Carlo at ss and 125 °C.

@@ -199,9 +199,8 @@ class CmlCell:
     def ring_strip_top(self):
         return self.ring_strip_y() + self.device.ring_bar
 
-    def rppd_chain(self, row, x, length, nets):
+    def rppd_chain(self, row, x, length, nets, width=0.5):
         """Segments in series along a row; x is the centre of the first pad."""
-        width = 0.5
         head = rule("Rppd_c") + rule("Cnt_a") + rule("Cnt_d")
         pad_offset = head - rule("Cnt_d") - rule("Cnt_a") / 2
         pads, start = [], x + pad_offset

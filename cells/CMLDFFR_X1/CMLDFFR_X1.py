@@ -41,11 +41,11 @@ TAILS = {"MTAIL": ("Q5", "Q6", "M1", 19.3), "STAIL": ("Q25", "Q26", "M2", 114.6)
 # sg13_lv_nmos on VBIAS: name, drain net, total width, length, fingers, left edge of Activ
 MOS = [
     ("M1", "MTAIL", 16.0, 1.0, 8, 13.63),
-    ("M3", "RT", 40.0, 1.0, 20, 52.5),
+    ("M3", "RT", 32.0, 1.0, 16, 52.5),
     ("M2", "STAIL", 16.0, 1.0, 8, 112.3),
 ]
 
-# rppd, 0.5 um wide: name, row, centre of the first pad, segment length, nets from left to right.
+# rppd: name, row, centre of the first pad, segment length, nets from left to right, width.
 # XR13 and XR15 are two segments in parallel on a shared middle pad.
 RPPD = [
     ("R11", 3, 25.9, 9.0, ["CKL", "VEE"]),
@@ -56,14 +56,14 @@ RPPD = [
     ("R17", 4, 89.8, 19.5, ["RB", "VEE"]),
     ("R27", 3, 124.5, 13.5, ["Q", "VEE"]),
     ("R28", 4, 125.5, 13.5, ["QN", "VEE"]),
-    ("R1", 2, 38.3, 1.45, ["MX", "VCC"]),
+    ("R1", 2, 38.3, 3.15, ["MX", "VCC"], 1.0),
     ("R9", 1, 41.35, 0.95, ["MQC", "VCC"]),
-    ("R2", 2, 44.3, 1.45, ["MXN", "VCC"]),
+    ("R2", 2, 44.9, 3.15, ["MXN", "VCC"], 1.0),
     ("R10", 1, 47.65, 0.95, ["MQNC", "VCC"]),
-    ("R13", 2, 70.0, 1.55, ["VCC", "RC", "VCC"]),
+    ("R13", 2, 70.0, 1.96, ["VCC", "RC", "VCC"]),
     ("R16", 1, 89.8, 19.5, ["RB", "VCC"]),
-    ("R3", 2, 128.3, 1.45, ["SX", "VCC"]),
-    ("R4", 2, 134.3, 1.45, ["SXN", "VCC"]),
+    ("R3", 2, 128.3, 3.15, ["SX", "VCC"], 1.0),
+    ("R4", 2, 134.3, 3.15, ["SXN", "VCC"], 1.0),
     ("R29", 1, 137.7, 0.95, ["QC", "VCC"]),
     ("R30", 1, 144, 0.95, ["QNC", "VCC"]),
 ]
@@ -105,7 +105,7 @@ def draw():
     for index, (name, collector, base, emitter, count, x) in enumerate(NPN):
         npn[name] = cell.npn(index, name, collector, base, emitter, count=count, x=x)
     mos = {name: cell.mos(name, drain, width / fingers, length, fingers, x) for name, drain, width, length, fingers, x in MOS}
-    chains = {name: cell.rppd_chain(row, x, length, nets) for name, row, x, length, nets in RPPD}
+    chains = {name: cell.rppd_chain(*place) for name, *place in RPPD}
     route = cell.router
     taps = {net: [] for net in TRACKS}
 

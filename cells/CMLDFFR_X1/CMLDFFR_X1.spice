@@ -9,10 +9,11 @@ XQ10 CC CKN CKLN VEE npn13G2 Nx=1
 XR12 CKLN VEE VEE rppd w=0.5e-6 l=9e-6 m=1 b=0
 
 * MASTER LATCH
-* Transparent while CK is low: its data pair hangs from CKLN. While R is asserted, MX and SX sit up to 2.25 swings
-* below VCC, so each output follower has its collector on an rppd that takes about 0.2 V off its VCE.
-XR1 VCC MX VEE rppd w=0.5e-6 l=1.45e-6 m=1 b=0
-XR2 VCC MXN VEE rppd w=0.5e-6 l=1.45e-6 m=1 b=0
+* Transparent while CK is low: its data pair hangs from CKLN. While R is asserted, MX and SX sit up to two swings
+* below VCC, so each output follower has its collector on an rppd that takes 0.1 to 0.2 V off its VCE, and the
+* loads are 1 um wide for the 0.8 mA they then carry.
+XR1 VCC MX VEE rppd w=1e-6 l=3.15e-6 m=1 b=0
+XR2 VCC MXN VEE rppd w=1e-6 l=3.15e-6 m=1 b=0
 XQ1 MXN D MNA VEE npn13G2 Nx=1
 XQ2 MX DN MNA VEE npn13G2 Nx=1
 XQ3 MXN MQ MNB VEE npn13G2 Nx=1
@@ -29,8 +30,8 @@ XR8 MQN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
 
 * SLAVE LATCH
 * Transparent while CK is high.
-XR3 VCC SX VEE rppd w=0.5e-6 l=1.45e-6 m=1 b=0
-XR4 VCC SXN VEE rppd w=0.5e-6 l=1.45e-6 m=1 b=0
+XR3 VCC SX VEE rppd w=1e-6 l=3.15e-6 m=1 b=0
+XR4 VCC SXN VEE rppd w=1e-6 l=3.15e-6 m=1 b=0
 XQ21 SXN MQ SNA VEE npn13G2 Nx=1
 XQ22 SX MQN SNA VEE npn13G2 Nx=1
 XQ23 SXN Q SNB VEE npn13G2 Nx=1
@@ -46,17 +47,17 @@ XQ28 QNC SXN QN VEE npn13G2 Nx=1
 XR28 QN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
 
 * RESET SWITCH
-* One-level switch at L1 on a cascode. R pulls the Q side (MX, SX) of both latches by 1.25 latch tails each, which
-* outweighs a latch holding 1. XQ14 carries the whole current while R is low, into the load XR13, so that it
-* settles at 2 VBE less that drop. It is one device because the extraction would give two devices in its place
-* new names.
+* One-level switch at L1 on a cascode. R pulls the Q side (MX, SX) of both latches by one latch tail each; a latch
+* holding 1 loses its state above about 0.7 tails, where its hold loop folds. XQ14 carries the whole current while
+* R is low, into the load XR13, so that it settles at 2 VBE less that drop. It is one device because the extraction
+* would give two devices in its place new names.
 XQ12 MX R RE VEE npn13G2 Nx=1
 XQ13 SX R RE VEE npn13G2 Nx=1
 XQ14 RC RN RE VEE npn13G2 Nx=1
-XR13 VCC RC VEE rppd w=0.5e-6 l=1.55e-6 m=2 b=0
+XR13 VCC RC VEE rppd w=0.5e-6 l=1.96e-6 m=2 b=0
 XQ16 RE RB RS VEE npn13G2 Nx=2
 XR16 VCC RB VEE rppd w=0.5e-6 l=19.5e-6 m=1 b=0
 XR17 RB VEE VEE rppd w=0.5e-6 l=19.5e-6 m=1 b=0
 XR15 RS RT VEE rppd w=0.5e-6 l=0.5e-6 m=2 b=0
-XM3 RT VBIAS VEE VEE sg13_lv_nmos w=40e-6 l=1e-6 ng=20 m=1
+XM3 RT VBIAS VEE VEE sg13_lv_nmos w=32e-6 l=1e-6 ng=16 m=1
 .ends
