@@ -199,7 +199,7 @@ One reviewer was given the requirements and the plan's change for case 1, and si
      - A one-level switch with its inputs shifted to L2 settles its on device at VCE = 3 VBE − Vs, 2.14 V at tt and 2.31 V at ss and −40 °C.
      - high
      - One-level switches keep L1 inputs and stand on an npn13G2 cascode with its base on an rppd divider of VCC.
-     - Device-limit bench (``vce_settled``) on CMLDFFR_X1, whose reset switch is the first one-level switch drawn. Over the 16 points of the rows, in the settled windows, the switch devices XQ12 to XQ14 reach at most 1.377 V, the cascode XQ16 0.68 to 0.99 V, and the source XM3 keeps 0.45 to 0.80 V of VDS (ss, −40 °C, 3.135 V to tt, 125 °C, 3.465 V). With VBIAS held at 0 V, ``dffr_powerup_mos`` gives at most 1.513 V (ss, 125 °C, 3.465 V). Figures from ``signoff run`` on commit 8f9c30c, the devices read from its ``limits.dat`` with a short script that is not kept.
+     - Device-limit bench (``vce_settled``) on CMLDFFR_X1, whose reset switch is the first one-level switch drawn. Over the 16 points of the rows, in the settled windows, the switch devices XQ12 to XQ14 reach at most 1.443 V, the cascode XQ16 0.68 to 0.99 V, and the source XM3 keeps 0.51 to 0.83 V of VDS (ss, −40 °C, 3.135 V to tt, 125 °C, 3.465 V). With VBIAS held at 0 V, ``dffr_powerup_mos`` gives at most 1.513 V (ss, 125 °C, 3.465 V). Figures from ``signoff run`` on commit b956c45, the devices read from its ``limits.dat`` with a short script that is not kept.
    * - P2
      - A clock-shift follower pulled down by rppd with an rppd in its collector has a VCE that tracks L2, and no ratio keeps it out of saturation at 125 °C and under 1.6 V at −40 °C.
      - medium
@@ -355,3 +355,8 @@ One reviewer was given the requirement of CMLDFFR_X1, the plan and its review, a
 The reviewer found sound: logic in 20 held states at all 12 corners, with 337 to 356 mV on Q, MQ, MX and SX and 330 to 336 mV on the shifted clock; a reset against a latch holding 1 in 600 of 600 samples; a reset against a running 4 GHz clock at 13 phases, with Q − QN at or below −598 mV from 60 ps after assertion and no glitch (−515 mV with one tail); R to Q in 16 to 22 ps and CK to Q in 14 to 21 ps unloaded; hold and data pairs at most 1.457 V of settled VCE, the cascode at 0.68 to 1.01 V, the shift followers at most 1.21 V; VCB at most 1.74 V and reverse VBE at most 0.35 V in operation; power-up with VBIAS held at 0 V at most 1.510 V on any MOS pair; power-down with VCC falling in 1 ns at most 0.923 V of reverse VBE (XQ16, ss, 125 °C); supply current 3.71 to 3.83 mA at tt and at most 4.56 mA (ff, 125 °C, 3.465 V); CK pin current 0.46 µA. It also saw Q − QN of CMLLAT_X1 itself dip from 348 mV to 191 mV for a few picoseconds after each edge of a 4 GHz clock with D held, below V_dig at 125 °C; CMLDFFR_X1 inherits this.
 
 The reviewer did not run the extracted netlist, the cold row with 10 mV of VEE drop, setup, hold, aperture or τ, chains of flops, or Monte Carlo at ss and 125 °C.
+
+CMLDFFR_X1 results
+~~~~~~~~~~~~~~~~~~
+
+From ``signoff run`` on commit b956c45, extracted with ``parasitics = "rc"``, 16 points of the limits rows. In the settled windows, the output followers XQ7 and XQ27 reach at most 1.428 V with R asserted (ss, −40 °C, 3.135 V), the released-side XQ14 1.378 V and XQ12 1.443 V (R asserted, CK low, D high), and the cell's largest settled VCE is 1.448 V on the hold pair. The largest settled VCE of the whole bench, 1.497 V, is BIASREF_X1's XQ8. The other rows of the cell are in doc/CMLDFFR_X1.md.

@@ -42,3 +42,36 @@ With R asserted, CK low and D high, the open master's data pair and the reset cu
 | XR13 | rppd 2 × (0.5 × 1.96 µm) in parallel | load of the released reset side |
 | XR15 | rppd 2 × (0.5 × 0.5 µm) in parallel | series rppd of the reset tail |
 | XR16, XR17 | rppd 0.5 × 19.5 µm | cascode base divider, about 0.16 mA |
+
+## Layout
+
+The cell is 147.84 µm by 15.12 µm (308 sites of CMLSite), 2235.3 µm². Its 23 npn13G2 stand in one row with their substrate rings touching: the master (XQ1, XQ2, XQ5, XQ6, XQ3, XQ4, XQ7, XQ8), the reset devices XQ12 and XQ14, the clock shift (XQ11, XQ9, XQ10), the cascode XQ16 (Nx = 2), XQ13, and the slave in the master's order. XM1 and XM2 stand on the VEE rail under their clock pairs, and XM3 under the reset devices, with XR15 between the cascode's emitter and the drain bar of XM3. The loads and the followers' collector rppd lie under the VCC rail, the pull-downs and the divider's lower half over VEE. The divider node RB is one Metal2 column from XR17 through the base of XQ16 to XR16.
+
+| Pins | x of the Metal2 stripes (µm) |
+|---|---|
+| D, DN | 5.76, 6.72 |
+| R, RN | 56.16, 57.12 |
+| CK, CKN | 74.88, 75.84 |
+| Q, QN | 140.16, 141.12 |
+
+The width is set by the one row of npn13G2. The bands above and below it still have room, so a second device row would make the cell narrower. The kit's sg13g2_dfrbp_1, a CMOS flip-flop with reset on the 1.2 V rails, is 52.6 µm².
+
+## Results
+
+From `signoff run signoff/plesiosync.toml` on the build of commit b956c45, on the netlist extracted with `parasitics = "rc"` and VBIAS from BIASREF_X1 on the undropped VEE. The rows of `dffr_op` run at tt and ss, the functional ones also at −40, 27 and 125 °C with VCC at 3.135 and 3.465 V. Each row's worst point is given.
+
+| Row | Figure | Limit |
+|---|---|---|
+| dffr_reset | −0.660 V at tt, −40 °C, 3.135 V | at most −0.3 V |
+| dffr_capture_one | 0.332 V at tt, −40 °C, 3.135 V | at least 0.3 V |
+| dffr_capture_zero | −0.328 V at tt, −40 °C, 3.135 V | at most −0.3 V |
+| dffr_swing_cold | 0.313 V at ss, −40 °C, 3.135 V, 10 mV of VEE drop | at least 0.143 V |
+| dffr_supply_current | 3.625 mA at tt | at most 5 mA |
+| dffr_ck_pin_current | 1.22 µA at ss | at most 3 µA |
+| dffr_powerup_mos | 1.513 V at ss, 125 °C, 3.465 V | at most 1.65 V |
+| dffr_powerup_reset | −0.523 V at ss, 125 °C, 3.465 V | at most −0.1 V |
+| dffr_powerup_capture | 0.266 V at ss, 125 °C, 3.465 V | at least 0.1 V |
+
+`dffr_reset` takes the largest Q − QN at four moments with R asserted: in both CK phases of a running clock, against a held 1 with CK low and D high 650 ps after R rises, and once CK has risen again. The device-limit bench holds the cell in two reset states and a split reset switch, and asserts R against a 4 GHz clock and releases it on a rising CK edge (doc/limits.md). The logic check passes through every input vector and state at tt and ss.
+
+By hand, the supply current at tt is the sum of the two latch tails and the reset tail (0.397 mA each from the CMLLAT_X1 bench, four tails, 1.59 mA), the four output followers (Q high and low, 2.47 V and 2.12 V over 7.08 kΩ, 1.30 mA), the two clock-shift followers (L2 at 1.644 V and 1.294 V over 4.8 kΩ, 0.61 mA) and the divider (3.3 V over two 0.5 × 19.5 µm rppd of 10.2 kΩ, 0.16 mA), 3.66 mA against 3.625 mA from the bench.
