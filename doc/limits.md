@@ -202,20 +202,20 @@ The script judges any deck that writes `limits.dat` and `limits_windows.txt` the
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/plesiosync.toml` on the build of this commit (the run that `.ci/run` makes), once for each of the 16 points of the rows, on the netlists extracted with `parasitics = "rc"`. No cell uses VDD, and both VDD values printed identical figures, devices and times at every point, so each line stands for two points. The per-cell tables come from the post script run again on the same waveforms with `--schematic` naming one cell.
+The figures below come from the whole `signoff run signoff/plesiosync.toml` on the build of commit b956c45 (the bench has not changed since), once for each of the 16 points of the rows, on the netlists extracted with `parasitics = "rc"`. No cell uses VDD, and both VDD values printed identical figures at every point, so each line stands for two points. The per-cell tables come from the post script run again on the same waveforms with `--schematic` naming one cell, at the eight points with VDD at 1.08 V.
 
 Voltages are in V, the avalanche ratio has no unit.
 
 | Point (VCC) | VCE settled (V) | VCE current-fed (V) | VCB (V) | avalanche ratio | reverse VBE (V) | IC per emitter (mA) | MOS pair (V) |
 |---|---|---|---|---|---|---|---|
-| tt, −40 °C, 3.135 V | 1.436 | 0.906 | 1.280 | 0.00421 | 0.818 | 0.848 | 0.803 |
-| tt, −40 °C, 3.465 V | 1.433 | 1.019 | 1.287 | 0.00377 | 0.818 | 0.853 | 1.117 |
-| tt, 125 °C, 3.135 V | 1.146 | 0.778 | 1.133 | 0.00249 | 0.649 | 0.791 | 1.034 |
-| tt, 125 °C, 3.465 V | 1.146 | 1.052 | 1.146 | 0.0022 | 0.649 | 0.826 | 1.283 |
-| ss, −40 °C, 3.135 V | 1.491 | 0.914 | 1.287 | 0.00422 | 0.823 | 0.818 | 0.831 |
-| ss, −40 °C, 3.465 V | 1.446 | 0.968 | 1.297 | 0.00383 | 0.823 | 0.825 | 1.050 |
-| ss, 125 °C, 3.135 V | 1.164 | 0.788 | 1.144 | 0.00292 | 0.656 | 0.731 | 1.053 |
-| ss, 125 °C, 3.465 V | 1.164 | 0.987 | 1.158 | 0.00264 | 0.657 | 0.758 | 1.258 |
+| tt, −40 °C, 3.135 V | 1.441 | 0.928 | 1.581 | 0.0042 | 0.818 | 1.191 | 0.803 |
+| tt, −40 °C, 3.465 V | 1.439 | 1.019 | 1.593 | 0.00373 | 0.818 | 1.196 | 1.124 |
+| tt, 125 °C, 3.135 V | 1.259 | 0.801 | 1.436 | 0.00253 | 0.649 | 1.121 | 1.034 |
+| tt, 125 °C, 3.465 V | 1.250 | 1.056 | 1.451 | 0.0024 | 0.649 | 1.142 | 1.284 |
+| ss, −40 °C, 3.135 V | 1.497 | 0.938 | 1.594 | 0.00417 | 0.823 | 1.136 | 0.831 |
+| ss, −40 °C, 3.465 V | 1.448 | 0.968 | 1.609 | 0.0038 | 0.823 | 1.144 | 1.056 |
+| ss, 125 °C, 3.135 V | 1.275 | 0.813 | 1.454 | 0.00285 | 0.656 | 1.037 | 1.053 |
+| ss, 125 °C, 3.465 V | 1.267 | 0.992 | 1.470 | 0.00259 | 0.657 | 1.063 | 1.258 |
 
 ### Worst point of each figure
 
@@ -223,44 +223,58 @@ Voltages are in V, the avalanche ratio has no unit.
 
 | Figure | Worst | Limit | Device, quantity and time | Point |
 |---|---|---|---|---|
-| `vce_settled_max_v` | 1.449 | 1.6 V | VCE of CMLLAT_X1 XQ3 at 7.018 ns (settled, ck_low_hold_high), IC 0.358 mA | ss, −40 °C, 3.135 V |
-| `vce_current_fed_max_v` | 0.923 | 1.4 V | VCE of CMLLAT_X1 XQ11 at 35.844 ns, base diode | ss, −40 °C, 3.465 V |
+| `vce_settled_max_v` | 1.450 | 1.6 V | VCE of CMLLAT_X1 XQ3 at 7.290 ns (settled, ck_low_hold_high), IC 0.357 mA | ss, −40 °C, 3.135 V |
+| `vce_current_fed_max_v` | 0.923 | 1.4 V | VCE of CMLLAT_X1 XQ11 at 51.095 ns, base diode | ss, −40 °C, 3.465 V |
 | `vcb_max_v` | 1.297 | 3.8 V | VCB of CMLLAT_X1 XQ4 at 32.058 ns | ss, −40 °C, 3.465 V |
-| `reverse_ib_ratio_max` | 0.00422 | 0.1 | avalanche current of CMLLAT_X1 XQ2 at 33.605 ns, 1.052 µA at VCB 0.955 V, IC 0.650 mA and 1.3 K of self-heating, over 0.2495 mA of its pin driver | ss, −40 °C, 3.135 V |
-| `reverse_ib_terminal_ratio_max` | 0.406 | none | −IB of CMLLAT_X1 XQ5 at 33.979 ns, over 0.1977 mA of its follower driver | ss, −40 °C, 3.135 V |
-| `reverse_ib_held_ratio_max` | 0.000266 | none | −IB of CMLLAT_X1 XQ2 at 27.013 ns (crossing, ck_high_d_equal), over 0.2747 mA of its pin driver | tt, −40 °C, 3.135 V |
+| `reverse_ib_ratio_max` | 0.0042 | 0.1 | avalanche current of CMLLAT_X1 XQ2 at 49.604 ns, 1.153 µA at VCB 0.956 V, IC 0.713 mA and 0.5 K of self-heating, over 0.2747 mA of its pin driver | tt, −40 °C, 3.135 V |
+| `reverse_ib_terminal_ratio_max` | 0.402 | none | −IB of CMLLAT_X1 XQ5 at 49.979 ns, over 0.1977 mA of its follower driver | ss, −40 °C, 3.135 V |
+| `reverse_ib_held_ratio_max` | 0.000265 | none | −IB of CMLLAT_X1 XQ2 at 28.000 ns (crossing, ck_high_d_equal), over 0.2747 mA of its pin driver | tt, −40 °C, 3.135 V |
 | `vbe_reverse_max_v` | −0.072 | 1.0 V | VEB of CMLLAT_X1 XQ4 at 4.007 ns | tt, 125 °C, 3.465 V |
-| `ic_per_emitter_max_ma` | 0.853 | 3.0 mA | IC/Nx of CMLLAT_X1 XQ2 at 33.605 ns, Nx 1 | tt, −40 °C, 3.465 V |
-| `mos_max_v` | 1.225 | 1.65 V | VDS of CMLLAT_X1 XM1 at 36.200 ns | tt, 125 °C, 3.465 V |
+| `ic_per_emitter_max_ma` | 0.851 | 3.0 mA | IC/Nx of CMLLAT_X1 XQ2 at 49.605 ns, Nx 1 | tt, −40 °C, 3.465 V |
+| `mos_max_v` | 1.225 | 1.65 V | VDS of CMLLAT_X1 XM1 at 48.868 ns | tt, 125 °C, 3.465 V |
+
+#### CMLDFFR_X1
+
+| Figure | Worst | Limit | Device, quantity and time | Point |
+|---|---|---|---|---|
+| `vce_settled_max_v` | 1.451 | 1.6 V | VCE of CMLDFFR_X1 XQ24 at 7.190 ns (settled, ck_low_hold_high), IC 0.351 mA | ss, −40 °C, 3.135 V |
+| `vce_current_fed_max_v` | 0.946 | 1.4 V | VCE of CMLDFFR_X1 XQ11 at 51.856 ns, base diode | ss, −40 °C, 3.465 V |
+| `vcb_max_v` | 1.609 | 3.8 V | VCB of CMLDFFR_X1 XQ23 at 49.656 ns | ss, −40 °C, 3.465 V |
+| `reverse_ib_ratio_max` | 0.0036 | 0.1 | avalanche current of CMLDFFR_X1 XQ21 at 50.871 ns, 0.7356 µA at VCB 1.068 V, IC 0.274 mA and 1.1 K of self-heating, over 0.2041 mA of its follower driver | ss, −40 °C, 3.135 V |
+| `reverse_ib_terminal_ratio_max` | 0.423 | none | −IB of CMLDFFR_X1 XQ14 at 49.407 ns, over 0.2495 mA of its pin driver | ss, −40 °C, 3.135 V |
+| `reverse_ib_held_ratio_max` | 0.000394 | none | −IB of CMLDFFR_X1 XQ14 at 48.000 ns (crossing, reset_equal_ck_low), over 0.2747 mA of its pin driver | tt, −40 °C, 3.135 V |
+| `vbe_reverse_max_v` | 0.262 | 1.0 V | VEB of CMLDFFR_X1 XQ23 at 1.001 ns | tt, 125 °C, 3.465 V |
+| `ic_per_emitter_max_ma` | 1.196 | 3.0 mA | IC/Nx of CMLDFFR_X1 XQ14 at 50.852 ns, Nx 1 | tt, −40 °C, 3.465 V |
+| `mos_max_v` | 1.236 | 1.65 V | VDS of CMLDFFR_X1 XM2 at 1.050 ns | tt, 125 °C, 3.465 V |
 
 #### BIASREF_X1
 
 | Figure | Worst | Limit | Device, quantity and time | Point |
 |---|---|---|---|---|
-| `vce_settled_max_v` | 1.491 | 1.6 V | VCE of BIASREF_X1 XQ8 at 23.049 ns (settled, ck_low_hold_low_d_high), IC 0.091 mA | ss, −40 °C, 3.135 V |
-| `vce_current_fed_max_v` | 1.052 | 1.4 V | VCE of BIASREF_X1 XQ10 at 34.738 ns, base current | tt, 125 °C, 3.465 V |
-| `vcb_max_v` | 0.642 | 3.8 V | VCB of BIASREF_X1 XQ8 at 28.797 ns | ss, −40 °C, 3.135 V |
-| `reverse_ib_ratio_max` | 0.000102 | 0.1 | avalanche current of BIASREF_X1 XQ8 at 28.947 ns, 0.02443 µA at VCB 0.642 V, IC 0.090 mA and 1.5 K of self-heating, over 0.2384 mA of its follower driver | ss, −40 °C, 3.135 V |
-| `reverse_ib_terminal_ratio_max` | 0.00298 | none | −IB of BIASREF_X1 XQ8 at 36.350 ns, over 0.2384 mA of its follower driver | ss, −40 °C, 3.135 V |
-| `reverse_ib_held_ratio_max` | 4.95e−05 | none | −IB of BIASREF_X1 XQ11 at 31.942 ns (crossing, ck_equal_d_high), over 0.0181 mA of its resistor driver | ss, −40 °C, 3.465 V |
-| `vbe_reverse_max_v` | 0.823 | 1.0 V | VEB of BIASREF_X1 XQ15 at 34.721 ns | ss, −40 °C, 3.465 V |
-| `ic_per_emitter_max_ma` | 0.403 | 3.0 mA | IC/Nx of BIASREF_X1 XQ6 at 32.218 ns, Nx 1 | tt, 125 °C, 3.465 V |
-| `mos_max_v` | 1.283 | 1.65 V | VDS of BIASREF_X1 XM5 at 36.357 ns | tt, 125 °C, 3.465 V |
+| `vce_settled_max_v` | 1.497 | 1.6 V | VCE of BIASREF_X1 XQ8 at 15.008 ns (settled, ck_high_d_low), IC 0.091 mA | ss, −40 °C, 3.135 V |
+| `vce_current_fed_max_v` | 1.056 | 1.4 V | VCE of BIASREF_X1 XQ10 at 7.018 ns (settled, ck_low_hold_high), base current | tt, 125 °C, 3.465 V |
+| `vcb_max_v` | 0.646 | 3.8 V | VCB of BIASREF_X1 XQ8 at 29.234 ns | ss, −40 °C, 3.135 V |
+| `reverse_ib_ratio_max` | 0.000106 | 0.1 | avalanche current of BIASREF_X1 XQ8 at 29.384 ns, 0.02515 µA at VCB 0.646 V, IC 0.090 mA and 1.5 K of self-heating, over 0.2384 mA of its follower driver | ss, −40 °C, 3.135 V |
+| `reverse_ib_terminal_ratio_max` | 0.00264 | none | −IB of BIASREF_X1 XQ3 at 50.842 ns, over 0.0917 mA of its resistor driver | ss, −40 °C, 3.465 V |
+| `reverse_ib_held_ratio_max` | 6.45e−05 | none | −IB of BIASREF_X1 XQ11 at 35.019 ns (settled, ck_high_d_high_flop_high), over 0.0177 mA of its resistor driver | ss, −40 °C, 3.135 V |
+| `vbe_reverse_max_v` | 0.823 | 1.0 V | VEB of BIASREF_X1 XQ15 at 36.037 ns | ss, −40 °C, 3.465 V |
+| `ic_per_emitter_max_ma` | 0.403 | 3.0 mA | IC/Nx of BIASREF_X1 XQ6 at 51.846 ns, Nx 1 | tt, 125 °C, 3.465 V |
+| `mos_max_v` | 1.284 | 1.65 V | VDS of BIASREF_X1 XM5 at 49.733 ns | tt, 125 °C, 3.465 V |
 
 ### Misses and margins
 
-Every figure meets its limit at all 16 points. `reverse_ib_ratio_max` is at most 4.2e-3 against its 0.1, in XQ2 of CMLLAT_X1 at ss, −40 °C, 3.135 V, where a D edge meets a falling CK edge (33.605 ns). The largest reverse VBE (0.823 V) is the clamp XQ15 of BIASREF_X1, which carries the forward VBE of XQ1 in reverse at every moment.
+Every figure meets its limit at all 16 points. `reverse_ib_ratio_max` is at most 4.2e-3 against its 0.1, in XQ2 of CMLLAT_X1 at tt, −40 °C, 3.135 V, where a D edge meets a CK edge (49.604 ns). The largest reverse VBE (0.823 V) is the clamp XQ15 of BIASREF_X1 at its steady reverse bias. In CMLDFFR_X1 the released-reset device XQ14 carries the largest current per emitter, 1.196 mA, while R is released on a CK edge.
 
-The settled VCE exceeds 1.4 V, to which the architecture asks for the margin to be reported, at −40 °C in both cells:
+The settled VCE exceeds 1.4 V, to which the architecture asks for the margin to be reported, at −40 °C in all three cells:
 
-| Point | CMLLAT_X1 | BIASREF_X1 |
-|---|---|---|
-| ss, −40 °C, 3.135 V | 1.449 V (XQ3) | 1.491 V (XQ8 at 0.091 mA) |
-| ss, −40 °C, 3.465 V | 1.446 V (XQ3) | 1.361 V (XQ4) |
-| tt, −40 °C, 3.135 V | 1.436 V (XQ3) | 1.412 V (XQ8) |
-| tt, −40 °C, 3.465 V | 1.433 V (XQ3) | 1.381 V (XQ3) |
+| Point | CMLLAT_X1 | CMLDFFR_X1 | BIASREF_X1 |
+|---|---|---|---|
+| ss, −40 °C, 3.135 V | 1.450 V (XQ3) | 1.451 V (XQ24) | 1.497 V (XQ8) |
+| ss, −40 °C, 3.465 V | 1.447 V (XQ3) | 1.448 V (XQ24) | 1.361 V (XQ4) |
+| tt, −40 °C, 3.135 V | 1.437 V (XQ3) | 1.441 V (XQ24) | 1.417 V (XQ8) |
+| tt, −40 °C, 3.465 V | 1.434 V (XQ3) | 1.439 V (XQ24) | 1.381 V (XQ3) |
 
-At 125 °C no settled VCE is above 1.17 V.
+At 125 °C no settled VCE is above 1.28 V.
 
 
 ## Hand comparison
