@@ -162,7 +162,7 @@ The rows of CMLDFFR_X1 follow those of CMLLAT_X1 for both latches. The master's 
 
 | Devices | Base on | Role | Bias current |
 |---|---|---|---|
-| XQ1, XQ2, XQ9, XQ10, XQ12 to XQ15 | D, DN, CK, CKN, R, RN | `pin` | the bench's follower |
+| XQ1, XQ2, XQ9, XQ10, XQ12 to XQ14 | D, DN, CK, CKN, R, RN | `pin` | the bench's follower |
 | XQ3, XQ4, XQ21, XQ22 | MQ, MQN | `follower`, XQ7 or XQ8 | emitter current of the follower |
 | XQ23, XQ24 | Q, QN | `follower`, XQ27 or XQ28 | emitter current of the follower |
 | XQ5, XQ26 and XQ6, XQ25 | CKLN and CKL | `follower`, XQ10 and XQ9 | emitter current of the follower |
