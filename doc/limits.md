@@ -168,7 +168,7 @@ The rows of CMLDFFR_X1 follow those of CMLLAT_X1 for both latches. The master's 
 | XQ5, XQ26 and XQ6, XQ25 | CKLN and CKL | `follower`, XQ10 and XQ9 | emitter current of the follower |
 | XQ7, XQ8, XQ27, XQ28 | MX, MXN, SX, SXN | `resistor`, XR1 to XR4 | collector currents on the net |
 | XQ11 | its own collector | `diode` | none |
-| XQ16 | RB, the divider XR16 and XR17 | `resistor`, XR17 | `bias_ua = 90`, below the divider's 101 µA at ss, 125 °C, 3.135 V (`dffr_op`, copy of the divider outside the cell) |
+| XQ16 | RB, the divider XR16 and XR17 | `resistor`, XR17 | `bias_ua = 90`, below the divider's least current, 139 µA at ss, 125 °C, 3.135 V (`dffr_op` in the .ci/run of 93050b6, a copy of the divider outside the cell); a lower bias only raises the ratio |
 
 XM1, XM2 and XM3 are judged on every terminal pair.
 
