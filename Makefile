@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/CMLSite.lef
 
-.PHONY: all venv gds lef views probes check test signoff clean
+.PHONY: all venv gds lef extract lib views probes check test signoff clean
 
 all: gds lef
 
@@ -28,9 +28,21 @@ gds: $(GDS)
 lef: $(GDS) | $(PYTHON)
 	$(PYTHON) -m layout.build_lef build/lef $(CELLS)
 
-# copy the rebuilt abstracts over the committed ones
-views: lef
+extract: gds
+	signoff extract signoff/plesiosync.toml $(CELLS)
+
+# Liberty from the extracted netlists, then the Verilog models' specify blocks from the tt Liberty
+lib: extract | $(PYTHON)
+	$(PYTHON) -m char --out build/lib --work build/char
+	$(PYTHON) -m char.specify build/lib/tt/plesiosync_tt.lib build/verilog $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+
+# copy the rebuilt abstracts, Liberty files and models over the committed ones
+views: lef lib
 	cp build/lef/*.lef lef/
+	mkdir -p lib/tt lib/ss
+	cp build/lib/tt/*.lib lib/tt/
+	cp build/lib/ss/*.lib lib/ss/
+	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(cell)/$(cell).v;)
 
 probes: | $(PYTHON)
 	$(PYTHON) -m rules.probes
@@ -40,10 +52,10 @@ check: all | $(PYTHON)
 	$(PYTHON) -m template.check $(GDS)
 	$(PYTHON) -m pytest -q tests
 
-test: check probes
+test: check probes lib
 	signoff run signoff/plesiosync.toml
 
-signoff: all
+signoff: all lib
 	signoff run signoff/plesiosync.toml
 
 clean:

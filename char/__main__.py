@@ -1,0 +1,106 @@
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from char import measure, sim
+from char.characterise import delay_group, leakage, least_working, tables
+from char.deck import cell_setup
+from char.liberty import library
+from char.plan import CELLS, GRID, GROUPS, LEAKAGE, SEARCHES
+
+
+
+def lef_area(cell, folder):
+    text = (Path(folder) / f"{cell}.lef").read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"]:
+            return float(words[1]) * float(words[3])
+    raise measure.MeasureError(f"{cell}.lef has no SIZE")
+
+
+def characterise_cell(pool, name, corner, workdir, lef_folder):
+    setup = cell_setup(name)
+    folder = Path(workdir) / corner.name / name
+    runs = [(group, delay_group(pool, setup, corner, group, workdir)) for group in GROUPS[name]]
+    searches = [(search, pool.submit(least_working, setup, corner, search,
+                                     folder / f"{search.kind}_{search.pin}_{search.edge}"))
+                for search in SEARCHES[name]]
+    states = {when: pool.submit(leakage, setup, corner, drives, folder / f"leakage{number}")
+              for number, (when, drives) in enumerate(LEAKAGE[name].items())}
+    return lambda: assemble(name, setup, corner, runs, searches, states, lef_folder)
+
+
+def assemble(name, setup, corner, runs, searches, states, lef_folder):
+    spec = CELLS[name]
+    pins = {pin: {"name": pin, "direction": "input", "capacitances": [], "constraints": [], "pulse": {}}
+            for pin in spec["inputs"]}
+    pins[spec["clock"]]["clock"] = True
+    for output, function in spec["function"].items():
+        pins[output] = {"name": output, "direction": "output", "function": function, "arcs": [], "energy": []}
+
+    for group, jobs in runs:
+        results = {key: [job.result() for job in futures] for key, futures in jobs.items()}
+        for found in results.values():
+            for run in found:
+                for pin, value in run["capacitance"].items():
+                    pins[pin]["capacitances"].append(value)
+        arcs, energies = tables(group, results, corner.vdd)
+        for output, arc in arcs.items():
+            pins[output]["arcs"].append(arc)
+        for output, entry in energies.items():
+            pins[output]["energy"].append(entry)
+
+    for search, job in searches:
+        value = job.result()
+        if search.kind == "pulse":
+            pins[search.pin]["pulse"][search.edge] = value
+            continue
+        arc = next((arc for arc in pins[search.pin]["constraints"] if arc["type"] == search.kind), None)
+        if arc is None:
+            arc = {"related": search.related, "type": search.kind}
+            pins[search.pin]["constraints"].append(arc)
+        arc[search.edge] = value
+
+    for pin in spec["inputs"]:
+        values = pins[pin].pop("capacitances")
+        if not values:
+            raise measure.MeasureError(f"{name}: no run gives the capacitance of {pin}")
+        pins[pin]["capacitance"] = sum(values) / len(values)
+    leak = [{"when": when, "power": job.result()} for when, job in states.items()]
+    return {"name": name, "area": lef_area(name, lef_folder), "leakage": leak, "storage": spec["storage"],
+            "pins": list(pins.values())}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m char")
+    parser.add_argument("--corner", action="append", help="corner of the specification (default: all)")
+    parser.add_argument("--cell", action="append", help="cell (default: CMLLAT_X1 and CMLDFFR_X1)")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+
+    known = sim.corners()
+    names = args.corner or list(known)
+    cells = args.cell or list(CELLS)
+    start = time.time()
+    with ThreadPoolExecutor(args.jobs) as pool:
+        pending = {name: [characterise_cell(pool, cell, known[name], args.work, args.lef) for cell in cells]
+                   for name in names}
+        for name, cells_found in pending.items():
+            corner = known[name]
+            found = [finish() for finish in cells_found]
+            out = Path(args.out) / corner.name / f"plesiosync_{corner.name}.lib"
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(library(f"plesiosync_{corner.name}", corner, GRID, found))
+            print(f"wrote {out} after {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,197 @@
+from dataclasses import dataclass, field
+
+NS = 1e-9
+PS = 1e-12
+FF = 1e-15
+
+# GRIDS
+# Input transition (20 to 80 %) and load. Every pin that is not swept is driven at the default slew.
+GRID = {
+    "slew": [10 * PS, 30 * PS, 60 * PS],
+    "load": [2 * FF, 8 * FF, 20 * FF],
+    "constraint": [30 * PS],
+}
+DEFAULT_SLEW = 30 * PS
+DEFAULT_LOAD = 8 * FF
+SEARCH_STEPS = 6
+
+
+@dataclass
+class Edge:
+    """One measured output edge of a delay run, and the edge of the related pin that causes it."""
+    output: str
+    rising: bool
+    at: float
+    input_rising: bool = True
+
+
+@dataclass
+class Group:
+    """Delay runs of one related pin over the slews and loads.
+
+    Each side state is one set of drives with the same measured edges; each table entry takes the slowest.
+    """
+    cell: str
+    related: str
+    sides: dict
+    edges: list
+    stop: float
+    arcs: dict
+
+
+@dataclass
+class Search:
+    """A constraint or pulse width: the least offset at which the cell works.
+
+    The cell works when Q - QN ends with the sign of expect and, from stand_from on, when it is set, neither output
+    crosses the middle of its levels.
+    """
+    cell: str
+    pin: str
+    related: str
+    kind: str
+    edge: str
+    stimulus: object
+    low: float
+    high: float
+    stop: float
+    expect: int
+    stand_from: float = None
+
+
+def flop_clear(ck, d):
+    """The flop takes 1, then CK and D move to the side state before R rises at 1.0 ns."""
+    events = [(0.45 * NS, 1)] + ([] if ck else [(0.75 * NS, 0)])
+    return {"R": (1, [(0.2 * NS, 0), (1.0 * NS, 1)]), "D": (1, [] if d else [(0.85 * NS, 0)]), "CK": (0, events)}
+
+
+# DELAY RUNS
+# Every run starts from a defined state: the latch transparent, the flop in reset. The latch's D moves 1.7 ns
+# before the CK edge that it measures, because its CK to Q delay grows for about 2 ns after D has moved (0.25 ns
+# gives 1.9 ps less at ss).
+GROUPS = {
+    "CMLLAT_X1": [
+        Group("CMLLAT_X1", "CK",
+              {"": {"CK": (1, [(0.2 * NS, 0), (2.0 * NS, 1), (2.3 * NS, 0), (4.1 * NS, 1)]),
+                    "D": (0, [(0.3 * NS, 1), (2.4 * NS, 0)])}},
+              [Edge("Q", True, 2.0 * NS), Edge("QN", False, 2.0 * NS),
+               Edge("Q", False, 4.1 * NS), Edge("QN", True, 4.1 * NS)],
+              4.45 * NS,
+              {"Q": ("rising_edge", "non_unate"), "QN": ("rising_edge", "non_unate")}),
+        Group("CMLLAT_X1", "D",
+              {"": {"CK": (1, []), "D": (0, [(0.4 * NS, 1), (0.9 * NS, 0)])}},
+              [Edge("Q", True, 0.4 * NS), Edge("QN", False, 0.4 * NS),
+               Edge("Q", False, 0.9 * NS, False), Edge("QN", True, 0.9 * NS, False)],
+              1.3 * NS,
+              {"Q": ("combinational", "positive_unate"), "QN": ("combinational", "negative_unate")}),
+    ],
+    "CMLDFFR_X1": [
+        Group("CMLDFFR_X1", "CK",
+              {"": {"R": (1, [(0.2 * NS, 0)]), "D": (1, [(1.0 * NS, 0), (1.5 * NS, 1)]),
+                    "CK": (0, [(0.55 * NS, 1), (0.85 * NS, 0), (1.3 * NS, 1)])}},
+              [Edge("Q", True, 0.55 * NS), Edge("QN", False, 0.55 * NS),
+               Edge("Q", False, 1.3 * NS), Edge("QN", True, 1.3 * NS)],
+              1.7 * NS,
+              {"Q": ("rising_edge", "non_unate"), "QN": ("rising_edge", "non_unate")}),
+        Group("CMLDFFR_X1", "R",
+              {f"CK={ck} D={d}": flop_clear(ck, d) for ck in (0, 1) for d in (0, 1)},
+              [Edge("Q", False, 1.0 * NS), Edge("QN", True, 1.0 * NS)],
+              1.4 * NS,
+              {"Q": ("clear", "negative_unate"), "QN": ("preset", "positive_unate")}),
+    ],
+}
+
+# Pins of each cell, with its storage group and function.
+CELLS = {
+    "CMLLAT_X1": {
+        "inputs": ["D", "DN", "CK", "CKN"],
+        "clock": "CK",
+        "storage": ['latch ("IQ", "IQN") {', '  enable : "CK";', '  data_in : "D";', "}"],
+        "function": {"Q": "IQ", "QN": "IQN"},
+    },
+    "CMLDFFR_X1": {
+        "inputs": ["D", "DN", "CK", "CKN", "R", "RN"],
+        "clock": "CK",
+        "storage": ['ff ("IQ", "IQN") {', '  next_state : "D";', '  clocked_on : "CK";', '  clear : "R";', "}"],
+        "function": {"Q": "IQ", "QN": "IQN"},
+    },
+}
+
+
+# CONSTRAINT STIMULI
+def flop_setup(value):
+    """D moves to value an offset before the rising CK edge at 0.8 ns; the edge at 0.3 ns took the other value."""
+    old = 1 - value
+    return lambda offset: {"R": (1, [(0.1 * NS, 0)]), "D": (old, [(0.8 * NS - offset, value)]),
+                           "CK": (0, [(0.3 * NS, 1), (0.55 * NS, 0), (0.8 * NS, 1)])}
+
+
+def flop_hold(value):
+    """The rising CK edge at 0.8 ns takes the value that Q already holds; D moves to value an offset after it."""
+    old = 1 - value
+    return lambda offset: {"R": (1, [(0.1 * NS, 0)]), "D": (old, [(0.8 * NS + offset, value)]),
+                           "CK": (0, [(0.3 * NS, 1), (0.55 * NS, 0), (0.8 * NS, 1)])}
+
+
+def latch_setup(value):
+    """D moves to value an offset before CK falls at 0.8 ns."""
+    return lambda offset: {"D": (1 - value, [(0.8 * NS - offset, value)]), "CK": (1, [(0.8 * NS, 0)])}
+
+
+def latch_hold(value):
+    """CK falls at 0.8 ns on the value that Q already holds; D moves to value an offset after it."""
+    return lambda offset: {"D": (1 - value, [(0.8 * NS + offset, value)]), "CK": (1, [(0.8 * NS, 0)])}
+
+
+SEARCHES = {
+    "CMLLAT_X1": [
+        Search("CMLLAT_X1", "D", "CK", "setup_falling", "rise", latch_setup(1), -40 * PS, 80 * PS, 1.1 * NS, 1),
+        Search("CMLLAT_X1", "D", "CK", "setup_falling", "fall", latch_setup(0), -40 * PS, 80 * PS, 1.1 * NS, -1),
+        Search("CMLLAT_X1", "D", "CK", "hold_falling", "rise", latch_hold(1), -60 * PS, 60 * PS, 1.1 * NS, -1,
+               0.5 * NS),
+        Search("CMLLAT_X1", "D", "CK", "hold_falling", "fall", latch_hold(0), -60 * PS, 60 * PS, 1.1 * NS, 1,
+               0.5 * NS),
+        Search("CMLLAT_X1", "CK", "CK", "pulse", "high",
+               lambda width: {"D": (0, [(0.4 * NS, 1)]),
+                              "CK": (1, [(0.3 * NS, 0), (0.6 * NS, 1), (0.6 * NS + width, 0)])},
+               5 * PS, 120 * PS, 1.1 * NS, 1),
+    ],
+    "CMLDFFR_X1": [
+        Search("CMLDFFR_X1", "D", "CK", "setup_rising", "rise", flop_setup(1), -40 * PS, 80 * PS, 1.15 * NS, 1),
+        Search("CMLDFFR_X1", "D", "CK", "setup_rising", "fall", flop_setup(0), -40 * PS, 80 * PS, 1.15 * NS, -1),
+        Search("CMLDFFR_X1", "D", "CK", "hold_rising", "rise", flop_hold(1), -60 * PS, 60 * PS, 1.15 * NS, -1,
+               0.65 * NS),
+        Search("CMLDFFR_X1", "D", "CK", "hold_rising", "fall", flop_hold(0), -60 * PS, 60 * PS, 1.15 * NS, 1,
+               0.65 * NS),
+        Search("CMLDFFR_X1", "R", "CK", "recovery_rising", "fall",
+               lambda offset: {"R": (1, [(0.6 * NS - offset, 0)]), "D": (1, []), "CK": (0, [(0.6 * NS, 1)])},
+               -60 * PS, 120 * PS, 0.95 * NS, 1),
+        Search("CMLDFFR_X1", "R", "CK", "removal_rising", "fall",
+               lambda offset: {"R": (1, [(0.6 * NS + offset, 0)]), "D": (1, []), "CK": (0, [(0.6 * NS, 1)])},
+               -120 * PS, 120 * PS, 0.95 * NS, -1, 0.3 * NS),
+        Search("CMLDFFR_X1", "CK", "CK", "pulse", "high",
+               lambda width: {"R": (1, [(0.1 * NS, 0)]), "D": (1, []),
+                              "CK": (0, [(0.5 * NS, 1), (0.5 * NS + width, 0)])},
+               5 * PS, 120 * PS, 1.0 * NS, 1),
+        Search("CMLDFFR_X1", "CK", "CK", "pulse", "low",
+               lambda width: {"R": (1, [(0.1 * NS, 0)]), "D": (0, [(0.2 * NS, 1)]),
+                              "CK": (1, [(0.5 * NS, 0), (0.5 * NS + width, 1)])},
+               5 * PS, 120 * PS, 1.0 * NS, 1),
+        Search("CMLDFFR_X1", "R", "R", "pulse", "high",
+               lambda width: {"R": (1, [(0.1 * NS, 0), (0.8 * NS, 1), (0.8 * NS + width, 0)]), "D": (1, []),
+                              "CK": (0, [(0.3 * NS, 1), (0.55 * NS, 0)])},
+               5 * PS, 160 * PS, 1.3 * NS, -1),
+    ],
+}
+
+# LEAKAGE STATES
+# Each run ends in its state; the power is read over its last 50 ps.
+LEAKAGE = {
+    "CMLLAT_X1": {"CK & D": {"D": (1, []), "CK": (1, [])},
+                  "CK & !D": {"D": (0, []), "CK": (1, [])},
+                  "!CK & !D": {"D": (0, []), "CK": (1, [(0.2 * NS, 0)])}},
+    "CMLDFFR_X1": {"R & !CK & !D": {"R": (1, []), "D": (0, []), "CK": (0, [])},
+                   "!R & CK & D": {"R": (1, [(0.1 * NS, 0)]), "D": (1, []), "CK": (0, [(0.3 * NS, 1)])},
+                   "!R & !CK & !D": {"R": (1, [(0.1 * NS, 0)]), "D": (1, [(0.2 * NS, 0)]), "CK": (0, [])}},
+}
+LEAKAGE_STOP = 0.6 * NS

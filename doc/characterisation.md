@@ -1,0 +1,51 @@
+# Characterisation
+
+`python -m char` (make lib) writes the Liberty files lib/tt/plesiosync_tt.lib and lib/ss/plesiosync_ss.lib for CMLLAT_X1 and CMLDFFR_X1. It simulates the netlists that `signoff extract` writes (build/extracted, with parasitics "rc") in ngspice, with the kit's corner models as the locked specification names them (tt: mos tt, typical passives and npn13G2 at 27 °C and 3.3 V; ss: mos ss, wcs passives and npn13G2 at 125 °C and 3.135 V). VBIAS comes from a BIASREF_X1 that draws from its own copy of VCC, as in the signoff fixture, so the supply current of a run is the cell's own. `python -m char.specify` then writes the specify block of each Verilog model from the tt Liberty. `make views` copies both over the committed files, and signoff's rebuilt check compares them with the ones just built.
+
+## Driver, thresholds and levels
+
+| Item | Value |
+|---|---|
+| Input levels (D, CK, R and complements) | L1, VCC − 1.2 V and VCC − 0.85 V |
+| Driver | straight ramp; the complement of each pair moves at the same time |
+| Input threshold | 50 % of the L1 swing |
+| Output threshold | 50 % of the output's own settled swing before and after the edge |
+| Slew thresholds | 20 % and 80 % |
+| Output levels in the signoff configuration | VCC − 1.06 V (highest 0) and VCC − 0.86 V (lowest 1) |
+| Loads | the same capacitance on Q and QN |
+| Simulator | ngspice, `.option klu method=gear reltol=1e-4`, 10 ps print step, one thread per run |
+
+Q and QN settle at VCC − 0.83 V and VCC − 1.17 V at tt and at VCC − 0.75 V and VCC − 1.08 V at ss, so one band of output levels for both corners is centred on VCC − 0.96 V. That middle is also where an output that must stand is judged, in our constraint searches and in signoff's arcs check.
+
+## Tables
+
+Delay and transition tables are 3 × 3: input transition 10, 30 and 60 ps and load 2, 8 and 20 fF. Pins that are not swept are driven at 30 ps. Every run starts from a defined state (the latch transparent, the flop in reset) and measures both edges of Q and QN.
+
+| Arc | Timing type | Sense | Side states run |
+|---|---|---|---|
+| CMLLAT_X1 CK to Q, QN | rising_edge | non_unate | one |
+| CMLLAT_X1 D to Q | combinational | positive_unate | CK high |
+| CMLLAT_X1 D to QN | combinational | negative_unate | CK high |
+| CMLDFFR_X1 CK to Q, QN | rising_edge | non_unate | one |
+| CMLDFFR_X1 R to Q | clear | negative_unate | CK and D high and low, slowest taken |
+| CMLDFFR_X1 R to QN | preset | positive_unate | CK and D high and low, slowest taken |
+
+Setup, hold, recovery and removal are one-point tables at 30 ps on both pins. Each is a bisection for the least offset at which the cell works, six steps after both ends of the bracket have been run, so it is found to within 1.9 ps (setup, 120 ps bracket) to 3.8 ps (removal, 240 ps), and the value written is the end that works. The cell works when Q − QN ends at least 0.1 V on the expected side, and, for hold and removal, when neither Q nor QN crosses the middle of the output levels once the state is set. Minimum pulse widths (CK high for the latch; CK high and low and R high for the flop) are found the same way, with the pulse measured at 50 %.
+
+Pin capacitance is the charge into a pin over equal numbers of rising and falling edges, over the L1 swing, so that the base current cancels. It is averaged over the runs that move the pin. Leakage is the supply power over the last 50 ps of a 0.6 ns run that ends in the state. A CML cell draws its tail and follower currents in every state, so this is its static power.
+
+## Energy
+
+The energy of an edge is VCC times the supply charge in a 350 ps window from 50 ps before the input edge, less the static current over the window, less C·VCC² for each loaded output that rises at that edge. This is signoff's definition. A current switch draws the same current in both states, so a rise and a fall together come to about −2·C·VCC², and the tables are negative. A power tool that adds ½·C·VCC² for each output edge then recovers the static power alone. Each output carries the whole energy of the edge, since Q and QN always switch together, so a tool that sums internal energy over both outputs counts it twice.
+
+## Runs
+
+| Part | Runs per corner |
+|---|---|
+| Delay tables, CMLLAT_X1 (CK, D) | 18 |
+| Delay tables, CMLDFFR_X1 (CK, and R in four side states) | 45 |
+| Constraint and pulse-width searches, 14 of them, 8 runs each | 112 |
+| Leakage states | 6 |
+| All | 181 |
+
+The two corners take 362 runs. Their times are in doc/ci_budget.
