@@ -47,7 +47,7 @@ views: lef lib
 probes: | $(PYTHON)
 	$(PYTHON) -m rules.probes
 
-check: all | $(PYTHON)
+check: all extract | $(PYTHON)
 	$(PYTHON) -m layout.route $(GDS:.gds=.route.txt)
 	$(PYTHON) -m template.check $(GDS)
 	$(PYTHON) -m pytest -q tests

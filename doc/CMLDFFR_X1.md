@@ -75,3 +75,23 @@ From `signoff run signoff/plesiosync.toml` on the build of commit b956c45, on th
 `dffr_reset` takes the largest Q − QN at four moments with R asserted: in both CK phases of a running clock, against a held 1 with CK low and D high 650 ps after R rises, and once CK has risen again. The device-limit bench holds the cell in two reset states and a split reset switch, and asserts R against a 4 GHz clock and releases it on a rising CK edge (doc/limits.md). The logic check passes through every input vector and state at tt and ss.
 
 By hand, the supply current at tt is the sum of the two latch tails and the reset tail (0.397 mA each from the CMLLAT_X1 bench, four tails, 1.59 mA), the four output followers (Q high and low, 2.47 V and 2.12 V over 7.08 kΩ, 1.30 mA), the two clock-shift followers (L2 at 1.644 V and 1.294 V over 4.8 kΩ, 0.61 mA) and the divider (3.3 V over two 0.5 × 19.5 µm rppd of 10.2 kΩ, 0.16 mA), 3.66 mA against 3.625 mA from the bench.
+
+## Timing
+
+From the Liberty files that `python -m char` wrote for commit e59ad7e (lib/tt and lib/ss), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN, except where a column says otherwise. The R to Q delay is that of the slowest of the four CK and D side states, which is CK high.
+
+| Figure | tt | ss |
+|---|---|---|
+| CK to Q rise / fall | 43.7 / 36.4 ps | 55.1 / 49.9 ps |
+| CK to Q rise / fall, 10 ps and 2 fF | 44.9 / 39.8 ps | 57.2 / 52.8 ps |
+| R to Q fall (clear) | 53.5 ps | 64.7 ps |
+| R to QN rise (preset) | 77.8 ps | 95.4 ps |
+| setup, D rise / fall | 6.9 / 12.5 ps | 5.0 / 10.6 ps |
+| hold, D rise / fall | −5.6 / −9.4 ps | −3.8 / −7.5 ps |
+| recovery / removal of R | −3.8 / 7.5 ps | −9.4 / 11.2 ps |
+| least pulse, CK high / CK low / R high | 33.8 / 39.1 / 48.6 ps | 40.9 / 46.3 / 53.4 ps |
+| pin capacitance, D / CK / R | 7.1 / 3.8 / 21.4 fF | 7.5 / 4.3 / 22.8 fF |
+| static power (leakage), largest state | 11.9 mW | 9.96 mW |
+
+R carries the bases of XQ12 and XQ13, hence its capacitance. The reset arc of the schematic netlist at tt is 19 ps, against 53.5 ps extracted, so the wiring on MX, SX and the reset path sets most of it. Setup and hold are found to within 1.9 ps, recovery to 2.8 ps and removal to 3.8 ps (doc/characterisation.md).
+

@@ -56,6 +56,22 @@ The shift followers' pull-downs sit on L2, whose level moves by about 1 V across
 
 By hand, the output high at tt is 2.469 V (bench) over XR7, 260 Ω/sq × 13.5 / 0.506 plus 70 Ω at each head, 7.08 kΩ, which gives 0.349 mA against 0.350 mA from the bench. The shift follower's settled VCE with CK high is VBE of the driver (0.3 mA) plus VBE of XQ9 (0.35 mA) less VBE of XQ11 (0.62 mA), 0.844 + 0.848 − 0.863 = 0.83 V from the card's 0.875 V at 1 mA and 27 °C, against 0.80 V from the bench.
 
+## Timing
+
+From the Liberty files that `python -m char` wrote for commit e59ad7e (lib/tt and lib/ss), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN.
+
+| Figure | tt | ss |
+|---|---|---|
+| CK to Q rise / fall | 29.4 / 25.9 ps | 36.8 / 34.4 ps |
+| D to Q rise / fall, CK high | 22.5 / 18.3 ps | 27.3 / 22.6 ps |
+| setup to CK fall, D rise / fall | 14.4 / 6.9 ps | 14.4 / 6.9 ps |
+| hold after CK fall, D rise / fall | −3.8 / 3.8 ps | 31.9 / 37.5 ps |
+| least CK high pulse | 28.4 ps | 30.2 ps |
+| pin capacitance, D / CK | 7.4 / 3.4 fF | 8.1 / 3.7 fF |
+| static power (leakage) | 5.47 mW | 4.50 mW |
+
+The hold at ss is long because an output that must stand is judged single-ended against the middle of the output levels, VCC − 0.96 V. At ss the low output settles only 120 mV below it, and the edge dip of the latch (signoff/pending, library:review:latch_edge_dip) already lifts QN by about 100 mV at a CK edge with D held, so a D edge within about 35 ps of the CK fall pushes it over. With D held, Q − QN stays above 230 mV through the dip (char run at ss, 30 ps edges, 2 fF).
+
 ## Power-up with the bias absent
 
 The `latch_powerup` bench ramps VCC to 3.465 V in 1 ns with VBIAS held at 0 V for 110 ns, then raises VBIAS over 1 µs. The drivers of D and CK are followers pulled down by the same rppd as the cell's own. XM1 is judged on VGS, VGD, VDS and VGB at every time point.

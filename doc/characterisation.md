@@ -1,6 +1,6 @@
 # Characterisation
 
-`python -m char` (make lib) writes the Liberty files lib/tt/plesiosync_tt.lib and lib/ss/plesiosync_ss.lib for CMLLAT_X1 and CMLDFFR_X1. It simulates the netlists that `signoff extract` writes (build/extracted, with parasitics "rc") in ngspice, with the kit's corner models as the locked specification names them (tt: mos tt, typical passives and npn13G2 at 27 °C and 3.3 V; ss: mos ss, wcs passives and npn13G2 at 125 °C and 3.135 V). VBIAS comes from a BIASREF_X1 that draws from its own copy of VCC, as in the signoff fixture, so the supply current of a run is the cell's own. `python -m char.specify` then writes the specify block of each Verilog model from the tt Liberty. `make views` copies both over the committed files, and signoff's rebuilt check compares them with the ones just built.
+`python -m char` (make lib) writes the Liberty files lib/tt/plesiosync_tt.lib and lib/ss/plesiosync_ss.lib for CMLLAT_X1 and CMLDFFR_X1. It simulates the netlists that `signoff extract` writes (build/extracted, with parasitics "rc") in ngspice, with the kit's corner models as the locked specification names them (tt: mos tt, typical passives and npn13G2 at 27 °C and 3.3 V; ss: mos ss, wcs passives and npn13G2 at 125 °C and 3.135 V). VBIAS comes from a BIASREF_X1, the signoff fixture, which here draws from its own copy of VCC, so the supply current of a run is the cell's own. Hung on VCC itself, its operating point did not converge in one of our runs. `python -m char.specify` then writes the specify block of each Verilog model from the tt Liberty. `make views` copies both over the committed files, and signoff's rebuilt check compares them with the ones just built.
 
 ## Driver, thresholds and levels
 
@@ -49,3 +49,21 @@ The energy of an edge is VCC times the supply charge in a 350 ps window from 50 
 | All | 181 |
 
 The two corners take 362 runs. Their times are in doc/ci_budget.
+
+## Checks
+
+signoff's arcs check simulates the tables again, at one grid point and at bends, with its own walk through the states. On commit e59ad7e (`signoff run --only liberty,arcs,rebuilt,logic`, 1409 s on 8 cores) every delay, transition, setup, hold, recovery, removal, capacitance and energy passed at tt and ss. Leakage did not, for reasons of the tool that signoff/pending gives: signoff counts the supply of the VBIAS fixture in a cell's leakage, and its operating point for CMLDFFR_X1 at tt did not converge. The fixture of the signoff configuration stays on VCC, because on a copy of VCC the logic check's transient of CMLDFFR_X1 stopped at 237 ns with too small a time step.
+
+Our own comparisons, in tests/test_char_hand.py, at tt on the committed Liberty:
+
+| Figure | Liberty | Comparison | Source of the comparison |
+|---|---|---|---|
+| CMLLAT_X1 D to Q, rise plus fall energy, 30 ps, 20 fF | −434.3 fJ | −435.6 fJ | −2·C·VCC², by hand |
+| CMLLAT_X1 energy over 1 ns (leakage, Q's internal energy and ½·C·VCC² per output edge) | 5.468 pJ | 5.453 pJ | tail, output and shift follower currents (1.652 mA) times VCC and the period |
+| CMLLAT_X1 leakage, each state | 5.466 to 5.468 mW | 5.453 mW | the same currents |
+| CMLDFFR_X1 leakage, R asserted / released | 11.63 / 11.95 mW | 11.77 / 12.07 mW | four tails, four output followers, two shift followers and the divider |
+| CMLDFFR_X1 R to Q fall, 30 ps, 8 fF, CK high, D low | 53.5 ps | 52.6 ps | a deck of its own (tests/cases/reset_arc.spice) measured by ngspice |
+| CMLDFFR_X1 R to QN rise, same point | 77.8 ps | 77.2 ps | the same deck |
+
+The tests hold these to 10 % (energy and delays) and 3 % (currents), which catches a factor of 2 and a swapped sense, and they also read the clear and preset arcs' types, senses and tables (negative_unate with cell_fall for Q, positive_unate with cell_rise for QN).
+
