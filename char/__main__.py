@@ -12,7 +12,6 @@ from char.liberty import library
 from char.plan import CELLS, GRID, GROUPS, LEAKAGE, SEARCHES
 
 
-
 def lef_area(cell, folder):
     text = (Path(folder) / f"{cell}.lef").read_text()
     for line in text.splitlines():

@@ -60,42 +60,47 @@ def parse(text):
         position += 1
         return token
 
+    def peek():
+        if position >= len(stream):
+            raise LibertyError("the text ends inside a group")
+        return stream[position]
+
+    def arguments():
+        take("(")
+        found = []
+        while peek() != ")":
+            token = take()
+            if token != ",":
+                found.append(token)
+        take(")")
+        return found
+
+    def end_of_statement():
+        if position < len(stream) and stream[position] == ";":
+            take(";")
+
     def body(group):
         while True:
             name = take()
             if name == "}":
                 return group
-            mark = take()
-            if mark == ":":
-                value = take()
-                if stream[position:position + 1] == [";"]:
-                    take(";")
-                group.attributes[name] = value
-            elif mark == "(":
-                args = []
-                while stream[position] != ")":
-                    token = take()
-                    if token != ",":
-                        args.append(token)
-                take(")")
-                if stream[position] == "{":
+            if peek() == ":":
+                take(":")
+                group.attributes[name] = take()
+                end_of_statement()
+            elif peek() == "(":
+                args = arguments()
+                if peek() == "{":
                     take("{")
                     group.groups.append(body(Group(name, args)))
                 else:
-                    if stream[position:position + 1] == [";"]:
-                        take(";")
+                    end_of_statement()
                     group.attributes.setdefault(name, []).append(args)
             else:
-                raise LibertyError(f"unexpected {mark!r} after {name!r}")
+                raise LibertyError(f"unexpected {peek()!r} after {name!r}")
 
     kind = take()
-    take("(")
-    args = []
-    while stream[position] != ")":
-        token = take()
-        if token != ",":
-            args.append(token)
-    take(")")
+    args = arguments()
     take("{")
     top = body(Group(kind, args))
     if position != len(stream):

@@ -150,6 +150,8 @@ def test_garbled_liberty_fails():
     with pytest.raises(libparse.LibertyError):
         libparse.parse(text.rsplit("}", 2)[0])
     with pytest.raises(libparse.LibertyError):
+        libparse.parse("library (plesiosync_tt) { cell (CMLLAT_X1")
+    with pytest.raises(libparse.LibertyError):
         libparse.values(libparse.Group("cell_rise", []))
 
 
