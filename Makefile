@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/CMLSite.lef
 
-.PHONY: all venv gds lef extract lib views probes check test signoff clean
+.PHONY: all venv gds lef extract lib verilog views probes check test signoff clean
 
 all: gds lef
 
@@ -31,10 +31,14 @@ lef: $(GDS) | $(PYTHON)
 extract: gds
 	signoff extract signoff/plesiosync.toml $(CELLS)
 
-# Liberty from the extracted netlists, then the Verilog models' specify blocks from the tt Liberty
+# Liberty from the extracted netlists. The specify blocks come from the committed tt Liberty, so that the models
+# do not follow the last digit of each characterisation; make views refreshes both.
 lib: extract | $(PYTHON)
 	$(PYTHON) -m char --out build/lib --work build/char
-	$(PYTHON) -m char.specify build/lib/tt/plesiosync_tt.lib build/verilog $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	$(MAKE) verilog
+
+verilog: | $(PYTHON)
+	$(PYTHON) -m char.specify lib/tt/plesiosync_tt.lib build/verilog $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 
 # copy the rebuilt abstracts, Liberty files and models over the committed ones
 views: lef lib
@@ -42,6 +46,7 @@ views: lef lib
 	mkdir -p lib/tt lib/ss
 	cp build/lib/tt/*.lib lib/tt/
 	cp build/lib/ss/*.lib lib/ss/
+	$(MAKE) verilog
 	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(cell)/$(cell).v;)
 
 probes: | $(PYTHON)

@@ -93,24 +93,39 @@ def read_wrdata(path, names):
     return waves
 
 
+def attempt(deck, folder, log):
+    """One ngspice run of a deck; the first error line, or None."""
+    (folder / "run.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env.pop("SPICE_USERINIT_DIR", None)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    (folder / log).write_text(result.stdout + result.stderr)
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
+            return line.strip()
+    if result.returncode != 0:
+        return f"ngspice exit {result.returncode}"
+    return None
+
+
 def run(deck, folder, names):
-    """Run one ngspice deck in its own folder and return the vectors that it wrote."""
+    """Run one ngspice deck in its own folder and return the vectors that it wrote.
+
+    A deck whose operating point fails under KLU runs once more with the default solver.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
     init = "".join(f"osdi '{KIT / 'osdi' / name}'\n" for name in OSDI)
     (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
     wave = folder / "waves.dat"
     if wave.exists():
         wave.unlink()
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    env.pop("SPICE_USERINIT_DIR", None)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimError(f"{folder}: ngspice exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
-            raise SimError(f"{folder}: {line.strip()}")
+    error = attempt(deck, folder, "run.log")
+    if error and ".option klu " in deck:
+        # The operating point of BIASREF_X1 fails under KLU for some orderings of the extracted netlist, which
+        # changes from one extraction to the next; the default solver converged on those we saw.
+        error = attempt(deck.replace(".option klu ", ".option ", 1), folder, "run_sparse.log")
+    if error:
+        raise SimError(f"{folder}: {error}")
     return read_wrdata(wave, names)

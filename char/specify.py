@@ -106,7 +106,7 @@ def main(argv=None):
         cells = library.find("cell", name)
         text = path.read_text()
         if cells:
-            text = model(text, cells[0], args.liberty.replace("build/", ""))
+            text = model(text, cells[0], args.liberty)
         (out / path.name).write_text(text)
         print(f"wrote {out / path.name}")
     return 0

@@ -174,3 +174,18 @@ def test_specify_of_a_lone_setup_fails():
     parsed = libparse.parse(liberty.library("plesiosync_tt", CORNER, GRID, [cell])).one("cell", "CMLDFFR_X1")
     with pytest.raises(libparse.LibertyError):
         specify.block(parsed, "lib")
+
+
+def test_deck_that_fails_with_either_solver_fails(tmp_path):
+    deck = "broken deck\n.option klu method=gear\nV1 a 0 1\nR1 a 0 nowhere\n.control\ntran 1p 10p\n" \
+           "wrdata waves.dat v(a)\n.endc\n.end\n"
+    with pytest.raises(sim.SimError):
+        sim.run(deck, tmp_path, ["a"])
+    assert (tmp_path / "run.log").is_file() and (tmp_path / "run_sparse.log").is_file()
+
+
+def test_deck_that_runs_gives_its_vectors(tmp_path):
+    deck = "divider\n.option klu method=gear\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\ntran 1p 10p\n" \
+           "wrdata waves.dat v(b)\n.endc\n.end\n"
+    waves = sim.run(deck, tmp_path, ["b"])
+    assert waves["b"][-1] == pytest.approx(0.5)

@@ -1,6 +1,6 @@
 # Characterisation
 
-`python -m char` (make lib) writes the Liberty files lib/tt/plesiosync_tt.lib and lib/ss/plesiosync_ss.lib for CMLLAT_X1 and CMLDFFR_X1. It simulates the netlists that `signoff extract` writes (build/extracted, with parasitics "rc") in ngspice, with the kit's corner models as the locked specification names them (tt: mos tt, typical passives and npn13G2 at 27 °C and 3.3 V; ss: mos ss, wcs passives and npn13G2 at 125 °C and 3.135 V). VBIAS comes from a BIASREF_X1, the signoff fixture, which here draws from its own copy of VCC, so the supply current of a run is the cell's own. Hung on VCC itself, its operating point did not converge in one of our runs. `python -m char.specify` then writes the specify block of each Verilog model from the tt Liberty. `make views` copies both over the committed files, and signoff's rebuilt check compares them with the ones just built.
+`python -m char` (make lib) writes the Liberty files lib/tt/plesiosync_tt.lib and lib/ss/plesiosync_ss.lib for CMLLAT_X1 and CMLDFFR_X1. It simulates the netlists that `signoff extract` writes (build/extracted, with parasitics "rc") in ngspice, with the kit's corner models as the locked specification names them (tt: mos tt, typical passives and npn13G2 at 27 °C and 3.3 V; ss: mos ss, wcs passives and npn13G2 at 125 °C and 3.135 V). VBIAS comes from a BIASREF_X1, the signoff fixture, which here draws from its own copy of VCC, so the supply current of a run is the cell's own. Hung on VCC itself, its operating point did not converge in one of our runs. `python -m char.specify` writes the specify block of each Verilog model from the committed tt Liberty, so that a model does not change with the last digit of each characterisation. `make views` copies the new Liberty files over the committed ones and then remakes the models, and signoff's rebuilt check compares the committed files with those just built (Liberty figures within 1 %).
 
 ## Driver, thresholds and levels
 
@@ -13,7 +13,7 @@
 | Slew thresholds | 20 % and 80 % |
 | Output levels in the signoff configuration | VCC − 1.06 V (highest 0) and VCC − 0.86 V (lowest 1) |
 | Loads | the same capacitance on Q and QN |
-| Simulator | ngspice, `.option klu method=gear reltol=1e-4`, 10 ps print step, one thread per run |
+| Simulator | ngspice, `.option klu method=gear reltol=1e-4`, 10 ps print step, one thread per run; a run whose operating point fails under KLU is run again with the default solver |
 
 Q and QN settle at VCC − 0.83 V and VCC − 1.17 V at tt and at VCC − 0.75 V and VCC − 1.08 V at ss, so one band of output levels for both corners is centred on VCC − 0.96 V. That middle is also where an output that must stand is judged, in our constraint searches and in signoff's arcs check.
 
@@ -66,4 +66,6 @@ Our own comparisons, in tests/test_char_hand.py, at tt on the committed Liberty:
 | CMLDFFR_X1 R to QN rise, same point | 77.8 ps | 77.2 ps | the same deck |
 
 The tests hold these to 10 % (energy and delays) and 3 % (currents), which catches a factor of 2 and a swapped sense, and they also read the clear and preset arcs' types, senses and tables (negative_unate with cell_fall for Q, positive_unate with cell_rise for QN).
+
+Two characterisations from two extractions of the same layout (the committed files and `make lib` on commit 5aac558 with the change to the solver) differ by at most 0.22 % in any figure, 0.09 ps in a delay, and not at all in the constraints and pulse widths. The extraction numbers the pieces of a net in a different order each time, and 17 of the 362 runs of the second took the fallback solver.
 
