@@ -25,11 +25,16 @@ def renamed(text, node):
     return re.sub(rf"(?<=\s){node}(?=\s)", f"{node}_renamed", text)
 
 
-def run_deck(tmp_path, bench, standins, required=()):
-    """Run a bench on the stand-in devices, each include line of standins replaced by the stand-in text it maps to."""
+def run_deck(tmp_path, bench, standins, required=(), params=None):
+    """Run a bench on the stand-in devices, each include line of standins replaced by the stand-in text it maps to.
+
+    params replace .param values of the bench itself.
+    """
     tmp_path.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / "bench_devices.spice", tmp_path)
     deck = (ROOT / "benches" / f"{bench}.spice").read_text()
+    deck, rest = with_params(deck, params or {})
+    assert not rest, f"{bench} has no parameters {sorted(rest)}"
     for line in required:
         assert line in deck, f"{bench} has no line {line!r}"
     for include in re.findall(r"^\.include (\S+)$", deck, re.M):
