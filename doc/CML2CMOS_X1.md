@@ -56,7 +56,7 @@ No npn13G2 of the cell has its base fed by a current. The bases of XQ1 and XQ2 a
 
 ## Results
 
-All figures are from schematic runs of the benches below in ngspice with the kit's corner libraries, one thread per run. A bench's `vdd` is VCC and `vdd_cmos` is VDD. In `c2c_r1` and `c2c_fmax` VBIAS comes from BIASREF_X1 on the same VCC, the inputs are npn13G2 followers at 0.3 mA whose bases sit at VCC or 350 mV below it, and Y drives four sg13g2_inv_1 inputs of the kit's standard cells. The tt points use tt with typ passives and HBT, the ss points mos ss with wcs passives and HBT. The ff rows (bcs) are for information only.
+All figures are from schematic runs of the benches below on commit 0f37d24, in ngspice with the kit's corner libraries, one thread per run. A bench's `vdd` is VCC and `vdd_cmos` is VDD. In `c2c_r1` and `c2c_fmax` VBIAS comes from BIASREF_X1 on the same VCC, the inputs are npn13G2 followers at 0.3 mA whose bases sit at VCC or 350 mV below it, and Y drives four sg13g2_inv_1 inputs of the kit's standard cells. The tt points use tt with typ passives and HBT, the ss points mos ss with wcs passives and HBT. The ff rows (bcs) are for information only.
 
 | Bench | What it does |
 |---|---|
