@@ -1,5 +1,5 @@
 PYTHON ?= .venv/bin/python
-CELLS := CMLLAT_X1 BIASREF_X1 CMLDFFR_X1
+CELLS := CMLLAT_X1 BIASREF_X1 CMLDFFR_X1 CML2CMOS_X1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
