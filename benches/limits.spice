@@ -2,12 +2,13 @@ Device limits of every cell, settled and over a toggle transient
 .include ../cells/CMLLAT_X1/CMLLAT_X1.spice
 .include ../cells/CMLDFFR_X1/CMLDFFR_X1.spice
 .include ../cells/BIASREF_X1/BIASREF_X1.spice
+.include ../cells/CML2CMOS_X1/CML2CMOS_X1.spice
 .param vdd=3.3 vdd_cmos=1.2 vswing=0.35
 
 * SUPPLIES
 VCC VCC 0 {vdd}
 VEE VEE 0 0
-* VDD feeds the CMOS side of the cells that have one. No drawn cell has one yet.
+* VDD feeds the CMOS side of CML2CMOS_X1.
 VDD VDD 0 {vdd_cmos}
 
 * L1 DRIVERS
@@ -60,6 +61,7 @@ XRRN RN VEE VEE rppd w=0.5e-6 l=13.5e-6 m=1 b=0
 XDUT D DN CK CKN Q QN VCC VEE VBIAS CMLLAT_X1
 XDFF D DN CK CKN R RN QF QFN VCC VEE VBIAS CMLDFFR_X1
 XBIAS VBIAS VCC VEE BIASREF_X1
+XC2C D DN Y VCC VEE VBIAS VDD CML2CMOS_X1
 
 .option method=gear reltol=1e-4 chgtol=1e-16
 

@@ -1,6 +1,6 @@
 # CML2CMOS_X1
 
-CML2CMOS_X1 turns a differential L1 input into a full-swing CMOS output Y on VDD. Y is high while A is above AN. The cell has four stages: a one-level npn13G2 current switch at a larger swing than the library's, two emitter followers whose rppd pull-downs divide their outputs towards VEE, an sg13_lv_nmos differential stage on VDD with current-mirror loads, and two inverters. No layout exists yet, and every figure below comes from schematic runs.
+CML2CMOS_X1 turns a differential L1 input into a full-swing CMOS output Y on VDD. Y is high while A is above AN. The cell has four stages: a one-level npn13G2 current switch at a larger swing than the library's, two emitter followers whose rppd pull-downs divide their outputs towards VEE, an sg13_lv_nmos differential stage on VDD with current-mirror loads, and two inverters. Every figure of the Results section comes from schematic runs.
 
 ## Design
 
@@ -53,6 +53,12 @@ No npn13G2 of the cell has its base fed by a current. The bases of XQ1 and XQ2 a
 | XM10 | sg13_lv_nmos, w = 4 µm, l = 0.13 µm, 2 fingers | pull-down of O, twice the GN side |
 | XM11, XM12 | sg13_lv_nmos 1.48 µm, sg13_lv_pmos 2.24 µm, l = 0.13 µm | first inverter |
 | XM13, XM14 | sg13_lv_nmos 2.96 µm, sg13_lv_pmos 4.48 µm, l = 0.13 µm, 2 fingers | output inverter |
+
+## Layout
+
+The cell is 68.16 µm by 15.12 µm (142 sites of CMLSite), 1030.6 µm², drawn by cells/CML2CMOS_X1/CML2CMOS_X1.py on the row template. The five npn13G2 stand in the npn row, each a single Nx = 1 device of the kit's PCell, with the switch tail XM1 under them on VBIAS. The rppd sit in rows 1 to 4. The CMOS stage lies at the right end, its nMOS along VEE and its pMOS in an NWell on VDD below the VCC band, as the template's island rule allows. The VDD Metal3 track carries the VDD port, and the pMOS sources and the island's ntap reach it through stacked vias. The pMOS Activ sits lower than in layout/cell.py so that 2.24 µm fingers fit under the island's top, and the poly of each signal-gated device runs 0.6 µm past its first finger to take its contact. A and AN are Metal2 stripes at 12.48 and 13.44 µm and Y at 65.28 µm.
+
+In `signoff run --only drc,abutment,lvs,pex,lef,original` on commit f1dd042 every check passed: no DRC violation, 28 devices and 7 ports matched, 100.4 fF of wiring with 278 resistors from the extraction, and the LEF covers every metal. The logic check passes at tt and ss with A and AN at L1 and Y judged at 10 % and 90 % of VDD (`signoff run --only logic` on the same commit).
 
 ## Results
 
@@ -128,8 +134,8 @@ The drive by hand is the tap times the collector swing less the difference of th
 
 ## Open points
 
-- The cell has no layout, so none of these figures is extracted, and `signoff` runs none of these benches yet.
+- None of these figures is extracted yet, and `signoff` runs none of these benches yet.
 - The swing bench judges every internal pair against V_dig. G and GN drive an nMOS pair at about 0.19 V, below V_dig of npn13G2 at 125 °C (233 mV). That pair needs its own criterion, for instance Y or the split of the pair's current, while A, AN and C, CN (0.53 V) fall under V_dig.
-- The device-limit bench (`benches/limits.spice` with `limits.py`) does not hold this cell, so its avalanche rule for the off switch device while the pair crosses over has not been judged.
+- The device-limit bench (`benches/limits.spice` with `limits.py`) now holds the cell, with A and AN on the D drivers and VDD from the bench. In `signoff sim ... limits` on the extracted netlist at ss, 125 °C, 3.465 V, VDD 1.32 V and at tt, −40 °C, 3.135 V, VDD 1.08 V every row was met, and the largest MOS terminal pair of the bench at the first point was the VDS of XM13 of this cell, 1.353 V. The other 14 points run in CI only.
 - In the DC sweep of `c2c_r1` the operating point of BIASREF_X1 failed at ss, −40 °C, 3.135 V with steps of 0.002 and 0.004, and passed with 0.005 and 0.01. The bench uses 0.005.
 - No Monte Carlo run was made.

@@ -305,3 +305,5 @@ With BIASREF_X1 driving VBIAS, the bench prints 1.4387 V for the same device and
 The 16 runs of the results took 41.5 to 55.8 s each from the start of `signoff sim` to its end, extraction of both cells included, with three runs at a time on one core each (`-j 1`). All 16 took 271 s. To split that time, the deck of ss, −40 °C, 3.135 V was run again with `ngspice -b run.sp` in a copy of its run folder with the run's `.spiceinit`. It took 39.0 s and wrote identical waveforms, and the post script took 3.0 s on them. Before BIASREF_X1 entered the deck, ngspice took 5.6 to 8.1 s per run. A run now writes 32 to 33 MB of waveforms (530 columns, 3217 to 3432 time points).
 
 `tests/test_limits.py` runs the script on a small hand-written cell with one device of each role and a stand-in of the npn13G2 card (`tests/cases/limits_*`), and runs `tests/cases/limits_avalanche.spice` once in ngspice against the kit's card.
+
+CML2CMOS_X1 joined the bench after the results above: its A and AN hang on the D drivers and its VDD on the bench's VDD source, and benches/device_roles.toml gives its npn13G2 their base roles. Two points were run by `signoff sim` on commit f1dd042 with the bench change (ss, 125 °C, 3.465 V, VDD 1.32 V and tt, −40 °C, 3.135 V, VDD 1.08 V), and every row was met; the largest MOS terminal pair at the first point was the VDS of XM13 of CML2CMOS_X1, 1.353 V.
