@@ -19,7 +19,7 @@ First review
      - CML2CMOS_X1 fed its nMOS gates through a follower and a diode, at 1.25 to 1.97 V across corners, so the stage stuck and its gates were overstressed.
      - high
      - Divide the follower outputs by about 0.4 with rppd to VEE, holding the gates at 0.6 to 1.0 V.
-     - ``c2c_r1`` on the extracted CML2CMOS_X1 at tt and ss, at both ends of temperature and VCC with VDD at 1.08, 1.32 and 0 V: rows c2c_r1_mos, c2c_r1_gate_high, c2c_r1_gate_low and c2c_r1_y, and c2c_powerup_mos for VBIAS absent. Before the rows, signoff sim of ``c2c_r1`` on commit 0acaa24 at ss, 125 °C, 3.465 V, VDD 1.32 V and at ss, −40 °C, 3.135 V, VDD 0 V gave gates of 0.628 to 0.987 V, at most 1.349 V on a MOS pair, and Y correct where VDD was up.
+     - ``c2c_r1`` on the extracted CML2CMOS_X1 at tt and ss, at both ends of temperature and VCC with VDD at 1.08, 1.32 and 0 V: rows c2c_r1_mos, c2c_r1_gate_high, c2c_r1_gate_low and c2c_r1_y, and c2c_powerup_mos for VBIAS absent. Before the rows, signoff sim of ``c2c_r1`` on commit 0acaa24 at ss, 125 °C, 3.465 V, VDD 1.32 V and at ss, −40 °C, 3.135 V, VDD 0 V gave gates of 0.628 to 0.987 V, at most 1.349 V on a MOS pair, and Y correct where VDD was up. In the .ci/run of 7af3fc7 the deck's operating point did not converge at ss, −40 °C with VDD at 1.32 V (2 of 24 points), which signoff/pending lists.
    * - R2
      - A CMOS2CML_X1 stage on VDD cannot drive switch inputs at L1.
      - high

@@ -134,7 +134,7 @@ The drive by hand is the tap times the collector swing less the difference of th
 
 ## Open points
 
-- None of these figures is extracted. `signoff` now runs `c2c_r1` and `c2c_powerup` on the extracted netlist as the rows c2c_r1_mos, c2c_r1_gate_high, c2c_r1_gate_low, c2c_r1_y and c2c_powerup_mos (doc/design_review.rst, R1), but the tables above are from the schematic.
+- None of these figures is extracted. `signoff` now runs `c2c_r1` and `c2c_powerup` on the extracted netlist as the rows c2c_r1_mos, c2c_r1_gate_high, c2c_r1_gate_low, c2c_r1_y and c2c_powerup_mos (doc/design_review.rst, R1), but the tables above are from the schematic. On the extracted netlist the operating point of `c2c_r1` does not converge at ss, −40 °C with VDD at 1.32 V (signoff/pending).
 - The swing bench judges every internal pair against V_dig. G and GN drive an nMOS pair at about 0.19 V, below V_dig of npn13G2 at 125 °C (233 mV). That pair needs its own criterion, for instance Y or the split of the pair's current, while A, AN and C, CN (0.53 V) fall under V_dig.
 - The device-limit bench (`benches/limits.spice` with `limits.py`) now holds the cell, with A and AN on the D drivers and VDD from the bench. In `signoff sim ... limits` on the extracted netlist at ss, 125 °C, 3.465 V, VDD 1.32 V and at tt, −40 °C, 3.135 V, VDD 1.08 V every row was met, and the largest MOS terminal pair of the bench at the first point was the VDS of XM13 of this cell, 1.353 V. The other 14 points run in CI only.
 - In the DC sweep of `c2c_r1` the operating point of BIASREF_X1 failed at ss, −40 °C, 3.135 V with steps of 0.002 and 0.004, and passed with 0.005 and 0.01. The bench uses 0.005.
