@@ -161,11 +161,15 @@ def tables(group, results, vdd):
     return arcs, energies
 
 
+def held(drives):
+    """A cell instance with every edge at the default slew and the default load on Q and QN."""
+    return {"drives": drives, "slews": {pin: DEFAULT_SLEW for pin in drives},
+            "loads": {"Q": DEFAULT_LOAD, "QN": DEFAULT_LOAD}}
+
+
 def run_state(setup, corner, drives, stop, folder):
-    """Q and QN of a run from the given drives, with every edge at the default slew."""
-    slews = {pin: DEFAULT_SLEW for pin in drives}
-    instance = {"drives": drives, "slews": slews, "loads": {"Q": DEFAULT_LOAD, "QN": DEFAULT_LOAD}}
-    return sim.run(transient(setup, corner, [instance], stop, ["v(q_0)", "v(qn_0)"]), folder, ["q", "qn"])
+    """Q and QN of a run from the given drives."""
+    return sim.run(transient(setup, corner, [held(drives)], stop, ["v(q_0)", "v(qn_0)"]), folder, ["q", "qn"])
 
 
 def judge(waves, search, middle):
@@ -210,8 +214,6 @@ def least_working(setup, corner, search, folder, steps=SEARCH_STEPS):
 
 def leakage(setup, corner, drives, folder):
     """Supply power of the cell over the last 50 ps of a run that ends in the state."""
-    slews = {pin: DEFAULT_SLEW for pin in drives}
-    instance = {"drives": drives, "slews": slews, "loads": {"Q": DEFAULT_LOAD, "QN": DEFAULT_LOAD}}
-    waves = sim.run(transient(setup, corner, [instance], LEAKAGE_STOP, ["i(vsup_0)"]), folder, ["supply"])
+    waves = sim.run(transient(setup, corner, [held(drives)], LEAKAGE_STOP, ["i(vsup_0)"]), folder, ["supply"])
     charge = measure.integral(waves["time"], waves["supply"], LEAKAGE_STOP - 50 * PS, LEAKAGE_STOP)
     return corner.vdd * charge / (50 * PS)

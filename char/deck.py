@@ -56,7 +56,7 @@ def cell_setup(name, config=CONFIG, folder=None):
     pairs = {}
     for true, complement in re.findall(r"\(\s*(\w+)\s*\^\s*(\w+)\s*\)", legal):
         pairs[true] = complement
-    netlist = Path(folder or ROOT / "build" / "extracted") / f"{name}.spice"
+    netlist = Path(folder or EXTRACTED) / f"{name}.spice"
     if not netlist.is_file():
         raise SimError(f"no extracted netlist {netlist}")
     head = re.search(rf"^\.subckt\s+{name}\s+(.*)$", netlist.read_text(), re.M | re.I)
@@ -130,9 +130,6 @@ def transient(setup, corner, instances, stop, probes, step=10e-12, fixture_cells
                          if pin in setup.levels and pin not in driven and pin not in loads)
         if missing:
             raise SimError(f"{setup.name}: pins {missing} are not driven")
-        for pin, value in instance.get("nodesets", {}).items():
-            low, high = setup.swing(pin, vdd)
-            lines.append(f".nodeset v({pin}_{number})={high if value else low:.4f}")
         lines.append(f"VSUP_{number} VCC VCC_{number} 0")
         nodes = [f"{pin}_{number}" if pin in setup.levels or pin == "VCC" else pin for pin in setup.ports]
         lines.append(f"XDUT_{number} {' '.join(nodes)} {setup.name}")

@@ -143,26 +143,24 @@ def latch_hold(value):
     return lambda offset: {"D": (1 - value, [(0.8 * NS + offset, value)]), "CK": (1, [(0.8 * NS, 0)])}
 
 
+def setup_and_hold(cell, clock_edge, setup, hold, stop, stand_from):
+    """Setup and hold of D against CK for a rising and a falling D; a hold keeps Q at the value D leaves."""
+    return [Search(cell, "D", "CK", f"setup_{clock_edge}", "rise", setup(1), -40 * PS, 80 * PS, stop, 1),
+            Search(cell, "D", "CK", f"setup_{clock_edge}", "fall", setup(0), -40 * PS, 80 * PS, stop, -1),
+            Search(cell, "D", "CK", f"hold_{clock_edge}", "rise", hold(1), -60 * PS, 60 * PS, stop, -1, stand_from),
+            Search(cell, "D", "CK", f"hold_{clock_edge}", "fall", hold(0), -60 * PS, 60 * PS, stop, 1, stand_from)]
+
+
 SEARCHES = {
     "CMLLAT_X1": [
-        Search("CMLLAT_X1", "D", "CK", "setup_falling", "rise", latch_setup(1), -40 * PS, 80 * PS, 1.1 * NS, 1),
-        Search("CMLLAT_X1", "D", "CK", "setup_falling", "fall", latch_setup(0), -40 * PS, 80 * PS, 1.1 * NS, -1),
-        Search("CMLLAT_X1", "D", "CK", "hold_falling", "rise", latch_hold(1), -60 * PS, 60 * PS, 1.1 * NS, -1,
-               0.5 * NS),
-        Search("CMLLAT_X1", "D", "CK", "hold_falling", "fall", latch_hold(0), -60 * PS, 60 * PS, 1.1 * NS, 1,
-               0.5 * NS),
+        *setup_and_hold("CMLLAT_X1", "falling", latch_setup, latch_hold, 1.1 * NS, 0.5 * NS),
         Search("CMLLAT_X1", "CK", "CK", "pulse", "high",
                lambda width: {"D": (0, [(0.4 * NS, 1)]),
                               "CK": (1, [(0.3 * NS, 0), (0.6 * NS, 1), (0.6 * NS + width, 0)])},
                5 * PS, 120 * PS, 1.1 * NS, 1),
     ],
     "CMLDFFR_X1": [
-        Search("CMLDFFR_X1", "D", "CK", "setup_rising", "rise", flop_setup(1), -40 * PS, 80 * PS, 1.15 * NS, 1),
-        Search("CMLDFFR_X1", "D", "CK", "setup_rising", "fall", flop_setup(0), -40 * PS, 80 * PS, 1.15 * NS, -1),
-        Search("CMLDFFR_X1", "D", "CK", "hold_rising", "rise", flop_hold(1), -60 * PS, 60 * PS, 1.15 * NS, -1,
-               0.65 * NS),
-        Search("CMLDFFR_X1", "D", "CK", "hold_rising", "fall", flop_hold(0), -60 * PS, 60 * PS, 1.15 * NS, 1,
-               0.65 * NS),
+        *setup_and_hold("CMLDFFR_X1", "rising", flop_setup, flop_hold, 1.15 * NS, 0.65 * NS),
         Search("CMLDFFR_X1", "R", "CK", "recovery_rising", "fall",
                lambda offset: {"R": (1, [(0.6 * NS - offset, 0)]), "D": (1, []), "CK": (0, [(0.6 * NS, 1)])},
                -60 * PS, 120 * PS, 0.95 * NS, 1),

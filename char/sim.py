@@ -93,6 +93,14 @@ def read_wrdata(path, names):
     return waves
 
 
+def spiceinit(folder):
+    """A run folder with the kit's OSDI models loaded and one ngspice thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = "".join(f"osdi '{KIT / 'osdi' / name}'\n" for name in OSDI)
+    (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
+
+
 def attempt(deck, folder, log):
     """One ngspice run of a deck; the first error line, or None."""
     (folder / "run.sp").write_text(deck)
@@ -115,9 +123,7 @@ def run(deck, folder, names):
     A deck whose operating point fails under KLU runs once more with the default solver.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = "".join(f"osdi '{KIT / 'osdi' / name}'\n" for name in OSDI)
-    (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
+    spiceinit(folder)
     wave = folder / "waves.dat"
     if wave.exists():
         wave.unlink()

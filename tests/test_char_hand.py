@@ -85,7 +85,7 @@ def reset_run(tmp_path_factory):
     title, rest = body.split("\n", 1)
     text = "\n".join([title, corner.header(), sim.netlists(["CMLDFFR_X1", "BIASREF_X1"]), rest])
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{sim.KIT / 'osdi' / name}'\n" for name in sim.OSDI))
+    sim.spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     found = dict(FIGURE.findall(result.stdout))
     for name in ("reset_q", "reset_qn"):
