@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char import measure, sim
-from char.characterise import delay_group, leakage, least_working, tables
-from char.deck import cell_setup
+from char.characterise import delay_group, leakage, least_working, output_rail, tables
+from char.deck import cell_setup, rail_volts
 from char.liberty import library
 from char.plan import CELLS, GRID, GROUPS, LEAKAGE, SEARCHES
 
@@ -37,9 +37,12 @@ def assemble(name, setup, corner, runs, searches, states, lef_folder):
     spec = CELLS[name]
     pins = {pin: {"name": pin, "direction": "input", "capacitances": [], "constraints": [], "pulse": {}}
             for pin in spec["inputs"]}
-    pins[spec["clock"]]["clock"] = True
+    if spec["clock"]:
+        pins[spec["clock"]]["clock"] = True
     for output, function in spec["function"].items():
-        pins[output] = {"name": output, "direction": "output", "function": function, "arcs": [], "energy": []}
+        pins[output] = {"name": output, "direction": "output", "function": function, "arcs": [], "energy": [],
+                        "rail": output_rail(name, output)}
+    volts = rail_volts(setup, corner)
 
     for group, jobs in runs:
         results = {key: [job.result() for job in futures] for key, futures in jobs.items()}
@@ -47,7 +50,7 @@ def assemble(name, setup, corner, runs, searches, states, lef_folder):
             for run in found:
                 for pin, value in run["capacitance"].items():
                     pins[pin]["capacitances"].append(value)
-        arcs, energies = tables(group, results, corner.vdd)
+        arcs, energies = tables(group, results, volts)
         for output, arc in arcs.items():
             pins[output]["arcs"].append(arc)
         for output, entry in energies.items():
@@ -71,13 +74,13 @@ def assemble(name, setup, corner, runs, searches, states, lef_folder):
         pins[pin]["capacitance"] = sum(values) / len(values)
     leak = [{"when": when, "power": job.result()} for when, job in states.items()]
     return {"name": name, "area": lef_area(name, lef_folder), "leakage": leak, "storage": spec["storage"],
-            "pins": list(pins.values())}
+            "rails": volts, "pins": list(pins.values())}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char")
     parser.add_argument("--corner", action="append", help="corner of the specification (default: all)")
-    parser.add_argument("--cell", action="append", help="cell (default: CMLLAT_X1 and CMLDFFR_X1)")
+    parser.add_argument("--cell", action="append", help="cell (default: every cell of char.plan)")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--lef", default="lef")

@@ -2,12 +2,10 @@ import itertools
 from pathlib import Path
 
 from char import measure, sim
-from char.deck import INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_LOWER, SLEW_UPPER, transient
-from char.plan import DEFAULT_LOAD, DEFAULT_SLEW, GRID, LEAKAGE_STOP, PS, SEARCH_STEPS
+from char.deck import INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_LOWER, SLEW_UPPER, rail_volts, supply, transient
+from char.plan import CELLS, DEFAULT_LOAD, DEFAULT_SLEW, GRID, LEAKAGE_STOP, PS, SEARCH_STEPS
 
-SETTLE = 250 * PS
 BEFORE = 40 * PS
-ENERGY_WINDOW = (-50 * PS, 300 * PS)
 QUIET = 100 * PS
 LEAST_SWING = 0.1
 
@@ -16,8 +14,26 @@ def vector(name):
     return name.replace("(", "_").replace(")", "")
 
 
+def supply_probes(setup):
+    """The current probe of each supply rail of instance 0, by rail."""
+    return {rail: f"i({supply(rail)[1].lower()}_0)" for rail in setup.rails}
+
+
+def supply_power(setup, volts, waves):
+    """Power drawn from every rail of instance 0, as a waveform."""
+    return sum(volts[rail] * waves[vector(probe)] for rail, probe in supply_probes(setup).items())
+
+
+def output_rail(cell, pin):
+    return CELLS[cell].get("rails", {}).get(pin, "VCC")
+
+
+def deck(setup, corner, instances, stop, names):
+    return transient(setup, corner, instances, stop, names, klu=CELLS[setup.name].get("klu", True))
+
+
 def probes(setup, outputs, drives, related):
-    names = [f"v({pin}_0)" for pin in outputs] + [f"v({related}_0)", "i(vsup_0)"]
+    names = [f"v({pin}_0)" for pin in outputs] + [f"v({related}_0)", *supply_probes(setup).values()]
     for pin, (start, events) in drives.items():
         if events:
             names.append(f"i(vin_{pin}_0)")
@@ -26,29 +42,45 @@ def probes(setup, outputs, drives, related):
     return names
 
 
-def output_edge(time, wave, edge):
+def output_edge(time, wave, edge, settle):
     """Threshold time and transition of one output edge, on its settled levels before and after."""
     before = measure.value_at(time, wave, edge.at - BEFORE)
-    after = measure.value_at(time, wave, edge.at + SETTLE)
+    after = measure.value_at(time, wave, edge.at + settle)
     low, high = (before, after) if edge.rising else (after, before)
     if high - low < LEAST_SWING:
         raise measure.MeasureError(f"{edge.output} moves {1000 * (high - low):.0f} mV at {edge.at / PS:.0f} ps")
     return measure.edge(time, wave, low, high, edge.rising, edge.at - BEFORE, OUTPUT_THRESHOLD, SLEW_LOWER,
-                        SLEW_UPPER, edge.at + SETTLE)
+                        SLEW_UPPER, edge.at + settle)
 
 
-def measure_edges(waves, edges, related, low, high):
-    """Delay, transition and supply charge of each edge of one run."""
+def measure_edges(waves, group, power, low, high):
+    """Delay, transition and the supply energy above the static power, of each edge of one run.
+
+    A cell may draw more in one state than in the other (CML2CMOS_X1 on VDD), so the static power is that of the
+    state before the edge up to the output's threshold time, and that of the state after it from then on. Each
+    state's power is read just before the next input edge, or the end of the run.
+    """
     time = waves["time"]
     level = low + INPUT_THRESHOLD * (high - low)
     found = []
-    for edge in edges:
-        start = measure.crossing(time, waves[f"v_{related}_0"], level, edge.input_rising, edge.at - 100 * PS,
+    for edge in group.edges:
+        start = measure.crossing(time, waves[f"v_{group.related}_0"], level, edge.input_rising, edge.at - 100 * PS,
                                  edge.at + 100 * PS)
-        middle, transition = output_edge(time, waves[f"v_{edge.output}_0"], edge)
-        supply = measure.integral(time, waves["i_vsup_0"], edge.at + ENERGY_WINDOW[0], edge.at + ENERGY_WINDOW[1])
-        found.append({"delay": middle - start, "transition": transition, "supply_charge": supply})
+        middle, transition = output_edge(time, waves[f"v_{edge.output}_0"], edge, group.settle)
+        later = [other.at for other in group.edges if other.at > edge.at]
+        following = min(later) if later else group.stop
+        before = static_power(time, power, edge.at)
+        after = static_power(time, power, following)
+        begin, end = edge.at + group.window[0], edge.at + group.window[1]
+        supplied = measure.integral(time, power, begin, end)
+        static = before * (middle - begin) + after * (end - middle)
+        found.append({"delay": middle - start, "transition": transition, "dynamic_energy": supplied - static})
     return found
+
+
+def static_power(time, power, edge):
+    """Mean power over the quiet window that ends 50 ps before an input edge."""
+    return measure.integral(time, power, edge - QUIET - 50 * PS, edge - 50 * PS) / QUIET
 
 
 def capacitances(setup, drives, waves):
@@ -88,12 +120,11 @@ def delay_run(setup, corner, group, side, slew, load, folder):
     outputs = sorted({edge.output for edge in group.edges})
     instance = {"drives": drives, "slews": slews, "loads": {pin: load for pin in outputs}}
     names = probes(setup, outputs, drives, group.related)
-    waves = sim.run(transient(setup, corner, [instance], group.stop, names), folder, [vector(name) for name in names])
+    waves = sim.run(deck(setup, corner, [instance], group.stop, names), folder, [vector(name) for name in names])
     low, high = setup.swing(group.related, corner.vdd)
-    first = group.edges[0].at
-    quiet = measure.integral(waves["time"], waves["i_vsup_0"], first - QUIET - 50 * PS, first - 50 * PS)
-    return {"side": side, "edges": measure_edges(waves, group.edges, group.related, low, high),
-            "static_current": quiet / QUIET, "capacitance": capacitances(setup, drives, waves)}
+    power = supply_power(setup, rail_volts(setup, corner), waves)
+    return {"side": side, "edges": measure_edges(waves, group, power, low, high),
+            "capacitance": capacitances(setup, drives, waves)}
 
 
 def slowest(runs, number):
@@ -104,13 +135,15 @@ def slowest(runs, number):
     return runs[delays.index(measure.worst(delays))]
 
 
-def energy(run, number, group, load, vdd):
-    """Supply energy of one edge above the static current, less C VCC^2 for each loaded output that rises."""
-    window = ENERGY_WINDOW[1] - ENERGY_WINDOW[0]
+def energy(run, number, group, load, volts):
+    """Supply energy of one edge above the static power, less C V^2 for each loaded output that rises.
+
+    V is the rail of that output, which charges its load.
+    """
     edge = group.edges[number]
-    beyond = vdd * (run["edges"][number]["supply_charge"] - run["static_current"] * window)
     rising = [other for other in group.edges if other.at == edge.at and other.rising]
-    return beyond - len(rising) * load * vdd ** 2
+    loads = sum(load * volts[output_rail(group.cell, other.output)] ** 2 for other in rising)
+    return run["edges"][number]["dynamic_energy"] - loads
 
 
 def bounded(name, rows, low, high):
@@ -133,8 +166,11 @@ def delay_group(pool, setup, corner, group, workdir):
     return jobs
 
 
-def tables(group, results, vdd):
-    """Delay, transition and energy tables of one group, per output pin; results maps (row, column) to runs."""
+def tables(group, results, volts):
+    """Delay, transition and energy tables of one group, per output pin; results maps (row, column) to runs.
+
+    volts gives the voltage of each supply rail.
+    """
     rows, columns = len(GRID["slew"]), len(GRID["load"])
     arcs = {}
     energies = {}
@@ -148,12 +184,12 @@ def tables(group, results, vdd):
         name = f"{group.cell} {group.related} to {edge.output}"
         arc[f"cell_{kind}"] = bounded(f"{name} cell_{kind}",
                                       [[picked[(row, column)]["edges"][number]["delay"] for column in range(columns)]
-                                       for row in range(rows)], 0, SETTLE)
+                                       for row in range(rows)], 0, group.settle)
         arc[f"{kind}_transition"] = bounded(f"{name} {kind}_transition",
                                             [[picked[(row, column)]["edges"][number]["transition"]
-                                              for column in range(columns)] for row in range(rows)], 0, SETTLE)
+                                              for column in range(columns)] for row in range(rows)], 0, group.settle)
         entry = energies.setdefault(edge.output, {"related": group.related})
-        entry[kind] = [[energy(picked[(row, column)], number, group, GRID["load"][column], vdd)
+        entry[kind] = [[energy(picked[(row, column)], number, group, GRID["load"][column], volts)
                         for column in range(columns)] for row in range(rows)]
     for entry in energies.values():
         for kind in ("rise", "fall"):
@@ -161,15 +197,16 @@ def tables(group, results, vdd):
     return arcs, energies
 
 
-def held(drives):
-    """A cell instance with every edge at the default slew and the default load on Q and QN."""
+def held(cell, drives):
+    """A cell instance with every edge at the default slew and the default load on every output."""
     return {"drives": drives, "slews": {pin: DEFAULT_SLEW for pin in drives},
-            "loads": {"Q": DEFAULT_LOAD, "QN": DEFAULT_LOAD}}
+            "loads": {pin: DEFAULT_LOAD for pin in CELLS[cell]["function"]}}
 
 
 def run_state(setup, corner, drives, stop, folder):
     """Q and QN of a run from the given drives."""
-    return sim.run(transient(setup, corner, [held(drives)], stop, ["v(q_0)", "v(qn_0)"]), folder, ["q", "qn"])
+    return sim.run(deck(setup, corner, [held(setup.name, drives)], stop, ["v(q_0)", "v(qn_0)"]), folder,
+                   ["q", "qn"])
 
 
 def judge(waves, search, middle):
@@ -213,7 +250,9 @@ def least_working(setup, corner, search, folder, steps=SEARCH_STEPS):
 
 
 def leakage(setup, corner, drives, folder):
-    """Supply power of the cell over the last 50 ps of a run that ends in the state."""
-    waves = sim.run(transient(setup, corner, [held(drives)], LEAKAGE_STOP, ["i(vsup_0)"]), folder, ["supply"])
-    charge = measure.integral(waves["time"], waves["supply"], LEAKAGE_STOP - 50 * PS, LEAKAGE_STOP)
-    return corner.vdd * charge / (50 * PS)
+    """Power from every supply rail of the cell over the last 50 ps of a run that ends in the state."""
+    names = list(supply_probes(setup).values())
+    waves = sim.run(deck(setup, corner, [held(setup.name, drives)], LEAKAGE_STOP, names), folder,
+                    [vector(name) for name in names])
+    power = supply_power(setup, rail_volts(setup, corner), waves)
+    return measure.integral(waves["time"], power, LEAKAGE_STOP - 50 * PS, LEAKAGE_STOP) / (50 * PS)

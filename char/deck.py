@@ -35,10 +35,29 @@ class CellSetup:
     levels: dict
     fixture: str
     pairs: dict = field(default_factory=dict)
+    rails: dict = field(default_factory=lambda: {"VCC": "vdd"})
 
     def swing(self, pin, vdd):
         low, high = self.levels[pin]
         return level(low, vdd), level(high, vdd)
+
+
+def supply(rail):
+    """The names of the source of a supply rail and of the 0 V source that feeds one instance from it."""
+    return ("VVCC", "VSUP") if rail == "VCC" else (f"V{rail}", f"VSUP{rail}")
+
+
+def rail_volts(setup, corner):
+    """Voltage of each supply rail of a cell at a corner, from the corner's vdd and parameters."""
+    volts = {}
+    for rail, expression in setup.rails.items():
+        if expression == "vdd":
+            volts[rail] = corner.vdd
+        elif expression in corner.params:
+            volts[rail] = float(corner.params[expression])
+        else:
+            raise SimError(f"{setup.name}: rail {rail} on {expression!r}, which corner {corner.name} does not set")
+    return volts
 
 
 def cell_setup(name, config=CONFIG, folder=None):
@@ -54,7 +73,7 @@ def cell_setup(name, config=CONFIG, folder=None):
         raise SimError(f"{name} has no levels or legal pairs")
     fixture = entry.get("fixture", library.get("fixture", ""))
     pairs = {}
-    for true, complement in re.findall(r"\(\s*(\w+)\s*\^\s*(\w+)\s*\)", legal):
+    for true, complement in re.findall(r"\(?\s*(\w+)\s*\^\s*(\w+)\s*\)?", legal):
         pairs[true] = complement
     netlist = Path(folder or EXTRACTED) / f"{name}.spice"
     if not netlist.is_file():
@@ -62,7 +81,10 @@ def cell_setup(name, config=CONFIG, folder=None):
     head = re.search(rf"^\.subckt\s+{name}\s+(.*)$", netlist.read_text(), re.M | re.I)
     if not head:
         raise SimError(f"{netlist} has no .subckt {name}")
-    return CellSetup(name, head.group(1).split(), levels, fixture, pairs)
+    ports = head.group(1).split()
+    bias = {**library.get("bias", {}), **entry.get("bias", {})}
+    rails = {"VCC": "vdd", **{pin: value for pin, value in bias.items() if value != "open" and pin in ports}}
+    return CellSetup(name, ports, levels, fixture, pairs, rails)
 
 
 def ramp_points(events, low, high, slew, start_value):
@@ -95,16 +117,19 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
 
 
-def transient(setup, corner, instances, stop, probes, step=10e-12, fixture_cells=("BIASREF_X1",), folder=EXTRACTED):
+def transient(setup, corner, instances, stop, probes, step=10e-12, fixture_cells=("BIASREF_X1",), folder=EXTRACTED,
+              klu=True):
     """A transient deck of several copies of one cell on shared supplies and bias.
 
     Each instance maps drives (true input to start value and events), slews and loads; its nodes carry the suffix
-    _N, and its VCC comes through VSUP_N, which reads its supply current.
+    _N, and its VCC comes through VSUP_N (another rail R through VSUPR_N), which reads its supply current.
     """
     vdd = corner.vdd
-    lines = [f"{setup.name} characterisation", corner.header(), OPTIONS,
+    options = OPTIONS if klu else OPTIONS.replace(".option klu ", ".option ", 1)
+    lines = [f"{setup.name} characterisation", corner.header(), options,
              netlists([setup.name, *fixture_cells], folder)]
-    lines += ["VVCC VCC 0 {vdd}", "VVEE VEE 0 0"]
+    lines += [f"{supply(rail)[0]} {rail} 0 {{{expression}}}" for rail, expression in setup.rails.items()]
+    lines.append("VVEE VEE 0 0")
     if setup.fixture:
         # The fixture's supply is a copy of VCC, so that VSUP_N reads the cell alone. The operating point of
         # BIASREF_X1 also converges more reliably here than with the fixture on VCC itself.
@@ -130,8 +155,9 @@ def transient(setup, corner, instances, stop, probes, step=10e-12, fixture_cells
                          if pin in setup.levels and pin not in driven and pin not in loads)
         if missing:
             raise SimError(f"{setup.name}: pins {missing} are not driven")
-        lines.append(f"VSUP_{number} VCC VCC_{number} 0")
-        nodes = [f"{pin}_{number}" if pin in setup.levels or pin == "VCC" else pin for pin in setup.ports]
+        for rail in setup.rails:
+            lines.append(f"{supply(rail)[1]}_{number} {rail} {rail}_{number} 0")
+        nodes = [f"{pin}_{number}" if pin in setup.levels or pin in setup.rails else pin for pin in setup.ports]
         lines.append(f"XDUT_{number} {' '.join(nodes)} {setup.name}")
     lines += [".control", f"tran {step:.3e} {stop:.6e}", f"wrdata waves.dat {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

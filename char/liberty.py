@@ -23,8 +23,10 @@ def table(name, template, rows, index_1, index_2, scale, indent, second=CAPACITA
     return lines
 
 
-def header(name, corner, grid):
+def header(name, corner, grid, rails=None):
+    """The library group's head; rails adds a voltage_map for each supply rail beside VCC."""
     slews, loads = grid["slew"], grid["load"]
+    maps = [f"  voltage_map ({rail}, {volts:g});" for rail, volts in (rails or {}).items() if rail != "VCC"]
     constraint = grid["constraint"]
     return [
         f"library ({name}) {{",
@@ -47,6 +49,7 @@ def header(name, corner, grid):
         f"  nom_temperature : {corner.temp:g};",
         f"  nom_voltage : {corner.vdd:g};",
         f"  voltage_map (VCC, {corner.vdd:g});",
+        *maps,
         "  voltage_map (VEE, 0);",
         f"  operating_conditions ({corner.name}) {{",
         "    process : 1;",
@@ -99,13 +102,14 @@ def cell_lines(cell, grid):
     for state in cell["leakage"]:
         lines += ["    leakage_power () {", f'      when : "{state["when"]}";',
                   f"      value : {state['power'] / POWER:.6g};", "    }"]
-    lines += ['    pg_pin (VCC) {', '      voltage_name : VCC;', '      pg_type : primary_power;', '    }',
-              '    pg_pin (VEE) {', '      voltage_name : VEE;', '      pg_type : primary_ground;', '    }']
+    for rail in cell.get("rails", {"VCC": None}):
+        lines += [f'    pg_pin ({rail}) {{', f'      voltage_name : {rail};', '      pg_type : primary_power;', '    }']
+    lines += ['    pg_pin (VEE) {', '      voltage_name : VEE;', '      pg_type : primary_ground;', '    }']
     lines += [f"    {line}" for line in cell["storage"]]
     for pin in cell["pins"]:
         lines.append(f"    pin ({pin['name']}) {{")
         lines.append(f"      direction : {pin['direction']};")
-        lines += ['      related_power_pin : VCC;', '      related_ground_pin : VEE;']
+        lines += [f'      related_power_pin : {pin.get("rail", "VCC")};', '      related_ground_pin : VEE;']
         if pin["direction"] == "input":
             lines += [f"      capacitance : {pin['capacitance'] / CAPACITANCE:.6g};",
                       f"      rise_capacitance : {pin['capacitance'] / CAPACITANCE:.6g};",
@@ -145,7 +149,10 @@ def cell_lines(cell, grid):
 
 
 def library(name, corner, grid, cells):
-    lines = header(name, corner, grid)
+    rails = {}
+    for cell in cells:
+        rails.update(cell.get("rails", {}))
+    lines = header(name, corner, grid, rails)
     for cell in cells:
         lines += cell_lines(cell, grid)
     lines.append("}")

@@ -29,7 +29,8 @@ class Edge:
 class Group:
     """Delay runs of one related pin over the slews and loads.
 
-    Each side state is one set of drives with the same measured edges; each table entry takes the slowest.
+    Each side state is one set of drives with the same measured edges; each table entry takes the slowest. An
+    output has settled settle after the input edge, and an edge's energy is taken over window around it.
     """
     cell: str
     related: str
@@ -37,6 +38,8 @@ class Group:
     edges: list
     stop: float
     arcs: dict
+    settle: float = 250 * PS
+    window: tuple = (-50 * PS, 300 * PS)
 
 
 @dataclass
@@ -99,9 +102,18 @@ GROUPS = {
               1.4 * NS,
               {"Q": ("clear", "negative_unate"), "QN": ("preset", "positive_unate")}),
     ],
+    # Y settles about 0.7 ns after A at ss with 20 fF, through the CMOS stage.
+    "CML2CMOS_X1": [
+        Group("CML2CMOS_X1", "A",
+              {"": {"A": (0, [(0.4 * NS, 1), (2.4 * NS, 0)])}},
+              [Edge("Y", True, 0.4 * NS), Edge("Y", False, 2.4 * NS, False)],
+              4.0 * NS,
+              {"Y": ("combinational", "positive_unate")},
+              settle=1.2 * NS, window=(-50 * PS, 1.5 * NS)),
+    ],
 }
 
-# Pins of each cell, with its storage group and function.
+# Pins of each cell, with its storage group, function and the rail of each output; outputs not named are on VCC.
 CELLS = {
     "CMLLAT_X1": {
         "inputs": ["D", "DN", "CK", "CKN"],
@@ -114,6 +126,16 @@ CELLS = {
         "clock": "CK",
         "storage": ['ff ("IQ", "IQN") {', '  next_state : "D";', '  clocked_on : "CK";', '  clear : "R";', "}"],
         "function": {"Q": "IQ", "QN": "IQN"},
+    },
+    # Under KLU the transient of CML2CMOS_X1 takes steps of about 1.4 ps through its settled states, 50 times
+    # slower than the default solver, so it runs without KLU.
+    "CML2CMOS_X1": {
+        "inputs": ["A", "AN"],
+        "clock": None,
+        "storage": [],
+        "function": {"Y": "A"},
+        "rails": {"Y": "VDD"},
+        "klu": False,
     },
 }
 
@@ -180,6 +202,7 @@ SEARCHES = {
                               "CK": (0, [(0.3 * NS, 1), (0.55 * NS, 0)])},
                5 * PS, 160 * PS, 1.3 * NS, -1),
     ],
+    "CML2CMOS_X1": [],
 }
 
 # LEAKAGE STATES
@@ -191,5 +214,6 @@ LEAKAGE = {
     "CMLDFFR_X1": {"R & !CK & !D": {"R": (1, []), "D": (0, []), "CK": (0, [])},
                    "!R & CK & D": {"R": (1, [(0.1 * NS, 0)]), "D": (1, []), "CK": (0, [(0.3 * NS, 1)])},
                    "!R & !CK & !D": {"R": (1, [(0.1 * NS, 0)]), "D": (1, [(0.2 * NS, 0)]), "CK": (0, [])}},
+    "CML2CMOS_X1": {"A": {"A": (1, [])}, "!A": {"A": (0, [])}},
 }
 LEAKAGE_STOP = 0.6 * NS

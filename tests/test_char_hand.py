@@ -74,6 +74,21 @@ def test_leakage_is_the_tail_and_follower_current(name):
         assert float(state.attributes["value"]) * 1e-6 == pytest.approx(current * VCC, rel=0.03), when
 
 
+# CML2CMOS_X1 at tt: the switch tail (0.519 V over 1.355 kohm), the followers (3.3 - 0.818 V and 3.3 - 0.519 -
+# 0.810 V over 9.75 kohm) and the cascode divider (20.28 kohm). On VDD the pair's tail I flows once with A high
+# (XM5) and twice with A low (XM7 and XM8), so the VCC part is the A-high state less the difference of the states.
+CONVERTER_VCC_CURRENT = 0.519 / 1.355e3 + (3.3 - 0.818) / 9.75e3 + (3.3 - 0.519 - 0.810) / 9.75e3 + 3.3 / 20.28e3
+
+
+def test_converter_leakage_on_vcc_is_its_switch_and_follower_current():
+    """signoff counts the fixture in this cell's leakage too (signoff/pending), so the hand sum stands in."""
+    states = {state.attributes["when"]: float(state.attributes["value"]) * 1e-6
+              for state in cell("CML2CMOS_X1").find("leakage_power")}
+    tail_on_vdd = states["!A"] - states["A"]
+    assert 0 < tail_on_vdd < 0.2e-3 * 1.2
+    assert states["A"] - tail_on_vdd == pytest.approx(CONVERTER_VCC_CURRENT * VCC, rel=0.05)
+
+
 # RESET ARC BY A SECOND SIMULATION
 # tests/cases/reset_arc.spice is a deck of its own on the extracted netlist, measured by ngspice: R rises with Q
 # high in the slowest side state, CK high and D low.

@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from char import measure
-from char.characterise import LEAST_SWING, SETTLE, bounded, judge, output_edge, slowest
-from char.plan import PS, Edge, Search
+from char.characterise import LEAST_SWING, bounded, judge, output_edge, slowest
+from char.plan import PS, Edge, Group, Search
 
 TIME = np.linspace(0, 1e-9, 1001)
+SETTLE = Group.settle
 
 
 def ramp(start, length, low, high):
@@ -52,7 +53,7 @@ def test_edge_gives_threshold_time_and_transition():
 
 def test_output_edge_on_its_own_levels():
     wave = ramp(500 * PS, 100 * PS, 2.13, 2.47)
-    middle, transition = output_edge(TIME, wave, Edge("Q", True, 500 * PS))
+    middle, transition = output_edge(TIME, wave, Edge("Q", True, 500 * PS), SETTLE)
     assert middle == pytest.approx(550 * PS)
     assert transition == pytest.approx(60 * PS)
 
@@ -60,7 +61,7 @@ def test_output_edge_on_its_own_levels():
 def test_output_edge_that_hardly_moves_fails():
     wave = ramp(500 * PS, 100 * PS, 2.13, 2.13 + LEAST_SWING * 0.9)
     with pytest.raises(measure.MeasureError):
-        output_edge(TIME, wave, Edge("Q", True, 500 * PS))
+        output_edge(TIME, wave, Edge("Q", True, 500 * PS), SETTLE)
 
 
 def test_value_outside_the_run_fails():

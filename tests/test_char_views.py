@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from char import deck, liberty, libparse, sim, specify
-from char.characterise import ENERGY_WINDOW, capacitances, energy
+from char.characterise import capacitances, energy, measure_edges
 from char.plan import FF, GRID, NS, PS, Edge, Group
 
 CORNER = sim.Corner("tt", "tt", 3.3, 27.0)
@@ -48,6 +48,44 @@ def test_every_cell_pin_must_be_driven(tmp_path):
     assert "XDUT_0 D_0 DN_0 Q_0 QN_0 VCC_0 VEE CELL" in text
 
 
+def test_a_second_rail_comes_from_the_corner(tmp_path):
+    (tmp_path / "CELL.spice").write_text(".subckt CELL A AN Y VCC VEE VDD\n.ends\n")
+    levels = {"A": ["vdd - 1.2", "vdd - 0.85"], "AN": ["vdd - 1.2", "vdd - 0.85"],
+              "Y": ["0.1 * vdd_cmos", "0.9 * vdd_cmos"]}
+    setup = deck.CellSetup("CELL", ["A", "AN", "Y", "VCC", "VEE", "VDD"], levels, "", {"A": "AN"},
+                           {"VCC": "vdd", "VDD": "vdd_cmos"})
+    instance = {"drives": {"A": (0, [(0.5 * NS, 1)])}, "slews": {"A": 30 * PS}, "loads": {"Y": FF}}
+    text = deck.transient(setup, CORNER, [instance], NS, ["v(y_0)"], fixture_cells=(), folder=tmp_path, klu=False)
+    assert "VVDD VDD 0 {vdd_cmos}" in text
+    assert "VSUPVDD_0 VDD VDD_0 0" in text
+    assert "XDUT_0 A_0 AN_0 Y_0 VCC_0 VEE VDD_0 CELL" in text
+    assert ".option klu" not in text
+    assert deck.rail_volts(setup, sim.corners()["ss"]) == {"VCC": 3.135, "VDD": 1.08}
+    with pytest.raises(sim.SimError):
+        deck.rail_volts(setup, CORNER)
+
+
+def test_converter_setup_reads_its_pair_and_vdd(tmp_path):
+    (tmp_path / "CML2CMOS_X1.spice").write_text(".subckt CML2CMOS_X1 A AN Y VCC VEE VBIAS VDD\n.ends\n")
+    setup = deck.cell_setup("CML2CMOS_X1", folder=tmp_path)
+    assert setup.pairs == {"A": "AN"}
+    assert setup.rails == {"VCC": "vdd", "VDD": "vdd_cmos"}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_committed_converter_is_on_two_rails(corner):
+    library = libparse.parse((sim.ROOT / "lib" / corner / f"plesiosync_{corner}.lib").read_text())
+    maps = {args[0]: float(args[1]) for args in library.attributes["voltage_map"]}
+    assert maps["VDD"] == sim.corners()[corner].params["vdd_cmos"]
+    cell = library.one("cell", "CML2CMOS_X1")
+    assert {group.args[0] for group in cell.find("pg_pin")} == {"VCC", "VDD", "VEE"}
+    y = cell.one("pin", "Y")
+    assert y.attributes["related_power_pin"] == "VDD"
+    assert cell.one("pin", "A").attributes["related_power_pin"] == "VCC"
+    timing = y.one("timing")
+    assert (timing.attributes["timing_sense"], timing.attributes["timing_type"]) == ("positive_unate", "combinational")
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(sim.SimError):
         sim.netlists(["CELL"], tmp_path)
@@ -87,12 +125,40 @@ def test_corners_come_from_the_locked_specification():
 
 
 # ENERGY AND CAPACITANCE
-def test_energy_takes_off_the_static_current_and_the_rising_load():
-    group = Group("CELL", "CK", {}, [Edge("Q", True, NS), Edge("QN", False, NS)], 2 * NS, {})
-    window = ENERGY_WINDOW[1] - ENERGY_WINDOW[0]
-    run = {"static_current": 1e-3, "edges": [{"supply_charge": 1e-3 * window + 10e-15}] * 2}
-    assert energy(run, 0, group, 2 * FF, 3.3) == pytest.approx(3.3 * 10e-15 - 2 * FF * 3.3 ** 2)
-    assert energy(run, 1, group, 2 * FF, 3.3) == pytest.approx(3.3 * 10e-15 - 2 * FF * 3.3 ** 2)
+def test_energy_takes_off_the_rising_load():
+    group = Group("CMLLAT_X1", "CK", {}, [Edge("Q", True, NS), Edge("QN", False, NS)], 2 * NS, {})
+    run = {"edges": [{"dynamic_energy": 3.3 * 10e-15}] * 2}
+    assert energy(run, 0, group, 2 * FF, {"VCC": 3.3}) == pytest.approx(3.3 * 10e-15 - 2 * FF * 3.3 ** 2)
+    assert energy(run, 1, group, 2 * FF, {"VCC": 3.3}) == pytest.approx(3.3 * 10e-15 - 2 * FF * 3.3 ** 2)
+
+
+def test_energy_of_a_cmos_output_takes_its_load_off_vdd():
+    group = Group("CML2CMOS_X1", "A", {}, [Edge("Y", True, NS), Edge("Y", False, 3 * NS, False)], 4 * NS, {})
+    run = {"edges": [{"dynamic_energy": 30e-15}, {"dynamic_energy": 5e-15}]}
+    volts = {"VCC": 3.3, "VDD": 1.2}
+    assert energy(run, 0, group, 8 * FF, volts) == pytest.approx(30e-15 - 8 * FF * 1.2 ** 2)
+    assert energy(run, 1, group, 8 * FF, volts) == pytest.approx(5e-15)
+
+
+def test_static_power_changes_at_the_output_threshold():
+    group = Group("CML2CMOS_X1", "A", {}, [Edge("Y", True, 1 * NS), Edge("Y", False, 3 * NS, False)], 5 * NS, {},
+                  settle=1.0 * NS, window=(-50 * PS, 1.5 * NS))
+    time = np.linspace(0, 5 * NS, 5001)
+    rise = 1 * NS + 300 * PS
+    fall = 3 * NS + 350 * PS
+    y = np.interp(time, [0, rise - 20 * PS, rise + 20 * PS, fall - 20 * PS, fall + 20 * PS, 5 * NS],
+                  [0, 0, 1.2, 1.2, 0, 0])
+    a = np.interp(time, [0, 1 * NS - 10 * PS, 1 * NS + 10 * PS, 3 * NS - 10 * PS, 3 * NS + 10 * PS, 5 * NS],
+                  [2.1, 2.1, 2.45, 2.45, 2.1, 2.1])
+    # 4 mW with Y low and 3 mW with Y high, and 20 fJ in 100 ps after each output edge
+    power = np.where((time > rise) & (time <= fall), 3e-3, 4e-3)
+    power = power + np.where(((time > rise) & (time < rise + 100 * PS)) | ((time > fall) & (time < fall + 100 * PS)),
+                             20e-15 / (100 * PS), 0.0)
+    edges = measure_edges({"time": time, "v_Y_0": y, "v_A_0": a}, group, power, 2.1, 2.45)
+    assert edges[0]["delay"] == pytest.approx(300 * PS, abs=1 * PS)
+    assert edges[1]["delay"] == pytest.approx(350 * PS, abs=1 * PS)
+    assert edges[0]["dynamic_energy"] == pytest.approx(20e-15, rel=0.05)
+    assert edges[1]["dynamic_energy"] == pytest.approx(20e-15, rel=0.05)
 
 
 def test_capacitance_is_charge_over_swing_with_base_current_cancelled():
