@@ -18,8 +18,8 @@ First review
    * - R1
      - CML2CMOS_X1 fed its nMOS gates through a follower and a diode, at 1.25 to 1.97 V across corners, so the stage stuck and its gates were overstressed.
      - high
-     - Divide the follower outputs by about 0.4 with rppd to VEE, holding the gates at 0.6 to 1.0 V.
-     - ``c2c_r1`` on the extracted CML2CMOS_X1 at tt and ss, at both ends of temperature and VCC with VDD at 1.08, 1.32 and 0 V: rows c2c_r1_mos, c2c_r1_gate_high, c2c_r1_gate_low and c2c_r1_y, and c2c_powerup_mos for VBIAS absent. Before the rows, signoff sim of ``c2c_r1`` on commit 0acaa24 at ss, 125 °C, 3.465 V, VDD 1.32 V and at ss, −40 °C, 3.135 V, VDD 0 V gave gates of 0.628 to 0.987 V, at most 1.349 V on a MOS pair, and Y correct where VDD was up. In the .ci/run of 7af3fc7 the deck's operating point did not converge at ss, −40 °C with VDD at 1.32 V (2 of 24 points), which signoff/pending lists.
+     - Divide the follower outputs by about 0.4 with rppd to VEE, holding the gates at 0.6 to 1.0 V. The built tap is 0.361, because 0.4 puts the high gate near 1.1 V at 3.465 V and 125 °C.
+     - ``c2c_r1`` on the extracted CML2CMOS_X1 at tt and ss, at both ends of temperature and VCC with VDD at 1.08, 1.32 and 0 V: rows c2c_r1_mos, c2c_r1_gate_high, c2c_r1_gate_low and c2c_r1_y, and c2c_powerup_mos for VBIAS absent. The deck is one transient from zero supplies with a slow input ramp in place of a DC sweep, because the operating point of the extracted BIASREF_X1 does not converge reliably at −40 °C. In the .ci/run of fea6ea7 all 24 points ran and every row passed: gates 0.628 to 0.992 V, at most 1.366 V on a MOS pair, Y correct at the 16 points with VDD up, and at most 1.289 V on a MOS pair at power-up (doc/CML2CMOS_X1.md).
    * - R2
      - A CMOS2CML_X1 stage on VDD cannot drive switch inputs at L1.
      - high
@@ -360,3 +360,50 @@ CMLDFFR_X1 results
 ~~~~~~~~~~~~~~~~~~
 
 From ``signoff run`` on commit b956c45, extracted with ``parasitics = "rc"``, 16 points of the limits rows. In the settled windows, the output followers XQ7 and XQ27 reach at most 1.428 V with R asserted (ss, −40 °C, 3.135 V), the released-side XQ14 1.378 V and XQ12 1.443 V (R asserted, CK low, D high), and the cell's largest settled VCE is 1.448 V on the hold pair. The largest settled VCE of the whole bench, 1.497 V, is BIASREF_X1's XQ8. The other rows of the cell are in doc/CMLDFFR_X1.md.
+
+Review of CML2CMOS_X1
+---------------------
+
+One reviewer was given the requirements of CML2CMOS_X1 and the plan with its review, and the hand-written schematic, the design note, the extracted netlist and the benches ``c2c_r1``, ``c2c_powerup`` and ``c2c_swing``. The reviewer ran about 110 schematic operating points over tt, ss and ff, −40, 27 and 125 °C, both VCC ends and VDD at 1.08, 1.32 and 0 V, and transients on the schematic and the extracted netlist (a 1 GHz clock at 72 points, no-bias and sequencing cases, stalled and slow inputs, power-up and power-down with 1 ns VCC edges), with VBIAS from a source at BIASREF_X1's value except in the start-up and swing runs. No Monte Carlo, no power-up of the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - What we did
+     - Test or run
+   * - C1
+     - The gate drive of the nMOS pair, G − GN, is 0.177 to 0.192 V, below V_dig at 125 °C (233 mV) in every run and below V_dig at 27 °C (179 mV) with 10 mV of VEE drop (0.176 V, extracted). As a current switch the pair steers 88.8 to 93.3 % of its tail at 125 °C.
+     - medium
+     - Not changed. The drive follows R1's 0.2 V, and raising it needs an internal swing near 0.75 V, which puts the followers near 1.7 V of VCE at −40 °C. The pair needs a criterion of its own in the swing bench (its steered share, or O within a share of its rail).
+     - ``c2c_swing`` prints ``pair_drive_min_v``; the swing bench row stays listed (``plesiosync:spec:swing_CML2CMOS_X1``).
+   * - C2
+     - At VDD 1.08 V and VCC 3.465 V the on device of the pair has 77 mV of VDS (ss, 125 °C) to 121 mV, because the gates follow VCC and the drains follow VDD. The off device takes up to 11.2 % of the tail (tt, 125 °C), and O still settles within 3.4 % of its rail.
+     - low
+     - Not changed.
+     - ``c2c_r1_y`` holds Y within 10 % of its rail at 125 °C, 3.465 V, VDD 1.08 V at tt and ss.
+   * - C3
+     - A 1 GHz input at 50 % gives Y high for 50.2 to 57.8 % of the period (extracted), worst at ss, −40 °C, 3.135 V, VDD 1.08 V, because the fall through XM8 to XM10 is slower than the rise (474 against 397 ps there).
+     - medium
+     - Not changed. The datasheet rows give the error at the corners.
+     - Stretch rows ``c2c_speed_duty`` (1 to 3.5 GHz) and ``c2c_speed_duty_spread`` (20 samples at 1 GHz); listed (``library:review:C3``) until the two paths into O are balanced.
+   * - C4
+     - With VBIAS absent, or VCC at 0 V and VDD up, G equals GN and O rests at 0.11 to 0.36 V on leakage, so Y reads low. A −20 mV offset on XM9 and XM10 (σ about 9.3 mV by the kit's card) puts Y high or mid-rail at some points, with up to 89 µA from VDD (schematic).
+     - low
+     - Not changed. A weak pull-down on O, a few hundred nA, would hold Y low without bias.
+     - ``c2c_powerup`` judges the MOS pairs, not Y. Listed (``library:review:C4``).
+   * - C5
+     - There is no hysteresis. A stalled input holds O mid-rail with 335 to 806 µA from VDD, and a 60 mV ramp over 2 µs with 0.5 mV rms of noise gave up to four rising edges of Y in 15 ns (schematic, tt, −40 °C).
+     - low
+     - Not changed. A reset path must not be fed from a slow or stalled CML signal; the datasheet must say so.
+     - Listed (``library:review:C5``).
+   * - C6
+     - XR1, XR2 and XR5 (0.5 µm rppd) carry the switch tail at 0.71 to 0.79 mA/µm settled and up to 1.03 mA/µm (tt) and 1.14 mA/µm (ff) during the start-up overshoot of VBIAS, against 1.2 mA/µm.
+     - low
+     - Not changed; within the limit.
+     - No bench judges rppd density (``library:row:limits_density``).
+
+The reviewer found sound: the gates at 0.621 to 0.988 V in operation and at most 0.992 V with VBIAS absent; Y correct at all 72 biased settled points; every MOS terminal pair at or below 1.372 V (toggling at 1 GHz), 1.293 V at power-up with VBIAS at 0 V, 1.326 V with VDD before or after VCC and 1.321 V with VCC falling in 1 ns; settled VCE at most 1.415 V (followers, ss, −40 °C, 3.465 V); reverse VBE at most 0.196 V; no DC path between VDD and VCC (at most 1.2 µA from VDD with VCC at 0 V); C − CN of 0.498 V at the cold point, and an input threshold of −5.7 to +1.8 mV.

@@ -36,9 +36,9 @@ Python packages are listed in requirements.txt and installed into `.venv` by the
 | BIASREF_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef and original pass; its own bench and rows stand in for logic; it drives VBIAS in every other cell's benches and in the logic check |
 | CMLLAT_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef, original, logic and liberty pass, and so do its rows, power-up and power-down with VBIAS absent among them; arcs passes but for leakage, which signoff cannot compare with the VBIAS fixture (signoff/pending) |
 | CMLDFFR_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef, original, logic and liberty pass, and so do its rows: reset against a running clock and against a held 1, capture, cold swing, supply and pin current, power-up with VBIAS absent; arcs passes but for leakage at tt (signoff/pending) |
-| CML2CMOS_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef, original and logic pass, and so does its power-up row; its R1 rows pass where they run, and two points of them do not converge (signoff/pending); no Liberty yet, and its delays, currents and highest frequency are from schematic runs (doc/CML2CMOS_X1.md) |
+| CML2CMOS_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef, original, logic and liberty pass, and so do its R1, power-up and cold swing rows; arcs passes but for leakage, which signoff cannot compare with the VBIAS fixture (signoff/pending); its delays, highest frequency, duty-cycle error and currents are stretch rows on the extracted netlist (doc/CML2CMOS_X1.md) |
 | all others | not drawn yet |
 
-Liberty files at tt and ss for CMLLAT_X1 and CMLDFFR_X1 are in lib/, written by `python -m char` (`make lib`) from the netlists that `signoff extract` writes; the Verilog models take their specify blocks from the tt file (doc/characterisation.md).
+Liberty files at tt and ss for CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 are in lib/, written by `python -m char` (`make lib`) from the netlists that `signoff extract` writes; the Verilog models take their specify blocks from the tt file (doc/characterisation.md).
 
 The device-limit bench (`benches/limits.spice` with `benches/limits.py`) judges every device of every drawn cell against the limits of the architecture, in held states and over a toggle transient with a reset asserted against the running clock.

@@ -1,6 +1,6 @@
 # CML2CMOS_X1
 
-CML2CMOS_X1 turns a differential L1 input into a full-swing CMOS output Y on VDD. Y is high while A is above AN. The cell has four stages: a one-level npn13G2 current switch at a larger swing than the library's, two emitter followers whose rppd pull-downs divide their outputs towards VEE, an sg13_lv_nmos differential stage on VDD with current-mirror loads, and two inverters. Every figure of the Results section comes from schematic runs.
+CML2CMOS_X1 turns a differential L1 input into a full-swing CMOS output Y on VDD. Y is high while A is above AN. The cell has four stages: a one-level npn13G2 current switch at a larger swing than the library's, two emitter followers whose rppd pull-downs divide their outputs towards VEE, an sg13_lv_nmos differential stage on VDD with current-mirror loads, and two inverters. The Results section gives signoff's runs on the extracted netlist first and the schematic runs of the design after them.
 
 ## Design
 
@@ -62,65 +62,108 @@ In `signoff run --only drc,abutment,lvs,pex,lef,original` on commit f1dd042 ever
 
 ## Results
 
-All figures are from schematic runs of the benches below on commit 0f37d24, in ngspice with the kit's corner libraries, one thread per run. A bench's `vdd` is VCC and `vdd_cmos` is VDD. In `c2c_r1` and `c2c_fmax` VBIAS comes from BIASREF_X1 on the same VCC, the inputs are npn13G2 followers at 0.3 mA whose bases sit at VCC or 350 mV below it, and Y drives four sg13g2_inv_1 inputs of the kit's standard cells. The tt points use tt with typ passives and HBT, the ss points mos ss with wcs passives and HBT. The ff rows (bcs) are for information only.
+Unless a row says otherwise, the figures below are from the .ci/run of commit fea6ea7 on a clean clone (`signoff run signoff/plesiosync.toml`), on the netlist that `signoff extract` writes with parasitics "rc", in ngspice with the kit's corner libraries. A bench's `vdd` is VCC and `vdd_cmos` is VDD. The tt points use tt with typ passives and HBT, the ss points mos ss with wcs passives and HBT. In `c2c_r1`, `c2c_swing` and `c2c_speed` VBIAS comes from BIASREF_X1 on the same VCC, the inputs are npn13G2 followers at 0.3 mA whose bases sit at VCC or 350 mV below it, and Y drives four sg13g2_inv_1 inputs of the kit's standard cells.
+
+The operating point of the extracted BIASREF_X1 does not converge reliably in ngspice at −40 °C (XQ6 diverges in gmin and source stepping, from either end of an input sweep and even with VCC at 10 mV), so these three benches are single transients. Both supplies ramp from zero in 2 ns, and the states are taken after BIASREF_X1 has settled. The DC characteristic of `c2c_r1` is a ramp of the input over 50 ns each way. We ran the earlier deck with its DC sweep once more, with `rshunt=1e10` added, which let it converge at 21 of the 24 points. There every gated figure of the two decks agreed within 1.1 mV and the delays within 0.3 ps (our `signoff sim` runs of both decks on the same extraction).
 
 | Bench | What it does |
 |---|---|
-| `benches/c2c_r1.spice` | DC sweep of the input, then A held high, low and high again (3 ns each); gates, source, body, Y, the largest terminal pair of every MOS, settled VCE, reverse VBE, supply currents, delays and the input threshold |
+| `benches/c2c_r1.spice` | A held high, low and high again (3 ns each) from 200 ns, then the input ramped down and up over 50 ns each; gates, source, body, Y, the largest terminal pair of every MOS, settled VCE, reverse VBE, supply currents, delays and the input threshold |
 | `benches/c2c_powerup.spice` | VCC ramped in 1 ns to 3.465 V with VBIAS held at 0 V for 110 ns, A held high by followers pulled down by 13.5 µm of rppd, VDD constant at `vdd_cmos` |
-| `benches/c2c_fmax.spice` | A as a square wave at `freq`, Y judged over the last 4 of 16 periods |
+| `benches/c2c_swing.spice` | the cell's VEE raised by `vee_drop` with BIASREF_X1 on the undropped VEE; A held high, low and high, |C − CN| of the switch, the pair's drive and the headroom of the switch, cascode and tail |
+| `benches/c2c_speed.spice` | A toggling at `freq` with 30 ps edges after 60 ns, four judged periods: full swing of Y, duty-cycle error, delays and average supply currents |
 
 ### Gate levels, device limits and Y (c2c_r1)
 
-Each row holds the runs with VDD at 1.08, 1.32 and 0 V. The pair's body is VEE (0 V) in every run. With VDD up the largest terminal pair is VDD itself or slightly more. At ss, −40 °C, 3.135 V, VDD 1.32 V it was the VDS of XM13 while Y overshot VDD by 50 mV on an edge.
+Rows c2c_r1_mos (at most 1.65 V), c2c_r1_gate_high (at most 1.0 V), c2c_r1_gate_low (at least 0.6 V) and c2c_r1_y pass at all 12 points of each corner; c2c_r1_drive is printed. Each line holds the runs with VDD at 1.08, 1.32 and 0 V.
 
-| Point | Gates | Drive | Pair source | Largest MOS pair, VDD up | Largest MOS pair, VDD 0 V | Settled VCE | Y at 1.08 / 1.32 V |
+| Point | Gates | Drive | Pair source, VDD up | Largest MOS pair, VDD up | Largest MOS pair, VDD 0 V | Settled VCE | Y |
 |---|---|---|---|---|---|---|---|
-| tt, 27 °C, 3.3 V | 0.706 to 0.898 V | 0.189 V | 0.285 to 0.305 V | 1.356 V | 0.897 V | 1.344 V | correct / correct |
-| ss, 125 °C, 3.135 V | 0.678 to 0.866 V | 0.186 V | 0.269 to 0.288 V | 1.354 V | 0.866 V | 1.253 V | correct / correct |
-| tt, −40 °C, 3.135 V | 0.625 to 0.819 V | 0.191 V | 0.194 to 0.207 V | 1.361 V | 0.819 V | 1.406 V | correct / correct |
-| ss, −40 °C, 3.135 V | 0.621 to 0.816 V | 0.192 V | 0.156 to 0.167 V | 1.370 V | 0.816 V | 1.414 V | correct / correct |
-| tt, 125 °C, 3.465 V | 0.796 to 0.988 V | 0.188 V | 0.393 to 0.430 V | 1.349 V | 0.987 V | 1.255 V | correct / correct |
-| ss, 125 °C, 3.465 V | 0.792 to 0.983 V | 0.189 V | 0.342 to 0.379 V | 1.355 V | 0.983 V | 1.266 V | correct / correct |
-| ff, −40 °C, 3.135 V | 0.628 to 0.822 V | 0.191 V | 0.239 to 0.252 V | 1.354 V | 0.821 V | 1.399 V | correct / correct |
-| ff, 125 °C, 3.465 V | 0.800 to 0.991 V | 0.188 V | 0.443 to 0.479 V | 1.343 V | 0.990 V | 1.247 V | correct / correct |
+| tt, −40 °C, 3.135 V | 0.632 to 0.822 V | 0.186 V | 0.196 to 0.210 V | 1.354 V | 0.822 V | 1.391 V | correct |
+| tt, −40 °C, 3.465 V | 0.751 to 0.941 V | 0.185 V | 0.286 to 0.308 V | 1.354 V | 0.940 V | 1.392 V | correct |
+| tt, 125 °C, 3.135 V | 0.689 to 0.874 V | 0.181 V | 0.318 to 0.341 V | 1.341 V | 0.874 V | 1.230 V | correct |
+| tt, 125 °C, 3.465 V | 0.804 to 0.992 V | 0.183 V | 0.394 to 0.434 V | 1.341 V | 0.991 V | 1.242 V | correct |
+| ss, −40 °C, 3.135 V | 0.628 to 0.819 V | 0.187 V | 0.157 to 0.170 V | 1.365 V | 0.819 V | 1.400 V | correct |
+| ss, −40 °C, 3.465 V | 0.747 to 0.938 V | 0.186 V | 0.243 to 0.264 V | 1.366 V | 0.937 V | 1.402 V | correct |
+| ss, 125 °C, 3.135 V | 0.684 to 0.870 V | 0.182 V | 0.270 to 0.292 V | 1.348 V | 0.870 V | 1.241 V | correct |
+| ss, 125 °C, 3.465 V | 0.799 to 0.987 V | 0.184 V | 0.342 to 0.382 V | 1.348 V | 0.987 V | 1.254 V | correct |
 
-Correct means that Y is within 10 % of its rail in all three held states and at both ends of the DC sweep. In every run the worst Y was within 0.002 % of its rail. No npn13G2 emitter junction was reverse biased at any time (largest VE − VB −0.39 V).
+The smallest margins are the high gate at tt, 125 °C, 3.465 V (8 mV under 1.0 V) and the low gate at ss, −40 °C, 3.135 V (28 mV over 0.6 V). With VDD up the largest pair is the VDS of XM13 while Y overshoots VDD on an edge. No npn13G2 emitter junction is reverse biased in the held states or the ramps (largest VE − VB −0.40 V). The input threshold (A − AN where Y crosses half of VDD, the mean of the two ramps) lies between −6.4 and +0.7 mV. The crossings of the two ramps are 25 to 35 mV apart, which is the lag of O near balance, not a hysteresis.
 
 ### Power-up with VBIAS absent (c2c_powerup)
 
-| Point, 3.465 V | Largest MOS pair, VDD 0 V | Largest MOS pair, VDD 1.32 V | Drain of XM1 at 100 ns | Largest reverse VBE |
-|---|---|---|---|---|
-| tt, −40 °C | 1.144 V | 1.320 V | 1.099 V | 0.181 V |
-| tt, 27 °C | 1.207 V | 1.320 V | 1.202 V | 0.167 V |
-| tt, 125 °C | 1.263 V | 1.320 V | 1.263 V | 0.142 V |
-| ss, −40 °C | 1.159 V | 1.320 V | 1.092 V | 0.171 V |
-| ss, 27 °C | 1.230 V | 1.320 V | 1.208 V | 0.157 V |
-| ss, 125 °C | 1.293 V | 1.320 V | 1.293 V | 0.133 V |
-| ff, −40 °C | 1.127 V | 1.320 V | 1.102 V | 0.192 V |
-| ff, 125 °C | 1.235 V | 1.320 V | 1.235 V | 0.151 V |
+Row c2c_powerup_mos (at most 1.65 V) passes at all 12 points.
 
-With VDD at 1.32 V the largest pair is VDD itself across an inverter, and Y ends at 1.32 V once VBIAS is up.
+| Point, 3.465 V | Largest MOS pair, VDD 0 V | Largest MOS pair, VDD 1.32 V |
+|---|---|---|
+| tt, −40 / 27 / 125 °C | 1.135 / 1.201 / 1.258 V | 1.321 V |
+| ss, −40 / 27 / 125 °C | 1.151 / 1.222 / 1.289 V | 1.321 V |
 
-### Timing and supply
+With VDD at 1.32 V the largest pair is VDD itself across an inverter.
 
-Delays are taken from A − AN crossing zero to Y crossing half of VDD. The highest frequency is the last one, in steps of 0.1 GHz, at which Y still falls below 10 % and rises above 90 % of VDD. Above it Y first fails to reach its low level, because the fall through the XM8, XM9 and XM10 mirror is the slower edge.
+### Cold swing (c2c_swing)
 
-| Figure | tt, 27 °C, 3.3 V, VDD 1.2 V | ss, 125 °C, 3.135 V, VDD 1.08 V | Run |
-|---|---|---|---|
-| A to Y rise | 266 ps | 328 ps | c2c_r1 |
-| A to Y fall | 294 ps | 377 ps | c2c_r1 |
-| VCC current | 1.015 mA | 0.891 mA | c2c_r1 |
-| VDD current, held (larger state) | 0.360 mA | 0.292 mA | c2c_r1 |
-| VDD current, A at 1 GHz | 0.406 mA | 0.337 mA | c2c_fmax |
-| highest input frequency, Y reaching 10 % and 90 % | 2.9 GHz | 2.0 GHz | c2c_fmax |
-| input threshold (A − AN at Y = VDD/2) | −1.7 mV | −5.2 mV | c2c_r1, in 3.5 mV steps |
+Row c2c_swing_cold gates the smallest settled |C − CN| at −40 °C, 3.135 V with 10 mV of VEE drop against V_dig at −40 °C (143 mV).
 
-The VDD currents exclude the four load inverters. Most of the delay lies in the CMOS stage. In a copy of the tt run of `c2c_r1` at VDD 1.08 V with added measures, G crossed GN 39 ps after the input, O reached half of VDD 129 ps (rise) and 156 ps (fall) later, and the two inverters took another 108 and 121 ps, because O moves slowly and the sg13_lv devices have little overdrive at 1.08 V. Doubling the followers' current took 9 to 11 % off the delays at tt and ss for 0.43 mA more from VCC. Doubling every device of the CMOS stage made them 12 to 16 % slower, since the wider pair loads the divider taps. We kept the currents above.
+| Figure | tt | ss |
+|---|---|---|
+| smallest |C − CN| | 0.492 V | 0.495 V |
 
-### Hand comparison
+In the bench's own runs at the same point (our `signoff sim` of `c2c_swing`), the drop took about 31 mV off the swing (0.523 and 0.527 V without it), because XM1 loses 10 mV of gate voltage, and the pair's drive G − GN was 0.175 V (tt) and 0.176 V (ss). The tail's drain stayed at 0.51 V or more and the cascode's VCE at 0.68 V or more. By hand, the tail current of XM1 at the bench's VGS and VDS (0.371 mA at tt, 0.343 mA at ss, from a one-device operating point of the kit model) times the load (1351 Ω at tt, 1473 Ω at ss, 260 and 286 Ω/sq over 2.4 / 0.506 squares at −40 °C with 61 Ω at each end) gives 0.502 and 0.505 V, 2 % above the bench.
 
-The high gate level at tt, 27 °C, 3.3 V, from the DC sweep of `c2c_r1` with VDD at 1.2 V, against a hand calculation. The rppd values use the kit's 260 Ω/sq over the drawn width plus 0.006 µm, and 70 Ω at each end.
+### Liberty
+
+From `python -m char` on the extraction of commit fea6ea7 (lib/tt and lib/ss, doc/characterisation.md), at 30 ps input transition and 8 fF on Y. signoff's arcs check of the same .ci/run passed every delay, slew, capacitance and energy of the cell at tt and ss.
+
+| Figure | tt, 27 °C, 3.3 V, VDD 1.2 V | ss, 125 °C, 3.135 V, VDD 1.08 V |
+|---|---|---|
+| A to Y rise | 334.4 ps | 416.1 ps |
+| A to Y fall | 363.7 ps | 472.7 ps |
+| Y rise / fall transition | 28.3 / 28.5 ps | 40.7 / 42.8 ps |
+| A / AN capacitance | 9.2 / 10.5 fF | 10.1 / 11.4 fF |
+| leakage, A high / A low | 3.574 / 3.735 mW | 2.966 / 3.071 mW |
+| energy, Y rise / fall | 29.4 / 115.7 fJ | 18.3 / 91.6 fJ |
+
+signoff's leakage items fail for this cell as for CMLLAT_X1, because it counts the VBIAS fixture (signoff/pending). The VCC part of the Liberty leakage at tt, 3.413 mW, is 3.2 % above the hand sum of the switch tail, the followers and the cascode divider (3.308 mW, tests/test_char_hand.py).
+
+### Timing and supply (c2c_speed)
+
+Stretch rows, printed and not gated. The highest frequency is the last point of 1, 1.5, 2, 2.5, 3 and 3.5 GHz at which Y still falls below 10 % and rises above 90 % of VDD in every judged period. Above it Y first fails to reach its low level, because the fall through the XM8, XM9 and XM10 mirror is the slower edge.
+
+| Figure | tt, 27 °C, 3.3 V, VDD 1.2 V | ss, 125 °C, 3.135 V, VDD 1.08 V |
+|---|---|---|
+| A to Y rise, 1 GHz, four sg13g2_inv_1 | 328.8 ps | 406.8 ps |
+| A to Y fall, same | 361.0 ps | 468.5 ps |
+| highest input frequency, Y reaching 10 % and 90 % | 2.0 GHz | 1.5 GHz |
+| duty-cycle error of Y (high time less 50 %), 1 GHz | +3.2 % | +6.2 % |
+| duty-cycle error at the highest frequency | +9.0 % (2.0 GHz) | +12.3 % (1.5 GHz) |
+| duty-cycle error, σ of 20 mismatch samples, 1 GHz | 2.36 % | not run |
+| VCC current, 1 GHz | 1.002 mA | 0.880 mA |
+| VDD current, 1 GHz, without the load inverters | 0.419 mA | 0.348 mA |
+
+The extracted cell is about 24 % slower than the schematic (266 and 294 ps at tt). The duty-cycle error is positive because Y falls later than it rises. In the bench's own runs (our `signoff sim` of `c2c_speed`) VBIAS was within 0.01 % of its final value 40 ns after the ramp at tt and ss, and a settling time of 110 ns gave the same figures to 0.01 ps.
+
+### Hand comparison, extracted
+
+The VCC current at tt, 27 °C, 3.3 V at 1 GHz against a hand sum. The rppd use 260 Ω/sq over the drawn width plus 0.006 µm, with 61 Ω at each end (the extracted devices' `postsim=1`). The swing and follower voltages are from one copy of the tt run in the held state, and each VBE from the formula of the schematic comparison below.
+
+| Term | By hand | In the run |
+|---|---|---|
+| switch tail, swing 0.5188 V over XR1, 1.355 kΩ | 0.3828 mA | |
+| follower XQ4, (3.3 − 0.818 V) / 9.750 kΩ | 0.2546 mA | 0.2543 mA |
+| follower XQ5, (3.3 − 0.519 − 0.810 V) / 9.750 kΩ | 0.2022 mA | 0.2020 mA |
+| cascode divider, 3.3 V / 20.28 kΩ | 0.1627 mA | |
+| VCC current | 1.0023 mA | 1.0018 mA (c2c_speed) |
+
+A factor of 2 in any term would move the sum by 0.16 to 0.38 mA, far outside this agreement.
+
+### Schematic runs
+
+The design was set on schematic runs of commit 0f37d24 with the same drivers and loads, at the eight points of the R1 table and at ff for information. They gave gates of 0.621 to 0.991 V, a drive of 0.186 to 0.192 V, at most 1.370 V on any MOS pair with VDD up, Y correct everywhere, and A to Y delays of 266 / 294 ps (tt) and 328 / 377 ps (ss), with the highest frequency 2.9 and 2.0 GHz. In a copy of the tt run at VDD 1.08 V with added measures, G crossed GN 39 ps after the input, O reached half of VDD 129 ps (rise) and 156 ps (fall) later, and the two inverters took another 108 and 121 ps, because O moves slowly and the sg13_lv devices have little overdrive at 1.08 V. Doubling the followers' current took 9 to 11 % off the delays at tt and ss for 0.43 mA more from VCC. Doubling every device of the CMOS stage made them 12 to 16 % slower, since the wider pair loads the divider taps. We kept the currents above.
+
+### Hand comparison, schematic
+
+The high gate level at tt, 27 °C, 3.3 V, from the DC sweep of the schematic `c2c_r1` of commit 0f37d24 with VDD at 1.2 V, against a hand calculation. The rppd values use the kit's 260 Ω/sq over the drawn width plus 0.006 µm, and 70 Ω at each end.
 
 | Term | Value |
 |---|---|
@@ -134,8 +177,6 @@ The drive by hand is the tap times the collector swing less the difference of th
 
 ## Open points
 
-- None of these figures is extracted. `signoff` now runs `c2c_r1` and `c2c_powerup` on the extracted netlist as the rows c2c_r1_mos, c2c_r1_gate_high, c2c_r1_gate_low, c2c_r1_y and c2c_powerup_mos (doc/design_review.rst, R1), but the tables above are from the schematic. On the extracted netlist the operating point of `c2c_r1` does not converge at ss, −40 °C with VDD at 1.32 V (signoff/pending).
-- The swing bench judges every internal pair against V_dig. G and GN drive an nMOS pair at about 0.19 V, below V_dig of npn13G2 at 125 °C (233 mV). That pair needs its own criterion, for instance Y or the split of the pair's current, while A, AN and C, CN (0.53 V) fall under V_dig.
-- The device-limit bench (`benches/limits.spice` with `limits.py`) now holds the cell, with A and AN on the D drivers and VDD from the bench. In `signoff sim ... limits` on the extracted netlist at ss, 125 °C, 3.465 V, VDD 1.32 V and at tt, −40 °C, 3.135 V, VDD 1.08 V every row was met, and the largest MOS terminal pair of the bench at the first point was the VDS of XM13 of this cell, 1.353 V. The other 14 points run in CI only.
-- In the DC sweep of `c2c_r1` the operating point of BIASREF_X1 failed at ss, −40 °C, 3.135 V with steps of 0.002 and 0.004, and passed with 0.005 and 0.01. The bench uses 0.005.
-- No Monte Carlo run was made.
+- The swing bench judges every internal pair against V_dig. G and GN drive an nMOS pair at about 0.18 V, below V_dig of npn13G2 at 125 °C (233 mV), so that pair needs its own criterion (review C1 in doc/design_review.rst, signoff/pending).
+- The review of this cell (doc/design_review.rst) lists the duty-cycle error from the slower fall into O (C3), Y resting on leakage with VBIAS absent (C4) and the lack of hysteresis (C5). They are in signoff/pending.
+- The device-limit bench (`benches/limits.spice` with `limits.py`) holds the cell, with A and AN on the D drivers and VDD from the bench.

@@ -1,6 +1,6 @@
 # Characterisation
 
-`python -m char` (make lib) writes the Liberty files lib/tt/plesiosync_tt.lib and lib/ss/plesiosync_ss.lib for CMLLAT_X1 and CMLDFFR_X1. It simulates the netlists that `signoff extract` writes (build/extracted, with parasitics "rc") in ngspice, with the kit's corner models as the locked specification names them (tt: mos tt, typical passives and npn13G2 at 27 °C and 3.3 V; ss: mos ss, wcs passives and npn13G2 at 125 °C and 3.135 V). VBIAS comes from a BIASREF_X1, the signoff fixture, which here draws from its own copy of VCC, so the supply current of a run is the cell's own. Hung on VCC itself, its operating point did not converge in one of our runs. `python -m char.specify` writes the specify block of each Verilog model from the committed tt Liberty, so that a model does not change with the last digit of each characterisation. `make views` copies the new Liberty files over the committed ones and then remakes the models, and signoff's rebuilt check compares the committed files with those just built (Liberty figures within 1 %).
+`python -m char` (make lib) writes the Liberty files lib/tt/plesiosync_tt.lib and lib/ss/plesiosync_ss.lib for CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1. It simulates the netlists that `signoff extract` writes (build/extracted, with parasitics "rc") in ngspice, with the kit's corner models as the locked specification names them (tt: mos tt, typical passives and npn13G2 at 27 °C and 3.3 V; ss: mos ss, wcs passives and npn13G2 at 125 °C and 3.135 V). VBIAS comes from a BIASREF_X1, the signoff fixture, which here draws from its own copy of VCC, so the supply current of a run is the cell's own. Hung on VCC itself, its operating point did not converge in one of our runs. `python -m char.specify` writes the specify block of each Verilog model from the committed tt Liberty, so that a model does not change with the last digit of each characterisation. `make views` copies the new Liberty files over the committed ones and then remakes the models, and signoff's rebuilt check compares the committed files with those just built (Liberty figures within 1 %).
 
 ## Driver, thresholds and levels
 
@@ -13,7 +13,8 @@
 | Slew thresholds | 20 % and 80 % |
 | Output levels in the signoff configuration | VCC − 1.06 V (highest 0) and VCC − 0.86 V (lowest 1) |
 | Loads | the same capacitance on Q and QN |
-| Simulator | ngspice, `.option klu method=gear reltol=1e-4`, 10 ps print step, one thread per run; a run whose operating point fails under KLU is run again with the default solver |
+| CML2CMOS_X1 | A and AN at L1; Y on VDD, which the corners give as `vdd_cmos` (1.2 V at tt, 1.08 V at ss), thresholds on Y's own swing |
+| Simulator | ngspice, `.option klu method=gear reltol=1e-4`, 10 ps print step, one thread per run; a run whose operating point fails under KLU is run again with the default solver. CML2CMOS_X1 runs with the default solver alone, because under KLU its transient took steps of about 1.4 ps through the settled states and did not finish 1 ns in two minutes |
 
 Q and QN settle at VCC − 0.83 V and VCC − 1.17 V at tt and at VCC − 0.75 V and VCC − 1.08 V at ss, so one band of output levels for both corners is centred on VCC − 0.96 V. That middle is also where an output that must stand is judged, in our constraint searches and in signoff's arcs check.
 
@@ -29,14 +30,15 @@ Delay and transition tables are 3 × 3: input transition 10, 30 and 60 ps and lo
 | CMLDFFR_X1 CK to Q, QN | rising_edge | non_unate | one |
 | CMLDFFR_X1 R to Q | clear | negative_unate | CK and D high and low, slowest taken |
 | CMLDFFR_X1 R to QN | preset | positive_unate | CK and D high and low, slowest taken |
+| CML2CMOS_X1 A to Y | combinational | positive_unate | one |
 
 Setup, hold, recovery and removal are one-point tables at 30 ps on both pins. Each is a bisection for the least offset at which the cell works, six steps after both ends of the bracket have been run, so it is found to within 1.9 ps (setup, 120 ps bracket) to 3.8 ps (removal, 240 ps), and the value written is the end that works. The cell works when Q − QN ends at least 0.1 V on the expected side, and, for hold and removal, when neither Q nor QN crosses the middle of the output levels once the state is set. Minimum pulse widths (CK high for the latch; CK high and low and R high for the flop) are found the same way, with the pulse measured at 50 %.
 
-Pin capacitance is the charge into a pin over equal numbers of rising and falling edges, over the L1 swing, so that the base current cancels. It is averaged over the runs that move the pin. Leakage is the supply power over the last 50 ps of a 0.6 ns run that ends in the state. A CML cell draws its tail and follower currents in every state, so this is its static power.
+CML2CMOS_X1 has no constraints. Its output settles about 0.7 ns after A at ss, so its runs allow 1.2 ns for the output to settle and take each edge's energy over 1.55 ns. Pin capacitance is the charge into a pin over equal numbers of rising and falling edges, over the L1 swing, so that the base current cancels. It is averaged over the runs that move the pin. Leakage is the supply power over the last 50 ps of a 0.6 ns run that ends in the state. It is the power of every supply rail of the cell (VCC, and VDD for CML2CMOS_X1). A CML cell draws its tail and follower currents in every state, so this is its static power. CML2CMOS_X1 draws the tail of its nMOS pair once from VDD with A high and twice with A low, 0.16 mW more at tt.
 
 ## Energy
 
-The energy of an edge is VCC times the supply charge in a 350 ps window from 50 ps before the input edge, less the static current over the window, less C·VCC² for each loaded output that rises at that edge. This is signoff's definition. A current switch draws the same current in both states, so a rise and a fall together come to about −2·C·VCC², and the tables are negative. A power tool that adds ½·C·VCC² for each output edge then recovers the static power alone. Each output carries the whole energy of the edge, since Q and QN always switch together, so a tool that sums internal energy over both outputs counts it twice.
+The energy of an edge is the supply energy of every rail in a window from 50 ps before the input edge (350 ps long for the CML cells, 1.55 ns for CML2CMOS_X1), less the static power, less C·V² for each loaded output that rises at that edge, with V the output's rail (VCC for Q and QN, VDD for Y). This is signoff's definition. The static power is read in a 100 ps window that ends 50 ps before the edge, for the state before it, and before the next input edge (or the end of the run), for the state after it. The first applies up to the output's threshold time and the second from then on, so a state that draws more (CML2CMOS_X1 on VDD) does not count as energy of the edge. A current switch draws the same current in both states, so a rise and a fall together come to about −2·C·VCC², and the tables are negative. A power tool that adds ½·C·VCC² for each output edge then recovers the static power alone. Each output carries the whole energy of the edge, since Q and QN always switch together, so a tool that sums internal energy over both outputs counts it twice. The energy of CML2CMOS_X1 is positive, about 30 fJ for a rise and 115 fJ for a fall of Y at tt, mostly the current through the mirror XM8 to XM10 and the inverters while O crosses.
 
 ## Runs
 
@@ -45,14 +47,17 @@ The energy of an edge is VCC times the supply charge in a 350 ps window from 50 
 | Delay tables, CMLLAT_X1 (CK, D) | 18 |
 | Delay tables, CMLDFFR_X1 (CK, and R in four side states) | 45 |
 | Constraint and pulse-width searches, 14 of them, 8 runs each | 112 |
-| Leakage states | 6 |
-| All | 181 |
+| Delay tables, CML2CMOS_X1 (A) | 9 |
+| Leakage states | 8 |
+| All | 192 |
 
-The two corners take 362 runs. Their times are in doc/ci_budget.
+The two corners take 384 runs. Their times are in doc/ci_budget.
 
 ## Checks
 
 signoff's arcs check simulates the tables again, at one grid point and at bends, with its own walk through the states. On commit e59ad7e (`signoff run --only liberty,arcs,rebuilt,logic`, 1409 s on 8 cores) every delay, transition, setup, hold, recovery, removal, capacitance and energy passed at tt and ss. Leakage did not, for reasons of the tool that signoff/pending gives: signoff counts the supply of the VBIAS fixture in a cell's leakage, and its operating point for CMLDFFR_X1 at tt did not converge. The fixture of the signoff configuration stays on VCC, because on a copy of VCC the logic check's transient of CMLDFFR_X1 stopped at 237 ns with too small a time step.
+
+In the .ci/run of fea6ea7 the same held for all three cells: arcs passed 156 of 165 items, and the nine that failed are leakage (the fixture for CMLLAT_X1 and CML2CMOS_X1, the operating point of CMLDFFR_X1 at tt). For CML2CMOS_X1 the delays agreed within 0.4 ps and the slews within 0.7 ps, and the rise plus fall energy was 144.8 fJ against 141.0 fJ in signoff's run at tt and 109.5 against 104.2 fJ at ss.
 
 Our own comparisons, in tests/test_char_hand.py, at tt on the committed Liberty:
 
@@ -64,6 +69,7 @@ Our own comparisons, in tests/test_char_hand.py, at tt on the committed Liberty:
 | CMLDFFR_X1 leakage, R asserted / released | 11.63 / 11.95 mW | 11.77 / 12.07 mW | four tails, four output followers, two shift followers and the divider |
 | CMLDFFR_X1 R to Q fall, 30 ps, 8 fF, CK high, D low | 53.5 ps | 52.6 ps | a deck of its own (tests/cases/reset_arc.spice) measured by ngspice |
 | CMLDFFR_X1 R to QN rise, same point | 77.8 ps | 77.2 ps | the same deck |
+| CML2CMOS_X1 leakage on VCC (the A-high state less the difference of the states) | 3.413 mW | 3.308 mW | switch tail, followers and cascode divider, by hand |
 
 The tests hold these to 10 % (energy and delays) and 3 % (currents), which catches a factor of 2 and a swapped sense, and they also read the clear and preset arcs' types, senses and tables (negative_unate with cell_fall for Q, positive_unate with cell_rise for QN).
 
