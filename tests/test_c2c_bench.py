@@ -40,6 +40,13 @@ def test_r1_delays_are_the_stand_in_rc(tmp_path):
     assert figures["delay_fall_ps"] == pytest.approx(expected, abs=5)
 
 
+def test_r1_threshold_is_the_mean_of_the_two_ramps(tmp_path):
+    """The stand-in switches at A = AN; its RC lags each 50 ns ramp by about 0.5 mV, in opposite senses."""
+    figures = run_bench(tmp_path, "c2c_r1", y_tau="100p")
+    assert figures["threshold_mv"] == pytest.approx(0, abs=0.3)
+    assert 0.3 < figures["ramp_split_mv"] < 3
+
+
 def test_r1_flags_an_output_stuck_high(tmp_path):
     assert run_bench(tmp_path, "c2c_r1", y_stuck=1)["y_ok"] == 0
 
