@@ -2,11 +2,13 @@ PYTHON ?= .venv/bin/python
 CELLS := CMLLAT_X1 BIASREF_X1 CMLDFFR_X1 CML2CMOS_X1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
+PLATFORM_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/CMLSite.lef
 
-.PHONY: all venv gds lef extract lib verilog views probes check test signoff clean
+.PHONY: all venv gds lef extract lib verilog views probes block check test signoff clean
 
 all: gds lef
 
@@ -52,15 +54,28 @@ views: lef lib
 probes: | $(PYTHON)
 	$(PYTHON) -m rules.probes
 
+# Routed block: OpenROAD places and routes block/plesio_block.v on the committed LEF, and KLayout puts the cells'
+# layouts under the routed DEF.
+BLOCK_LEF := $(PLATFORM_DIR)/lef/sg13g2_tech.lef lef/CMLSite.lef $(CELLS:%=lef/%.lef)
+
+build/block/plesio_block.gds: block/plesio_block.v block/flow.tcl block/merge.py $(BLOCK_LEF) $(GDS) | $(PYTHON)
+	mkdir -p build/block
+	PLATFORM_DIR=$(PLATFORM_DIR) BLOCK_OUT=build/block BLOCK_THREADS=$$(nproc) \
+		openroad -exit -no_init -log build/block/flow.log block/flow.tcl > /dev/null
+	$(PYTHON) -m block.merge build/block/plesio_block.def $@ --top plesio_block \
+		--map $(PLATFORM_DIR)/sg13g2.map --lef $(BLOCK_LEF) --gds $(GDS)
+
+block: build/block/plesio_block.gds
+
 check: all extract | $(PYTHON)
 	$(PYTHON) -m layout.route $(GDS:.gds=.route.txt)
 	$(PYTHON) -m template.check $(GDS)
 	$(PYTHON) -m pytest -q tests
 
-test: check probes lib
+test: check probes lib block
 	signoff run signoff/plesiosync.toml
 
-signoff: all lib
+signoff: all lib block
 	signoff run signoff/plesiosync.toml
 
 clean:

@@ -1,0 +1,110 @@
+set platform $::env(PLATFORM_DIR)
+set out $::env(BLOCK_OUT)
+
+read_lef $platform/lef/sg13g2_tech.lef
+read_lef lef/CMLSite.lef
+foreach cell {BIASREF_X1 CML2CMOS_X1 CMLDFFR_X1 CMLLAT_X1} {
+    read_lef lef/$cell.lef
+}
+read_verilog block/plesio_block.v
+link_design plesio_block
+
+# FLOORPLAN
+# One strap pitch of margin each side and one row height above and below, for the pins and straps.
+set row_height 15.12
+set margin_x 15.36
+set margin_y 15.12
+set rows {
+    {u_sync1 CMLDFFR_X1 u_bias1 BIASREF_X1 u_sync2 CMLDFFR_X1}
+    {u_conv CML2CMOS_X1 u_bias2 BIASREF_X1 u_latch CMLLAT_X1}
+}
+set widest 0
+foreach row $rows {
+    set length 0
+    foreach {inst master} $row {
+        set length [expr {$length + [[[ord::get_db] findMaster $master] getWidth]}]
+    }
+    set widest [expr {max($widest, $length)}]
+}
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+set core_width [expr {double($widest) / $dbu}]
+set die_width [expr {$core_width + 2 * $margin_x}]
+set die_height [expr {[llength $rows] * $row_height + 2 * $margin_y}]
+initialize_floorplan -site CMLSite -die_area "0 0 $die_width $die_height" \
+    -core_area "$margin_x $margin_y [expr {$die_width - $margin_x}] [expr {$die_height - $margin_y}]"
+source $platform/make_tracks.tcl
+
+# PLACEMENT
+# Cells abut, so that each row's VBIAS and VDD tracks run through; the second row is flipped to share VCC.
+set row_ends {}
+set y $margin_y
+set orient R0
+foreach row $rows {
+    set x $margin_x
+    foreach {inst master} $row {
+        place_inst -name $inst -location "$x $y" -orientation $orient -status FIRM
+        set x [expr {$x + double([[[ord::get_db] findMaster $master] getWidth]) / $dbu}]
+    }
+    lappend row_ends $x
+    set y [expr {$y + $row_height}]
+    set orient MX
+}
+
+# SUPPLY AND BIAS NETS
+# Each row's VBIAS is a special net joined by abutment alone, so the router leaves it and avoids its track.
+set block [ord::get_db_block]
+add_global_connection -net VCC -pin_pattern {^VCC$} -power
+add_global_connection -net VEE -pin_pattern {^VEE$} -ground
+add_global_connection -net VDD -pin_pattern {^VDD$}
+add_global_connection -net VBIAS1 -inst_pattern {^u_(sync1|bias1|sync2)$} -pin_pattern {^VBIAS$}
+add_global_connection -net VBIAS2 -inst_pattern {^u_(conv|bias2|latch)$} -pin_pattern {^VBIAS$}
+global_connect
+foreach name {VBIAS1 VBIAS2} {
+    set net [$block findNet $name]
+    $net setSpecial
+    $net setSigType ANALOG
+}
+
+# POWER GRID
+set_voltage_domain -name CORE -power VCC -ground VEE
+define_pdn_grid -name grid -voltage_domains CORE -pins Metal5
+add_pdn_stripe -grid grid -layer Metal1 -width 1.0 -followpins -nets {VCC VEE}
+add_pdn_stripe -grid grid -layer Metal4 -width 1.0 -pitch 15.36 -offset 7.68 -nets {VCC VEE}
+add_pdn_stripe -grid grid -layer Metal5 -width 2.0 -pitch 15.12 -offset 3.0 -nets {VCC VEE}
+add_pdn_connect -grid grid -layers {Metal1 Metal4}
+add_pdn_connect -grid grid -layers {Metal4 Metal5}
+pdngen
+
+# VDD
+# The detailed router does not route a power pin and pdngen reaches no Metal3 track, so the second row's VDD
+# track (the template's, 12.82 to 13.22 um in the cell) is drawn on to the right edge as special wiring, with the
+# block's VDD pin at its end.
+set metal3 [[ord::get_db_tech] findLayer Metal3]
+set vdd [$block findNet VDD]
+$vdd setSpecial
+$vdd setSigType POWER
+set top [expr {$margin_y + 2 * $row_height}]
+set track_low [expr {round(($top - 13.22) * $dbu)}]
+set track_high [expr {round(($top - 12.82) * $dbu)}]
+set wire [odb::dbSWire_create $vdd ROUTED]
+odb::dbSBox_create $wire $metal3 [expr {round([lindex $row_ends 1] * $dbu)}] $track_low \
+    [expr {round($die_width * $dbu)}] $track_high STRIPE
+set bterm [odb::dbBTerm_create $vdd VDD]
+$bterm setIoType INOUT
+$bterm setSigType POWER
+set bpin [odb::dbBPin_create $bterm]
+odb::dbBox_create $bpin $metal3 [expr {round(($die_width - 2.0) * $dbu)}] $track_low \
+    [expr {round($die_width * $dbu)}] $track_high
+$bpin setPlacementStatus FIRM
+
+# PINS AND ROUTING
+place_pins -hor_layers Metal3 -ver_layers Metal2
+set_routing_layers -signal Metal2-Metal5
+global_route
+set_thread_count $::env(BLOCK_THREADS)
+detailed_route -output_drc $out/route_drc.rpt
+if {[detailed_route_num_drvs] > 0} {
+    error "detailed routing left [detailed_route_num_drvs] violations (see $out/route_drc.rpt)"
+}
+write_def $out/plesio_block.def
+write_db $out/plesio_block.odb

@@ -19,9 +19,10 @@ Run the tests (build from source, the project's tests with the benches' measurin
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off; only a run whose last line is SIGNOFF PASS is signed off |
-| KLayout (`klayout`, Python module `klayout`) | npn13G2 PCell, the kit's DRC deck (run_drc.py), LEF |
+| KLayout (`klayout`, Python module `klayout`) | npn13G2 PCell, the kit's DRC deck (run_drc.py), LEF, the routed block's GDS |
 | gdstk | layout generators |
 | ngspice | benches |
+| OpenROAD with the kit's ORFS platform (`$FLOW_HOME`, default /opt/orfs/flow) | the routed block (`make block`, doc/block.md) |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rules, models, PCells |
 
@@ -38,6 +39,8 @@ Python packages are listed in requirements.txt and installed into `.venv` by the
 | CMLDFFR_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef, original, logic and liberty pass, and so do its rows: reset against a running clock and against a held 1, capture, cold swing, supply and pin current, power-up with VBIAS absent; arcs passes but for leakage at tt (signoff/pending) |
 | CML2CMOS_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef, original, logic and liberty pass, and so do its R1, power-up and cold swing rows; arcs passes but for leakage, which signoff cannot compare with the VBIAS fixture (signoff/pending); its delays, highest frequency, duty-cycle error and currents are stretch rows on the extracted netlist (doc/CML2CMOS_X1.md) |
 | all others | not drawn yet |
+
+The routed block (block/, doc/block.md) places and routes every row cell with OpenROAD in two rows; signoff's routed check passes on it.
 
 Liberty files at tt and ss for CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 are in lib/, written by `python -m char` (`make lib`) from the netlists that `signoff extract` writes; the Verilog models take their specify blocks from the tt file (doc/characterisation.md).
 
