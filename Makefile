@@ -54,18 +54,26 @@ views: lef lib
 probes: | $(PYTHON)
 	$(PYTHON) -m rules.probes
 
-# Routed block: OpenROAD places and routes block/plesio_block.v on the committed LEF, and KLayout puts the cells'
-# layouts under the routed DEF.
+# Routed block and tiled demonstrator: OpenROAD places and routes block/NAME.v in the rows of block/NAME.tcl on the
+# committed LEF, and KLayout puts the cells' layouts under the routed DEF.
 BLOCK_LEF := $(PLATFORM_DIR)/lef/sg13g2_tech.lef lef/CMLSite.lef $(CELLS:%=lef/%.lef)
+BLOCKS := plesio_block demo_row
 
-build/block/plesio_block.gds: block/plesio_block.v block/flow.tcl block/merge.py $(BLOCK_LEF) $(GDS) | $(PYTHON)
+build/block/%.gds: block/%.v block/%.tcl block/flow.tcl block/merge.py $(BLOCK_LEF) $(GDS) | $(PYTHON)
 	mkdir -p build/block
-	PLATFORM_DIR=$(PLATFORM_DIR) BLOCK_OUT=build/block BLOCK_THREADS=$$(nproc) \
-		openroad -exit -no_init -log build/block/flow.log block/flow.tcl > /dev/null
-	$(PYTHON) -m block.merge build/block/plesio_block.def $@ --top plesio_block \
+	PLATFORM_DIR=$(PLATFORM_DIR) BLOCK_OUT=build/block BLOCK_DESIGN=$* BLOCK_THREADS=$$(nproc) \
+		openroad -exit -no_init -log build/block/$*.log block/flow.tcl > /dev/null
+	$(PYTHON) -m block.merge build/block/$*.def $@ --top $* \
 		--map $(PLATFORM_DIR)/sg13g2.map --lef $(BLOCK_LEF) --gds $(GDS)
 
-block: build/block/plesio_block.gds
+# The demonstrator's Verilog model for signoff: the cells' models ahead of its structural netlist.
+CELL_MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+
+build/block/demo_row_model.v: block/demo_row.v $(CELL_MODELS)
+	mkdir -p build/block
+	cat $(CELL_MODELS) block/demo_row.v > $@
+
+block: $(BLOCKS:%=build/block/%.gds) build/block/demo_row_model.v
 
 check: all extract | $(PYTHON)
 	$(PYTHON) -m layout.route $(GDS:.gds=.route.txt)

@@ -1,23 +1,23 @@
 set platform $::env(PLATFORM_DIR)
 set out $::env(BLOCK_OUT)
+set design $::env(BLOCK_DESIGN)
 
 read_lef $platform/lef/sg13g2_tech.lef
 read_lef lef/CMLSite.lef
 foreach cell {BIASREF_X1 CML2CMOS_X1 CMLDFFR_X1 CMLLAT_X1} {
     read_lef lef/$cell.lef
 }
-read_verilog block/plesio_block.v
-link_design plesio_block
+read_verilog block/$design.v
+link_design $design
+
+# rows: per row, instance and master pairs from left to right; bias_nets: the VBIAS net of each row
+source block/$design.tcl
 
 # FLOORPLAN
 # One strap pitch of margin each side and one row height above and below, for the pins and straps.
 set row_height 15.12
 set margin_x 15.36
 set margin_y 15.12
-set rows {
-    {u_sync1 CMLDFFR_X1 u_bias1 BIASREF_X1 u_sync2 CMLDFFR_X1}
-    {u_conv CML2CMOS_X1 u_bias2 BIASREF_X1 u_latch CMLLAT_X1}
-}
 set widest 0
 foreach row $rows {
     set length 0
@@ -56,10 +56,12 @@ set block [ord::get_db_block]
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 add_global_connection -net VDD -pin_pattern {^VDD$}
-add_global_connection -net VBIAS1 -inst_pattern {^u_(sync1|bias1|sync2)$} -pin_pattern {^VBIAS$}
-add_global_connection -net VBIAS2 -inst_pattern {^u_(conv|bias2|latch)$} -pin_pattern {^VBIAS$}
+foreach row $rows name $bias_nets {
+    set insts [join [dict keys $row] |]
+    add_global_connection -net $name -inst_pattern "^($insts)\$" -pin_pattern {^VBIAS$}
+}
 global_connect
-foreach name {VBIAS1 VBIAS2} {
+foreach name $bias_nets {
     set net [$block findNet $name]
     $net setSpecial
     $net setSigType ANALOG
@@ -76,18 +78,20 @@ add_pdn_connect -grid grid -layers {Metal4 Metal5}
 pdngen
 
 # VDD
-# The detailed router does not route a power pin and pdngen reaches no Metal3 track, so the second row's VDD
-# track (the template's, 12.82 to 13.22 um in the cell) is drawn on to the right edge as special wiring, with the
-# block's VDD pin at its end.
+# The detailed router does not route a power pin and pdngen reaches no Metal3 track, so the VDD track of the row
+# that holds CML2CMOS_X1 (the template's, 12.82 to 13.22 um in the cell) is drawn on to the right edge as special
+# wiring, with the block's VDD pin at its end.
+set vdd_row [lsearch -regexp $rows {CML2CMOS_X1}]
+set cell_low [expr {$vdd_row % 2 ? $row_height - 13.22 : 12.82}]
+set row_y [expr {$margin_y + $vdd_row * $row_height}]
+set track_low [expr {round(($row_y + $cell_low) * $dbu)}]
+set track_high [expr {round(($row_y + $cell_low + 0.4) * $dbu)}]
 set metal3 [[ord::get_db_tech] findLayer Metal3]
 set vdd [$block findNet VDD]
 $vdd setSpecial
 $vdd setSigType POWER
-set top [expr {$margin_y + 2 * $row_height}]
-set track_low [expr {round(($top - 13.22) * $dbu)}]
-set track_high [expr {round(($top - 12.82) * $dbu)}]
 set wire [odb::dbSWire_create $vdd ROUTED]
-odb::dbSBox_create $wire $metal3 [expr {round([lindex $row_ends 1] * $dbu)}] $track_low \
+odb::dbSBox_create $wire $metal3 [expr {round([lindex $row_ends $vdd_row] * $dbu)}] $track_low \
     [expr {round($die_width * $dbu)}] $track_high STRIPE
 set bterm [odb::dbBTerm_create $vdd VDD]
 $bterm setIoType INOUT
@@ -102,9 +106,9 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 set_routing_layers -signal Metal2-Metal5
 global_route
 set_thread_count $::env(BLOCK_THREADS)
-detailed_route -output_drc $out/route_drc.rpt
+detailed_route -output_drc $out/$design.drc.rpt
 if {[detailed_route_num_drvs] > 0} {
-    error "detailed routing left [detailed_route_num_drvs] violations (see $out/route_drc.rpt)"
+    error "detailed routing left [detailed_route_num_drvs] violations (see $out/$design.drc.rpt)"
 }
-write_def $out/plesio_block.def
-write_db $out/plesio_block.odb
+write_def $out/$design.def
+write_db $out/$design.odb

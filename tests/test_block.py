@@ -93,11 +93,21 @@ def test_block_uses_every_cell_of_the_library():
     assert used == cells
 
 
-def test_each_row_has_its_bias_cell_between_others():
-    flow = (ROOT / "block" / "flow.tcl").read_text()
-    rows = re.findall(r"^\s*\{(u_\w+ \w+(?: u_\w+ \w+)*)\}$", flow, re.M)
-    assert len(rows) == 2
+@pytest.mark.parametrize("design, count", [("plesio_block", 2), ("demo_row", 1)])
+def test_each_row_has_its_bias_cell_between_others(design, count):
+    text = (ROOT / "block" / f"{design}.tcl").read_text()
+    rows = re.findall(r"^\s*\{(u_\w+ \w+(?: u_\w+ \w+)*)\}$", text, re.M)
+    assert len(rows) == count
     for row in rows:
         masters = row.split()[1::2]
         assert masters.count("BIASREF_X1") == 1
         assert masters[0] != "BIASREF_X1" and masters[-1] != "BIASREF_X1"
+
+
+def test_demonstrator_schematic_holds_the_netlist_instances():
+    netlist = (ROOT / "block" / "demo_row.v").read_text()
+    schematic = (ROOT / "block" / "demo_row.spice").read_text()
+    used = sorted(re.findall(r"^\s*(\w+)\s+(u_\w+)\s*\(", netlist, re.M))
+    drawn = sorted((line.split()[-1], line.split()[0][1:].lower()) for line in schematic.splitlines()
+                   if line.startswith("X"))
+    assert used == drawn

@@ -1,4 +1,4 @@
-# Routed block
+# Routed block and tiled demonstrator
 
 The routed block shows that OpenROAD can place and route the library's row cells into a layout that is clean in DRC and LVS. It is a two-row block of every row cell: a two-stage synchroniser of CMLDFFR_X1 on a CML clock, a CMLLAT_X1 behind it and a CML2CMOS_X1 that carries the latch's output to a CMOS output Y. Each row has one BIASREF_X1 in its middle, which drives that row's VBIAS track. `make block` builds it in build/block, and signoff's routed check judges it. Nothing routed is committed.
 
@@ -39,7 +39,7 @@ The flow stops when detailed routing leaves a violation, and the merge stops whe
 
 ## Results
 
-From `make block` and `signoff run --only routed,faults` on the working tree after commit 7e89d74 (this change):
+From `make block` and `signoff run --only routed,faults` on the working tree after commit 7e89d74, and the .ci/run of 6f6d012 on a clean clone, which passed routed and faults in the same way:
 
 | Figure | Value |
 |---|---|
@@ -51,3 +51,16 @@ From `make block` and `signoff run --only routed,faults` on the working tree aft
 | `make block`, `taskset -c 0,1` | 13.5 s |
 
 The cut of the fault lies between the latch's left end and its tail source, and the latch sits right of its row's BIASREF_X1, so the cut parts the tail source from the bias cell. With the latch left of BIASREF_X1 the cut would only leave a stub and the block's LVS would not see it. Timing, antennas and density of the block are not checked.
+
+## Tiled demonstrator
+
+The demonstrator is the same flow on one row (block/demo_row.v, block/demo_row.tcl): u_sync1 and u_sync2 (CMLDFFR_X1) as a synchroniser, u_latch (CMLLAT_X1) and u_conv (CML2CMOS_X1) behind it, and u_bias (BIASREF_X1) at mid-row, with 218.40 µm of cells to its left and 216.00 µm to its right. The die is 589.92 × 45.36 µm. It is listed in the signoff configuration as the block demo_row, with the hand-written schematic block/demo_row.spice, so that drc, lvs and pex judge it. Its Verilog model for the logic check is the cells' models ahead of its structural netlist (build/block/demo_row_model.v, made by `make block`), and its vectors reset the synchroniser and then carry a 1 and a 0 through both flops and the latch to Y.
+
+| Check | Result |
+|---|---|
+| drc | no violation |
+| lvs | 180 devices and 10 ports match |
+| pex (parasitics "rc") | 1616 fF and 2208 resistors of wiring |
+| logic | 16 steps agree at tt and ss, on the extracted block with its own BIASREF_X1 |
+
+From `signoff run --only drc,lvs,pex,lef,original,abutment,liberty,logic` on the working tree after 6f6d012, with the demonstrator in a configuration of our own, and `--only logic` with its vectors. The bench of the demonstrator (VEE drop and VBIAS excursion at the cell farthest from BIASREF_X1 under a 10 GHz clock, review R10) is not built yet (signoff/pending).
