@@ -64,7 +64,7 @@ First review
      - An unstrapped row draws 15.5 mA through its Metal1 rails and lifts VEE into the tail headroom.
      - medium
      - Strap landings at a fixed pitch, Metal4 and Metal5 straps, VBIAS fed at mid-row.
-     - The template keeps Metal2 and Metal3 out of a 0.9 µm band along both rails, so straps land at any pitch; the template check gates it. The demonstrator bench comes with the demonstrator.
+     - The template keeps Metal2 and Metal3 out of a 0.9 µm band along both rails, so straps land at any pitch; the template check gates it. The ``demo`` bench runs the extracted demonstrator row (doc/block.md) at tt and ss with a 10 GHz clock: rows demo_vee_drop (10 mV), demo_vbias_excursion (5 mV) and demo_sync. In our ``signoff sim`` of it on the working tree after b9d99f0, VEE at the far tail was 24.6 mV (tt) and 21.6 mV (ss), of which the tail next to BIASREF_X1 already sees 20.1 and 17.7 mV, VBIAS moved 6.5 and 6.0 mV, and the far tail carried 97.5 and 98.3 % of the near one's current. All three gated rows miss and are listed in signoff/pending with their figures.
    * - R11
      - The CI budget counted samples rather than transient runs.
      - medium

@@ -40,7 +40,7 @@ Python packages are listed in requirements.txt and installed into `.venv` by the
 | CML2CMOS_X1 | drc, abutment, lvs, pex (parasitics "rc"), lef, original, logic and liberty pass, and so do its R1, power-up and cold swing rows; arcs passes but for leakage, which signoff cannot compare with the VBIAS fixture (signoff/pending); its delays, highest frequency, duty-cycle error and currents are stretch rows on the extracted netlist (doc/CML2CMOS_X1.md) |
 | all others | not drawn yet |
 
-The routed block (block/, doc/block.md) places and routes every row cell with OpenROAD in two rows; signoff's routed check passes on it.
+The routed block (block/, doc/block.md) places and routes every row cell with OpenROAD in two rows; signoff's routed check passes on it. The tiled demonstrator (block/demo_row), the central cells in one routed row, passes drc, lvs, pex and logic; its bench's rows for the VEE drop, the VBIAS excursion and the synchroniser's latency at 10 GHz miss and are in signoff/pending.
 
 Liberty files at tt and ss for CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 are in lib/, written by `python -m char` (`make lib`) from the netlists that `signoff extract` writes; the Verilog models take their specify blocks from the tt file (doc/characterisation.md).
 

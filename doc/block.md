@@ -63,4 +63,20 @@ The demonstrator is the same flow on one row (block/demo_row.v, block/demo_row.t
 | pex (parasitics "rc") | 1616 fF and 2208 resistors of wiring |
 | logic | 16 steps agree at tt and ss, on the extracted block with its own BIASREF_X1 |
 
-From `signoff run --only drc,lvs,pex,lef,original,abutment,liberty,logic` on the working tree after 6f6d012, with the demonstrator in a configuration of our own, and `--only logic` with its vectors. The bench of the demonstrator (VEE drop and VBIAS excursion at the cell farthest from BIASREF_X1 under a 10 GHz clock, review R10) is not built yet (signoff/pending).
+From `signoff run --only drc,lvs,pex,lef,original,abutment,liberty,logic` on the working tree after 6f6d012, with the demonstrator in a configuration of our own, and `--only logic` with its vectors. 
+## Demonstrator bench
+
+`benches/demo.py` is a command bench on the extracted row (parasitics "rc"). It finds the eight fingers of the master tail of u_sync1, the cell farthest from BIASREF_X1, and of u_sync2, next to it, as the sg13_lv_nmos whose gate is a piece of VBIAS and one of whose channel nodes is a piece of that tail net. It puts a 0 V source between each finger and its VEE piece, and runs the row from its operating point with ideal L1 sources: a 10 GHz clock with 20 ps edges, R released at 0.3 ns, and D changing at 0.63 ns and every 1.04 ns after it. From 0.5 ns on it prints the largest VEE piece at each tail, the peak-to-peak VBIAS at the far tail's gates, the two tail currents, whether Q − QN of u_sync2 holds each new D three clock periods after the change (and when it first did), and whether Y is at its rail 0.8 ns after the change.
+
+From `signoff sim signoff/plesiosync.toml demo` on the working tree after b9d99f0 (about 5.5 minutes a corner):
+
+| Figure | tt | ss | Row |
+|---|---|---|---|
+| VEE at the far tail | 24.6 mV | 21.6 mV | demo_vee_drop, at most 10 mV: missed |
+| VEE at the near tail | 20.1 mV | 17.7 mV | printed |
+| VBIAS peak to peak at the far tail | 6.5 mV | 6.0 mV | demo_vbias_excursion, at most 5 mV: missed |
+| far tail / near tail current | 0.368 / 0.378 mA (0.975) | 0.340 / 0.346 mA (0.983) | demo_tail_ratio, stretch |
+| u_sync2 holds the new D after | 328 ps | 380 ps | demo_sync, three clock periods: missed |
+| Y at its rail 0.8 ns after D changes | yes | no | demo_y, stretch |
+
+Most of the VEE drop is already there at the tail next to BIASREF_X1, so about 4.5 mV of it comes from the rails between the two flops, and the rest lies between the block's VEE pins and the tail sources, in the strap stacks or in the cells' own VEE wiring. We have not yet found which. The VBIAS excursion is about that of `biasref_coupling`, and the decoupling of FILLCML_X1 that the plan gives for it is not drawn. The synchroniser does take every new D, but it needs 3.3 (tt) and 3.8 (ss) clock periods, and we have not yet found whether the row's clock routes or the flops' regeneration at 10 GHz cost the time. The three rows are in signoff/pending with these figures.
