@@ -61,7 +61,8 @@ BLOCKS := plesio_block demo_row
 
 build/block/%.gds: block/%.v block/%.tcl block/flow.tcl block/merge.py $(BLOCK_LEF) $(GDS) | $(PYTHON)
 	mkdir -p build/block
-	PLATFORM_DIR=$(PLATFORM_DIR) BLOCK_OUT=build/block BLOCK_DESIGN=$* BLOCK_THREADS=$$(nproc) \
+	PLATFORM_DIR=$(PLATFORM_DIR) BLOCK_LEF="$(BLOCK_LEF)" BLOCK_OUT=build/block BLOCK_DESIGN=$* \
+		BLOCK_THREADS=$$(nproc) \
 		openroad -exit -no_init -log build/block/$*.log block/flow.tcl > /dev/null
 	$(PYTHON) -m block.merge build/block/$*.def $@ --top $* \
 		--map $(PLATFORM_DIR)/sg13g2.map --lef $(BLOCK_LEF) --gds $(GDS)

@@ -1,16 +1,17 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from char import sim
+from char.deck import SLEW_LOWER, SLEW_UPPER, pwl, ramp_points
+
 BLOCK = "demo_row"
 FAR = "xu_sync1"
 NEAR = "xu_sync2"
 TAIL = "mtail"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # STIMULUS
 # A 10 GHz clock and data at an unrelated period. R is released at 0.3 ns, and D changes at 0.63 ns and every
@@ -76,19 +77,10 @@ def with_sense(lines, fingers, label):
     return lines, names
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
-
-
 def steps(low, high, start, changes):
     """PWL points of a level that starts at start (0 or 1) and flips at each change, with EDGE ramps."""
-    level = start
-    points = [(0.0, high if level else low)]
-    for at in changes:
-        points.append((at - EDGE / 2, high if level else low))
-        level = 1 - level
-        points.append((at + EDGE / 2, high if level else low))
-    return points
+    events = [(at, (start + number + 1) % 2) for number, at in enumerate(changes)]
+    return ramp_points(events, low, high, EDGE * (SLEW_UPPER - SLEW_LOWER), start)
 
 
 def stimulus(vdd):
@@ -129,18 +121,13 @@ def deck(header, ports, lines, probes, vdd):
 
 def read_waves(path, names):
     """Time and each named column of an ngspice wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no waveform file {path}")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if table.shape[0] < 3 or table.shape[1] != 2 * len(names):
-        raise BenchError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows for {len(names)} vectors")
-    if not np.all(np.isfinite(table)):
+        waves = sim.read_wrdata(path, names)
+    except sim.SimError as error:
+        raise BenchError(str(error)) from None
+    if not all(np.all(np.isfinite(wave)) for wave in waves.values()):
         raise BenchError(f"{path} holds a value that is not a number")
-    return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+    return waves.pop("time"), waves
 
 
 def window(time, wave, start):
@@ -212,17 +199,12 @@ def run(folder, netlist, header, vdd, vdd_cmos):
               "outputs": ["v(sync2_q)", "v(sync2_qn)", "v(y)"]}
     names = [name for group in probes.values() for name in group]
 
-    folder = Path(folder)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    init = "".join(f"osdi '{kit / name}'\n" for name in OSDI)
-    (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
-    (folder / "demo.sp").write_text(deck(header, ports, lines, names, vdd))
-    result = subprocess.run(["ngspice", "-b", "demo.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "demo.log").write_text(result.stdout + result.stderr)
-    for line in (result.stdout + result.stderr).splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered:
-            raise BenchError(f"ngspice: {line.strip()}")
+    # a folder of its own, apart from signoff's files
+    folder = Path(folder) / "ngspice"
+    sim.spiceinit(folder)
+    error = sim.attempt(deck(header, ports, lines, names, vdd), folder, "ngspice.log")
+    if error:
+        raise BenchError(f"ngspice: {error}")
 
     time, waves = read_waves(folder / "waves.dat", [name.lower() for name in names])
     probes = {group: [name.lower() for name in members] for group, members in probes.items()}

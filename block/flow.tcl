@@ -2,10 +2,8 @@ set platform $::env(PLATFORM_DIR)
 set out $::env(BLOCK_OUT)
 set design $::env(BLOCK_DESIGN)
 
-read_lef $platform/lef/sg13g2_tech.lef
-read_lef lef/CMLSite.lef
-foreach cell {BIASREF_X1 CML2CMOS_X1 CMLDFFR_X1 CMLLAT_X1} {
-    read_lef lef/$cell.lef
+foreach lef $::env(BLOCK_LEF) {
+    read_lef $lef
 }
 read_verilog block/$design.v
 link_design $design
@@ -15,9 +13,10 @@ source block/$design.tcl
 
 # FLOORPLAN
 # One strap pitch of margin each side and one row height above and below, for the pins and straps.
-set row_height 15.12
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+set row_height [expr {double([[[ord::get_db] findMaster [lindex $rows 0 1]] getHeight]) / $dbu}]
 set margin_x 15.36
-set margin_y 15.12
+set margin_y $row_height
 set widest 0
 foreach row $rows {
     set length 0
@@ -26,7 +25,6 @@ foreach row $rows {
     }
     set widest [expr {max($widest, $length)}]
 }
-set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
 set core_width [expr {double($widest) / $dbu}]
 set die_width [expr {$core_width + 2 * $margin_x}]
 set die_height [expr {[llength $rows] * $row_height + 2 * $margin_y}]
@@ -79,13 +77,26 @@ pdngen
 
 # VDD
 # The detailed router does not route a power pin and pdngen reaches no Metal3 track, so the VDD track of the row
-# that holds CML2CMOS_X1 (the template's, 12.82 to 13.22 um in the cell) is drawn on to the right edge as special
-# wiring, with the block's VDD pin at its end.
+# that holds CML2CMOS_X1, as its LEF pin gives it, is drawn on to the right edge as special wiring, with the
+# block's VDD pin at its end.
 set vdd_row [lsearch -regexp $rows {CML2CMOS_X1}]
-set cell_low [expr {$vdd_row % 2 ? $row_height - 13.22 : 12.82}]
-set row_y [expr {$margin_y + $vdd_row * $row_height}]
-set track_low [expr {round(($row_y + $cell_low) * $dbu)}]
-set track_high [expr {round(($row_y + $cell_low + 0.4) * $dbu)}]
+set converter [[ord::get_db] findMaster CML2CMOS_X1]
+foreach mpin [[$converter findMTerm VDD] getMPins] {
+    foreach box [$mpin getGeometry] {
+        if {[[$box getTechLayer] getName] eq "Metal3"} {
+            set pin_low [$box yMin]
+            set pin_high [$box yMax]
+        }
+    }
+}
+set row_y [expr {round(($margin_y + $vdd_row * $row_height) * $dbu)}]
+if {$vdd_row % 2} {
+    set track_low [expr {$row_y + [$converter getHeight] - $pin_high}]
+    set track_high [expr {$row_y + [$converter getHeight] - $pin_low}]
+} else {
+    set track_low [expr {$row_y + $pin_low}]
+    set track_high [expr {$row_y + $pin_high}]
+}
 set metal3 [[ord::get_db_tech] findLayer Metal3]
 set vdd [$block findNet VDD]
 $vdd setSpecial
