@@ -7,16 +7,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches.limits import BenchError
+from benches.waves import read_columns
+
 WAVES = "edge_dip.dat"
 WINDOW_S = 20e-12  # after each crossing of CK - CKN at the cell's pins
 SETTLE_S = 1e-9  # from the start of the run or a change of D to the first judged crossing
 BEFORE_S = 20e-12  # settled swing read this long before a judged crossing, and windows end this long before D crosses
 LEAST_EDGES = 2  # of each direction in each D state
 CELLS = {"latch": ("lat", "x", "X - XN"), "dffr": ("dffr", "sx", "SX - SXN")}
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass
@@ -35,31 +34,9 @@ class Dip:
 # WAVEFORMS
 
 def read_waves(path):
-    if not path.is_file():
-        raise BenchError(f"no waveforms {path}")
-    with path.open() as lines:
-        names = lines.readline().split()
-        if not names or names[0] != "time":
-            raise BenchError(f"{path}: the first line is no wrdata header starting with time")
-        if len(set(names)) != len(names):
-            raise BenchError(f"{path}: a column is named twice")
-        rows = []
-        for number, line in enumerate(lines, 2):
-            fields = line.split()
-            try:
-                if len(fields) != len(names):
-                    raise ValueError
-                values = [float(value) for value in fields]
-                if not all(map(math.isfinite, values)):
-                    raise ValueError
-            except ValueError:
-                raise BenchError(f"{path}:{number} does not parse") from None
-            rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path} holds fewer than two time points")
-    waves = dict(zip(names, map(list, zip(*rows))))
-    if any(later < earlier for earlier, later in zip(waves["time"], waves["time"][1:])):
-        raise BenchError(f"{path}: time runs backwards")
+    waves = read_columns(path)
+    if "time" not in waves:
+        raise BenchError(f"{path}: the first column is not time")
     return waves
 
 

@@ -154,7 +154,8 @@ def read_instances(deck, cells):
 
 # MODEL CARD
 
-def read_card(path):
+def card_assignments(path):
+    """Every assignment of the one .model line in subckt npn13G2, as lists of raw values by lower-case key."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no model file {path}")
@@ -175,6 +176,11 @@ def read_card(path):
     assignments = {}
     for key, value in CARD_ASSIGNMENT.findall(models[0]):
         assignments.setdefault(key.lower(), []).append(value)
+    return assignments
+
+
+def read_card(path):
+    assignments = card_assignments(path)
     card = {}
     for key in CARD_PARAMETERS:
         values = assignments.get(key, [])

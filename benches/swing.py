@@ -1,10 +1,10 @@
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
 from benches.limits import BenchError
+from benches.waves import read_columns
 
 WAVES = "swing.dat"
 CONTROLS = ("sck", "sld", "sdd", "sr", "sa")
@@ -69,33 +69,9 @@ STATES = {
 
 
 def read_waves(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no waveform file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{path}: {len(lines)} lines")
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
-        raise BenchError(f"{path}: repeated vector names")
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields for {len(names)} vectors")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns.get("time")
-    # ngspice may write two points closer than the printed digits near a breakpoint, so equal times stand.
-    if time is None or time[-1] <= time[0] or any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise BenchError(f"{path}: no rising time column")
+    columns = read_columns(path)
+    if "time" not in columns:
+        raise BenchError(f"{path}: no time column")
     return columns
 
 
@@ -121,7 +97,9 @@ def value_at(columns, name, time):
 
 
 def read_slots(deck):
-    """Start, slot length and slot count from the deck's .param lines and its transient stop time."""
+    """Start, slot length and slot count from the deck's .param lines."""
+    if not Path(deck).is_file():
+        raise BenchError(f"no deck {deck}")
     text = Path(deck).read_text()
     found = {}
     for name in ("slot", "start", "slots"):
@@ -205,7 +183,9 @@ def judge(columns, start, slot, slots, vdig):
         signs = {cell: int(difference(PAIRS[cell][pair]) > 0) for cell, pair in OUTPUTS.items()}
         states = state_names(bits, signs)
         for cell, state in states.items():
-            seen[cell].add(state)
+            # A latch's state before its first transparent phase comes from power-up, so it does not count as reached.
+            if cell not in OUTPUTS or expected[cell] is not None:
+                seen[cell].add(state)
             exempt = EXEMPT.get((cell, state), ())
             for pair, nodes in PAIRS[cell].items():
                 value = difference(nodes)
@@ -247,7 +227,7 @@ def main():
         start, slot, slots = read_slots(folder / "run.sp")
         columns = read_waves(folder / WAVES)
         items, reported = judge(columns, start, slot, slots, vdig)
-    except (BenchError, ValueError) as error:
+    except (BenchError, ValueError, OverflowError) as error:
         print(f"swing: {error}", file=sys.stderr)
         return 1
 

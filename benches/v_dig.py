@@ -6,9 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from benches.limits import (BOLTZMANN_OVER_Q, CARD, CARD_ASSIGNMENT, CARD_SUBCKT, KELVIN, BenchError,
-                            logical_lines, read_card)
+from benches.limits import BOLTZMANN_OVER_Q, CARD, KELVIN, BenchError, card_assignments, read_card
 from benches.swing import VDIG_BOUND
+from benches.waves import read_columns
 
 SHARE = 0.997
 SWEEP = "v_dig.dat"
@@ -104,20 +104,7 @@ def evaluate(text, names):
 def read_hand_card(path, multipliers, nx=1):
     """The npn13G2 card parameters of the hand estimate at an instance's Nx and the run's corner multipliers."""
     nominal = read_card(path)
-
-    # The .model line is found as read_card finds it, which returns only its own parameters.
-    models, inside = [], False
-    for line in logical_lines(Path(path).read_text(encoding="latin-1")):
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt":
-            inside = len(tokens) > 1 and tokens[1].lower() == CARD_SUBCKT
-        elif tokens[0].lower() == ".ends":
-            inside = False
-        elif inside and tokens[0].lower() == ".model":
-            models.append(line)
-    assignments = {}
-    for key, value in CARD_ASSIGNMENT.findall(models[0]):
-        assignments.setdefault(key.lower(), []).append(value)
+    assignments = card_assignments(path)
 
     names = {"nx": float(nx), **multipliers}
     card = {"tnom": nominal["tnom"]}
@@ -162,29 +149,8 @@ def card_values(card, i_collector, celsius):
 # RUN FILES
 
 def read_sweep(path):
-    if not path.is_file():
-        raise BenchError(f"no sweep {path}")
-    lines = path.read_text().splitlines()
-    names = lines[0].split() if lines else []
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise BenchError(f"{path}: the header has no column {', '.join(missing)}")
-    columns = {name: [] for name in COLUMNS}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        try:
-            if len(fields) != len(names):
-                raise ValueError
-            values = [float(field) for field in fields]
-            if not all(map(math.isfinite, values)):
-                raise ValueError
-        except ValueError:
-            raise BenchError(f"{path}:{number} does not parse") from None
-        for name in COLUMNS:
-            columns[name].append(values[names.index(name)])
-    if len(columns["vid"]) < 2:
-        raise BenchError(f"{path} holds fewer than two points")
-    return columns
+    columns = read_columns(path, COLUMNS)
+    return {name: columns[name] for name in COLUMNS}
 
 
 def read_multipliers(path):

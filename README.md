@@ -44,4 +44,6 @@ The routed block (block/, doc/block.md) places and routes every row cell with Op
 
 Liberty files at tt and ss for CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 are in lib/, written by `python -m char` (`make lib`) from the netlists that `signoff extract` writes; the Verilog models take their specify blocks from the tt file (doc/characterisation.md).
 
+The swing bench (`benches/swing.spice` with `benches/swing.py`, doc/monte_carlo.md) holds CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 at the far end of BIASREF_X1's stated fanout and judges every internal differential pair in every settled state against V_dig, the digital-operation swing recomputed for npn13G2 (`benches/v_dig.spice`, doc/v_dig.md), in 200 mismatch samples at tt and ss. A two-sample spread sentinel shows that the kit's mismatch acts in those runs, and the zeroed-spread fault is caught by it.
+
 The device-limit bench (`benches/limits.spice` with `benches/limits.py`) judges every device of every drawn cell against the limits of the architecture, in held states and over a toggle transient with a reset asserted against the running clock.

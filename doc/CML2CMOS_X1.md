@@ -177,6 +177,6 @@ The drive by hand is the tap times the collector swing less the difference of th
 
 ## Open points
 
-- The swing bench judges every internal pair against V_dig. G and GN drive an nMOS pair at about 0.18 V, below V_dig of npn13G2 at 125 °C (233 mV), so that pair needs its own criterion (review C1 in doc/design_review.rst, signoff/pending).
+- G and GN drive an nMOS pair at about 0.18 V, below V_dig of npn13G2 (166 mV at tt, 221 mV at ss). The swing bench judges C/CN and F/FN against V_dig and that pair through O, the node it steers, within 10 % of its rail, and prints the drive (review C1, doc/monte_carlo.md).
 - The review of this cell (doc/design_review.rst) lists the duty-cycle error from the slower fall into O (C3), Y resting on leakage with VBIAS absent (C4) and the lack of hysteresis (C5). They are in signoff/pending.
 - The device-limit bench (`benches/limits.spice` with `limits.py`) holds the cell, with A and AN on the D drivers and VDD from the bench.

@@ -76,6 +76,21 @@ From `signoff run signoff/plesiosync.toml` on the build of commit b956c45, on th
 
 By hand, the supply current at tt is the sum of the two latch tails and the reset tail (0.397 mA each from the CMLLAT_X1 bench, four tails, 1.59 mA), the four output followers (Q high and low, 2.47 V and 2.12 V over 7.08 kΩ, 1.30 mA), the two clock-shift followers (L2 at 1.644 V and 1.294 V over 4.8 kΩ, 0.61 mA) and the divider (3.3 V over two 0.5 × 19.5 µm rppd of 10.2 kΩ, 0.16 mA), 3.66 mA against 3.625 mA from the bench.
 
+## Clock edges with D held
+
+The slave is a CMLLAT_X1 latch, so Q − QN of the flop also dips at each CK edge with D held. The same `edge_dip` run holds R low and prints the least |Q − QN| in the 20 ps after each crossing of CK − CKN at the pins, as the stretch row `dffr_edge_dip`, against 233 mV. Because the dip reaches Q through two followers on collector rppd, it bottoms 20 to 28 ps after the crossing on the extracted netlist, so the row `dffr_edge_dip_phase` gives the least value up to the next crossing as well.
+
+The figures come from `signoff sim` of `edge_dip` on the working tree after commit eb30d7b with the bench uncommitted, extracted, rc, except the last line, which is the schematic.
+
+| Point | Settled | Least in 20 ps | Least to the next crossing | Least SX − SXN in 20 ps |
+|---|---|---|---|---|
+| tt | 348 mV | 282 mV | 282 mV | 285 mV |
+| ss | 358 mV | 301 mV | 284 mV | 300 mV |
+| ss, −40 °C | 349 mV | 290 mV | 279 mV | 288 mV |
+| tt, schematic | 349 mV | 194 mV | 194 mV | 196 mV |
+
+The deepest dip is on CK falling with D high, when the slave closes. The 20 ps window misses the bottom of the dip at ss by 17 mV.
+
 ## Timing
 
 From the Liberty files that `python -m char` wrote for commit e59ad7e (lib/tt and lib/ss), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN, except where a column says otherwise. The R to Q delay is that of the slowest of the four CK and D side states, which is CK high.

@@ -70,7 +70,22 @@ From the Liberty files that `python -m char` wrote for commit e59ad7e (lib/tt an
 | pin capacitance, D / CK | 7.4 / 3.4 fF | 8.1 / 3.7 fF |
 | static power (leakage) | 5.47 mW | 4.50 mW |
 
-The hold at ss is long because an output that must stand is judged single-ended against the middle of the output levels, VCC − 0.96 V. At ss the low output settles only 120 mV below it, and the edge dip of the latch (signoff/pending, library:review:latch_edge_dip) already lifts QN by about 100 mV at a CK edge with D held, so a D edge within about 35 ps of the CK fall pushes it over. With D held, Q − QN stays above 230 mV through the dip (char run at ss, 30 ps edges, 2 fF).
+The hold at ss is long because an output that must stand is judged single-ended against the middle of the output levels, VCC − 0.96 V. At ss the low output settles only 120 mV below it, and the edge dip of the latch (below) already takes about 90 mV off Q − QN at a CK edge with D held, so a D edge within about 35 ps of the CK fall pushes it over. With D held, Q − QN stays above 230 mV through the dip (char run at ss, 30 ps edges, 2 fF).
+
+## Clock edges with D held
+
+With D held, Q − QN of the latch dips at every CK edge while the tail current passes from one clock-side pair to the other. The `edge_dip` bench drives the cell through followers like its own, with VBIAS from BIASREF_X1, a 4 GHz clock with 20 ps edges, and D held high and then low. It takes the least |Q − QN| in the 20 ps after each crossing of CK − CKN at the pins, over 19 edges that start at least 1 ns after a change of D. The stretch row `latch_edge_dip` prints it against 233 mV, V_dig at 125 °C and 1 mA, and gates nothing. V_dig at the cells' tail current is lower (221 mV at ss, doc/v_dig.md).
+
+The figures come from `signoff sim` of `edge_dip` on the working tree after commit eb30d7b with the bench uncommitted, extracted, rc, except the last line, which is the schematic (`--schematic`).
+
+| Point | Settled | Least in the edge | Delay after the crossing | Least X − XN |
+|---|---|---|---|---|
+| tt | 343 mV | 253 mV | 11.8 ps | 255 mV |
+| ss | 342 mV | 258 mV | 17.0 ps | 261 mV |
+| ss, −40 °C | 337 mV | 248 mV | 12.5 ps | 249 mV |
+| tt, schematic | 347 mV | 188 mV | 7.0 ps | 188 mV |
+
+The deepest dip is on CK falling with D high at every point. The other three cases are 16 to 26 mV shallower at tt. The wiring of the extracted cell slows the dip and takes about 65 mV off its depth, so the schematic's figure, which is below V_dig at 125 °C, does not describe the drawn cell. A run of the tt deck with half the maximum time step (0.5 ps) moved every figure by 0.4 mV or less.
 
 ## Power-up with the bias absent
 

@@ -1,4 +1,33 @@
-# Mismatch and the spread sentinel
+# Swing bench, mismatch and the spread sentinel
+
+## Swing bench
+
+Every internal differential pair of a logic cell must settle beyond V_dig (doc/v_dig.md) in every state, with the kit's mismatch, in 199 of 200 samples at tt and ss (rows `swing_CELL` of the locked specification). One deck, `benches/swing.spice`, holds every drawn logic cell on its extracted netlist, so the sample count and not the cell count sets the number of runs. Its post script, `benches/swing.py`, reads the waves and prints each cell's figures.
+
+The deck is set up as a cell sees the worst allowed row:
+
+- BIASREF_X1 drives 1.2 mm of 0.4 µm Metal3 in four RC sections, and the cells sit at the far end. The other tails of the stated fanout of 40 are sg13_lv_nmos copies spread over the sections.
+- The cells' VEE is 10 mV above BIASREF_X1's, the drop a row may have between straps.
+- Every input is driven by its own npn13G2 follower with the 13.5 µm rppd pull-down of a cell output, at 0.35 V of swing.
+- VCC and VDD ramp from zero in 2 ns and the states begin after 100 ns, when VBIAS has settled (row `biasref_startup`). The extracted BIASREF_X1's operating point needs gmin stepping and fails under KLU, which the transient uses.
+
+The states are 15 slots of 1.5 ns, and each is read 50 ps before its slot ends. A clock shared by the three cells, the latch's D, the flop's D and R and the converter's A change between slots, and D never changes where CK does. The post script names each cell's state from these controls and the sign of its output, and fails the run when a state in the table below is never reached.
+
+| Cell | States | Pairs judged against V_dig | Other items |
+|---|---|---|---|
+| CMLLAT_X1 | CK high with D 0 and 1, CK low with D and Q each 0 and 1 (6) | X/XN, Q/QN, CKL/CKLN | Q follows D while CK is high and holds while it is low |
+| CMLDFFR_X1 | R asserted with CK and D each 0 and 1, R released with CK, D and Q each 0 and 1 (12) | MX/MXN, MQ/MQN, SX/SXN, Q/QN, CKL/CKLN | Q is 0 while R is asserted and takes the master's value at each rising CK |
+| CML2CMOS_X1 | A 0 and 1 (2) | C/CN, F/FN | O and Y within 10 % of VDD to VEE of the rail that A selects |
+
+A sample passes a cell (`CELL_pass = 1`) when every item holds in every slot. An item that still moves by more than 5 mV over the last 0.3 ns of its slot, or VBIAS moving by more than 2 mV from the first read to the last, counts against the sample too (the latter fails the run). The script prints the least margin with its pair, slot and state, and each miss with the sample, pair, slot and state.
+
+Two items are reported and not judged against V_dig:
+
+- Review D4: with R asserted, CK low and D high, the open master of CMLDFFR_X1 is pulled one way by D and the other by the reset switch and rests near zero. The slave holds in that phase, and the master falls to 0 when CK rises. In that state alone the master pair MX/MXN and its follower copy MQ/MQN are left out and printed (`CMLDFFR_X1_d4_mx_v`, `_d4_mq_v`, row `swing_d4_master`).
+- Review C1: the converter's nMOS pair is driven at about 0.18 V, below V_dig, by design. Its gate drive is printed (`CML2CMOS_X1_drive_min_v`, row `swing_c2c_drive`) and the pair is judged through O, the node it steers, within 10 % of its rail.
+
+The bound is V_dig at the run's corner and temperature from the V_dig bench, kept in the table `VDIG_BOUND` of the script, which row `v_dig_bound` holds to the sweep within 1 mV: 165.6 mV at tt (27 °C) and 221.0 mV at ss (125 °C).
+
 
 ## How signoff applies mismatch
 
