@@ -49,7 +49,7 @@ First review
      - 300 mV of swing against 233 mV of V_dig at 125 °C expects misses over 200 samples.
      - medium
      - 350 mV of swing, a bandgap voltage times an rppd ratio.
-     - 200-sample swing bench at ss on CMLSYNC3_X1. Not built yet.
+     - The swing bench (``benches/swing.spice``, doc/monte_carlo.md) holds CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 at the far end of the stated fanout (1.2 mm of Metal3, 40 tails) with 10 mV of VEE drop, against V_dig at the cells' tail current (165.6 mV at tt, 221.0 mV at ss, doc/v_dig.md). In ``signoff sim`` of 200 samples at tt and ss after commit 03fe0de all 400 samples pass every cell, with least margins of 48.1 mV (CMLLAT_X1), 56.3 mV (CMLDFFR_X1) and 62.9 mV (CML2CMOS_X1) at ss. CMLSYNC3_X1, the cell the review named, is not drawn yet (``library:review:R7``).
    * - R8
      - With a supply absent, RST_N was not held, and a CMOS reset near 0 V read as released.
      - medium
@@ -69,7 +69,7 @@ First review
      - The CI budget counted samples rather than transient runs.
      - medium
      - A two-sample sentinel for the zeroed-spread fault, stretch rows in CI, run counts in doc/ci_budget.
-     - doc/ci_budget gives each stage's time and the transient runs of this commit on 8 and 2 cores.
+     - doc/ci_budget gives the runs and seconds per run of every bench, the swing bench's 400 transients, the sentinel's four operating points and its three fault entries among them, and a whole ``.ci/run`` under ``taskset -c 0,1``. The offset, τ and aperture benches are not built yet (``library:review:R11``).
 
 R3 results
 ----------
@@ -339,8 +339,8 @@ One reviewer was given the requirement of CMLDFFR_X1, the plan and its review, a
    * - D4
      - With R asserted, CK low and D high, the open master's collector pair settles at 70 to 90 mV with 1.25 tails, below V_dig, and near zero with one tail. It does no harm, since the slave holds in that phase and the master falls to 0 when CK rises.
      - low
-     - Described in doc/CMLDFFR_X1.md. The swing bench, when built, must exempt this pair in this state and say so.
-     - Listed (``library:review:D4``) with the swing bench.
+     - Described in doc/CMLDFFR_X1.md. The swing bench exempts MX/MXN and its follower copy MQ/MQN in this state alone, says why in its script, and prints the value.
+     - Swing bench, row ``swing_d4_master``: 0.1 to 82 mV (median 19 mV) over 200 samples at tt and ss (``signoff sim`` after commit 03fe0de); the same pair in every other state is judged against V_dig and passes.
    * - D5
      - The output followers settle at VCE 0.499 V with the output high, falling to 0.40 V on edges unloaded and 0.29 V with 50 fF (ff, bcs, 125 °C, 3.465 V), at the bottom of the card's range; the collector rppd cost 1.3 to 1.9 ps of CK to Q at 50 fF.
      - low
@@ -352,7 +352,7 @@ One reviewer was given the requirement of CMLDFFR_X1, the plan and its review, a
      - With one tail XQ14 carries 0.8 mA, and XR13 is 1.96 µm long for the same drop.
      - Limits bench: XQ14 at most 1.378 V settled at ss, −40 °C (runs below).
 
-The reviewer found sound: logic in 20 held states at all 12 corners, with 337 to 356 mV on Q, MQ, MX and SX and 330 to 336 mV on the shifted clock; a reset against a latch holding 1 in 600 of 600 samples; a reset against a running 4 GHz clock at 13 phases, with Q − QN at or below −598 mV from 60 ps after assertion and no glitch (−515 mV with one tail); R to Q in 16 to 22 ps and CK to Q in 14 to 21 ps unloaded; hold and data pairs at most 1.457 V of settled VCE, the cascode at 0.68 to 1.01 V, the shift followers at most 1.21 V; VCB at most 1.74 V and reverse VBE at most 0.35 V in operation; power-up with VBIAS held at 0 V at most 1.510 V on any MOS pair; power-down with VCC falling in 1 ns at most 0.923 V of reverse VBE (XQ16, ss, 125 °C); supply current 3.71 to 3.83 mA at tt and at most 4.56 mA (ff, 125 °C, 3.465 V); CK pin current 0.46 µA. It also saw Q − QN of CMLLAT_X1 itself dip from 348 mV to 191 mV for a few picoseconds after each edge of a 4 GHz clock with D held, below V_dig at 125 °C; CMLDFFR_X1 inherits this.
+The reviewer found sound: logic in 20 held states at all 12 corners, with 337 to 356 mV on Q, MQ, MX and SX and 330 to 336 mV on the shifted clock; a reset against a latch holding 1 in 600 of 600 samples; a reset against a running 4 GHz clock at 13 phases, with Q − QN at or below −598 mV from 60 ps after assertion and no glitch (−515 mV with one tail); R to Q in 16 to 22 ps and CK to Q in 14 to 21 ps unloaded; hold and data pairs at most 1.457 V of settled VCE, the cascode at 0.68 to 1.01 V, the shift followers at most 1.21 V; VCB at most 1.74 V and reverse VBE at most 0.35 V in operation; power-up with VBIAS held at 0 V at most 1.510 V on any MOS pair; power-down with VCC falling in 1 ns at most 0.923 V of reverse VBE (XQ16, ss, 125 °C); supply current 3.71 to 3.83 mA at tt and at most 4.56 mA (ff, 125 °C, 3.465 V); CK pin current 0.46 µA. It also saw Q − QN of CMLLAT_X1 itself dip from 348 mV to 191 mV for a few picoseconds after each edge of a 4 GHz clock with D held, below V_dig at 125 °C; CMLDFFR_X1 inherits this. The stretch rows ``latch_edge_dip`` and ``dffr_edge_dip`` now measure it on the extracted cells: the least |Q − QN| in the 20 ps after an edge is 253 and 282 mV at tt and 258 and 301 mV at ss, against 221 mV of V_dig at ss, while the schematic gives 188 and 194 mV at tt (``signoff sim`` of ``edge_dip`` after commit eb30d7b, doc/CMLLAT_X1.md). The flop's dip bottoms 20 to 28 ps after the crossing, 284 mV at ss (row ``dffr_edge_dip_phase``).
 
 The reviewer did not run the extracted netlist, the cold row with 10 mV of VEE drop, setup, hold, aperture or τ, chains of flops, or Monte Carlo at ss and 125 °C.
 
@@ -379,7 +379,7 @@ One reviewer was given the requirements of CML2CMOS_X1 and the plan with its rev
      - The gate drive of the nMOS pair, G − GN, is 0.177 to 0.192 V, below V_dig at 125 °C (233 mV) in every run and below V_dig at 27 °C (179 mV) with 10 mV of VEE drop (0.176 V, extracted). As a current switch the pair steers 88.8 to 93.3 % of its tail at 125 °C.
      - medium
      - Not changed. The drive follows R1's 0.2 V, and raising it needs an internal swing near 0.75 V, which puts the followers near 1.7 V of VCE at −40 °C. The pair needs a criterion of its own in the swing bench (its steered share, or O within a share of its rail).
-     - ``c2c_swing`` prints ``pair_drive_min_v``; the swing bench row stays listed (``plesiosync:spec:swing_CML2CMOS_X1``).
+     - ``c2c_swing`` prints ``pair_drive_min_v``. The swing bench judges the pair through O within 10 % of its rail and prints its drive (row ``swing_c2c_drive``, 131 to 188 mV over 200 samples at tt and ss); ``swing_CML2CMOS_X1`` passes 200 of 200 at both corners with a least margin of 62.9 mV at ss.
    * - C2
      - At VDD 1.08 V and VCC 3.465 V the on device of the pair has 77 mV of VDS (ss, 125 °C) to 121 mV, because the gates follow VCC and the drains follow VDD. The off device takes up to 11.2 % of the tail (tt, 125 °C), and O still settles within 3.4 % of its rail.
      - low

@@ -29,6 +29,23 @@ Two items are reported and not judged against V_dig:
 The bound is V_dig at the run's corner and temperature from the V_dig bench, kept in the table `VDIG_BOUND` of the script, which row `v_dig_bound` holds to the sweep within 1 mV: 165.6 mV at tt (27 °C) and 221.0 mV at ss (125 °C).
 
 
+### Results
+
+From `signoff sim -j 6 signoff/plesiosync.toml swing` on the working tree after commit 03fe0de, whose deck is that of 2e6b1f5 (extracted, rc), 200 samples at each corner, the same seeds at both. The post script's file reading moved into benches/waves.py during the run, with no change to what it judges. The 400 runs took 1,409 s on six cores while a two-core `.ci/run` used the other two, 17 to 27 s per run (median 20 s).
+
+| Cell | Corner | V_dig | Samples passed | Least margin (sample) | Pair, slot and state of the least | Mean margin, σ |
+|---|---|---|---|---|---|---|
+| CMLLAT_X1 | tt | 165.6 mV | 200 | 111.5 mV (156) | Q/QN, slot 12, CK0 D1 Q0 | 148.6 mV, 11.6 mV |
+| CMLLAT_X1 | ss | 221.0 mV | 200 | 48.1 mV (156) | Q/QN, slot 12, CK0 D1 Q0 | 89.6 mV, 12.4 mV |
+| CMLDFFR_X1 | tt | 165.6 mV | 200 | 118.4 mV (68) | Q/QN, slot 5, R0 CK1 D0 Q0 | 146.0 mV, 11.0 mV |
+| CMLDFFR_X1 | ss | 221.0 mV | 200 | 56.3 mV (68) | Q/QN, slot 7, R0 CK0 D1 Q0 | 90.9 mV, 11.3 mV |
+| CML2CMOS_X1 | tt | 165.6 mV | 200 | 82.7 mV (55) | O, slot 13, A1 | 94.8 mV, 3.7 mV |
+| CML2CMOS_X1 | ss | 221.0 mV | 200 | 62.9 mV (194) | O, slot 9, A0 | 77.7 mV, 4.0 mV |
+
+Every cell passes all 400 samples, against the 199 of 200 that the rows ask. The least margin of the CML cells is on the output pair Q/QN, which two followers compress, and at ss it sits 3.4 σ below the mean margin. The converter's least margin is O against its rail, a CMOS level, which mismatch barely moves. The D4 master pair rests at 0.1 to 82 mV (median 19 mV), and the converter's nMOS pair is driven at 131 to 188 mV.
+
+We compared the swing with a hand value once, on the nominal run (`signoff sim signoff/plesiosync.toml swing --samples 0`, same tree). At tt the V_dig bench gives a tail of 0.3985 mA with VEE at BIASREF_X1's ground. The 10 mV of VEE drop takes 10 mV off VGS, and with gm/Id of 5.13 /V (the sentinel's operating point) that leaves 0.378 mA. Over the 876 Ω of a 0.5 × 1.45 µm load (0.35 V at 399.4 µA, res_typ) this is 0.331 V at X/XN, against 0.329 V in the run (slot 10). Q/QN is 0.324 V and CKL/CKLN 0.335 V.
+
 ## How signoff applies mismatch
 
 A specification row with `samples = N` makes signoff run its bench N times at each of the row's corners. Each run is one deck, `build/signoff/OUT/spec/BENCH/CORNER_sample_K/run.sp`, which loads the kit's `*_mismatch` library sections and sets `.option seed=K`. Sample K has seed K at every corner and in every run, so the two samples of a two-sample row are samples 1 and 2 of a 20-sample run and give the same figures. We read the decks that `signoff sim` wrote for the sentinel at tt and ss (`build/signoff/sentinel/spec/sentinel/*/run.sp`):
