@@ -4,7 +4,8 @@ CML2CMOS_X1 current-switch swing and headroom against the digital-operation swin
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=3.3 vdd_cmos=1.2 vee_drop=0 vswing=0.35 ifollow=0.3m vdig=0.143
 .csparam vdig={vdig}
-* vdig is V_dig of an npn13G2 switch at -40 C, where the cold row runs.
+* vdig is V_dig of an npn13G2 switch at -40 C and 1 mA, where the cold row runs. At the cells' own tail the V_dig
+* bench gives 130 to 132 mV (doc/v_dig.md), so 143 mV is the stricter bound.
 
 * SUPPLIES
 * The run starts from zero and ramps both supplies in 2 ns, because an operating point of the extracted

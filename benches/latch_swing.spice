@@ -3,7 +3,8 @@ CMLLAT_X1 swing and tail headroom against the digital-operation swing
 .include ../cells/BIASREF_X1/BIASREF_X1.spice
 .param vdd=3.3 vee_drop=0 vswing=0.35 ifollow=0.3m vdig=0.143
 .csparam vdig={vdig}
-* vdig is the digital-operation swing at the run's temperature, 143 mV from the current-switch sweep at -40 C.
+* vdig is the digital-operation swing, 143 mV from the first current-switch sweep at -40 C and 1 mA. At the cells' own
+* tail the V_dig bench gives 130 to 132 mV (doc/v_dig.md), so 143 mV is the stricter bound.
 
 * SUPPLIES
 VCC VCC 0 {vdd}

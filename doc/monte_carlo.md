@@ -31,7 +31,7 @@ The bound is V_dig at the run's corner and temperature from the V_dig bench, kep
 
 ### Results
 
-From `signoff sim -j 6 signoff/plesiosync.toml swing` on the working tree after commit 03fe0de, whose deck is that of 2e6b1f5 (extracted, rc), 200 samples at each corner, the same seeds at both. The post script's file reading moved into benches/waves.py during the run, with no change to what it judges. The 400 runs took 1,409 s on six cores while a two-core `.ci/run` used the other two, 17 to 27 s per run (median 20 s).
+From `signoff sim -j 6 signoff/plesiosync.toml swing` on the working tree after commit 03fe0de, whose deck is that of 2e6b1f5 (extracted, rc), 200 samples at each corner, the same seeds at both. The post script's file reading moved into benches/waves.py during the run, with no change to what it judges. The 400 runs took 1,409 s on six cores while a two-core `.ci/run` used the other two, 17 to 27 s per run (median 20 s). The `.ci/run` of 2e6b1f5 on two cores and that of 2569748 on six gave the same figures (doc/ci_budget).
 
 | Cell | Corner | V_dig | Samples passed | Least margin (sample) | Pair, slot and state of the least | Mean margin, σ |
 |---|---|---|---|---|---|---|
