@@ -7,6 +7,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LATCH_INCLUDE = ".include ../cells/CMLLAT_X1/CMLLAT_X1.spice"
 BIAS_INCLUDE = ".include ../cells/BIASREF_X1/BIASREF_X1.spice"
+C2C_INCLUDE = ".include ../cells/CML2CMOS_X1/CML2CMOS_X1.spice"
+STDCELL_INCLUDE = ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+INVERTER_LOAD = """.subckt sg13g2_inv_1 Y A VDD VSS
+C1 A VSS 3f
+R1 Y VSS 1meg
+.ends
+"""
 FIGURE = re.compile(r"^(\w+)\s+=\s+([-+\d.eE]+)", re.M)
 
 

@@ -1,15 +1,9 @@
 import pytest
 
-from tests.benchrun import BIAS_INCLUDE, CASES, renamed, run_deck, with_params
+from tests.benchrun import (BIAS_INCLUDE, C2C_INCLUDE, CASES, INVERTER_LOAD, STDCELL_INCLUDE, renamed, run_deck,
+                            with_params)
 
-C2C_INCLUDE = ".include ../cells/CML2CMOS_X1/CML2CMOS_X1.spice"
-STDCELL_INCLUDE = ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STANDIN = (CASES / "c2c_standin_swing.spice").read_text()
-LOAD = """.subckt sg13g2_inv_1 Y A VDD VSS
-C1 A VSS 3f
-R1 Y VSS 1meg
-.ends
-"""
 V_DIG = 0.143
 
 
@@ -17,7 +11,8 @@ def run_swing(tmp_path, cell=STANDIN, bench_params=None, **params):
     """Run the swing bench on the stand-in devices and converter; params replace the stand-in's .param values."""
     cell, rest = with_params(cell, params)
     assert not rest, f"the stand-in converter has no parameters {sorted(rest)}"
-    standins = {C2C_INCLUDE: cell, BIAS_INCLUDE: (CASES / "vbias_standin.spice").read_text(), STDCELL_INCLUDE: LOAD}
+    standins = {C2C_INCLUDE: cell, BIAS_INCLUDE: (CASES / "vbias_standin.spice").read_text(),
+                STDCELL_INCLUDE: INVERTER_LOAD}
     return run_deck(tmp_path, "c2c_swing", standins, required=[C2C_INCLUDE], params=bench_params)
 
 

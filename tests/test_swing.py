@@ -8,7 +8,8 @@ import pytest
 
 from benches import swing
 from benches.limits import BenchError
-from tests.benchrun import BIAS_INCLUDE, CASES, FIGURE, LATCH_INCLUDE, ROOT, renamed, run_deck, with_params
+from tests.benchrun import (BIAS_INCLUDE, C2C_INCLUDE, CASES, FIGURE, INVERTER_LOAD, LATCH_INCLUDE, ROOT, STDCELL_INCLUDE,
+                            renamed, run_deck, with_params)
 
 DECK = ROOT / "benches" / "swing.spice"
 START, SLOT, SLOTS = 100e-9, 1.5e-9, 15
@@ -511,14 +512,7 @@ def test_a_run_shorter_than_the_slots_leaves_no_figure(post):
 # DECK ON STAND-IN CELLS
 
 DFFR_INCLUDE = ".include ../cells/CMLDFFR_X1/CMLDFFR_X1.spice"
-C2C_INCLUDE = ".include ../cells/CML2CMOS_X1/CML2CMOS_X1.spice"
-STDCELL_INCLUDE = ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STANDIN = (CASES / "swing_standin.spice").read_text()
-LOAD = """.subckt sg13g2_inv_1 Y A VDD VSS
-C1 A VSS 3f
-R1 Y VSS 1meg
-.ends
-"""
 
 
 def run_bench(tmp_path, cells=STANDIN, **params):
@@ -527,7 +521,7 @@ def run_bench(tmp_path, cells=STANDIN, **params):
     assert not rest, f"the stand-in cells have no parameters {sorted(rest)}"
 
     # All four stand-ins share one file, so it replaces the latch's include and the other includes go empty.
-    standins = {LATCH_INCLUDE: cells, STDCELL_INCLUDE: LOAD}
+    standins = {LATCH_INCLUDE: cells, STDCELL_INCLUDE: INVERTER_LOAD}
     standins.update({line: "* in the latch's stand-in file\n" for line in (DFFR_INCLUDE, C2C_INCLUDE, BIAS_INCLUDE)})
     run_deck(tmp_path, "swing", standins, required=[LATCH_INCLUDE, DFFR_INCLUDE, C2C_INCLUDE, BIAS_INCLUDE,
                                                     STDCELL_INCLUDE])
