@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches.limits import BenchError
-from benches.waves import read_columns
+from benches.waves import interpolate, read_columns
 
 WAVES = "edge_dip.dat"
 WINDOW_S = 20e-12  # after each crossing of CK - CKN at the cell's pins
@@ -57,21 +57,10 @@ def crossings(time, values):
     return found
 
 
-def value_at(time, values, moment):
-    index = bisect.bisect_left(time, moment)
-    if index == 0:
-        return values[0]
-    if index == len(time):
-        return values[-1]
-    start, stop = time[index - 1], time[index]
-    if stop == start:
-        return values[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (moment - start) / (stop - start)
-
 
 def least_magnitude(time, values, start, stop):
     """Least |value| from start to stop, the ends interpolated, and the time at which it falls."""
-    candidates = [(abs(value_at(time, values, start)), start), (abs(value_at(time, values, stop)), stop)]
+    candidates = [(abs(interpolate(time, values, start)), start), (abs(interpolate(time, values, stop)), stop)]
     first, last = bisect.bisect_right(time, start), bisect.bisect_left(time, stop)
     candidates += [(abs(values[index]), time[index]) for index in range(first, last)]
     return min(candidates)
@@ -98,13 +87,13 @@ def judge(waves, prefix, inner):
         held_from, held_to = bounds[position - 1], bounds[min(position, len(bounds) - 1)]
         if crossing - held_from < SETTLE_S or crossing + WINDOW_S > held_to - BEFORE_S:
             continue
-        d_high = value_at(time, data, crossing) > 0
-        before = value_at(time, output, crossing - BEFORE_S)
+        d_high = interpolate(time, data, crossing) > 0
+        before = interpolate(time, output, crossing - BEFORE_S)
         if (before > 0) != d_high:
             raise BenchError(f"{prefix}_q is {before:.4f} V {BEFORE_S * 1e12:.0f} ps before the crossing at "
                              f"{crossing * 1e9:.4f} ns with D {'high' if d_high else 'low'}, so the cell does not hold D")
         settled = min(settled, abs(before))
-        inner_settled = min(inner_settled, abs(value_at(time, collector, crossing - BEFORE_S)))
+        inner_settled = min(inner_settled, abs(interpolate(time, collector, crossing - BEFORE_S)))
 
         value, moment = least_magnitude(time, output, crossing, crossing + WINDOW_S)
         dip.offer(value, moment, crossing, rising, d_high)

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from benches.limits import BenchError
-from benches.waves import read_columns
+from benches.waves import interpolate, read_columns
 
 WAVES = "swing.dat"
 CONTROLS = ("sck", "sld", "sdd", "sr", "sa")
@@ -79,21 +79,7 @@ def value_at(columns, name, time):
     """A vector linearly interpolated at one time."""
     if name not in columns:
         raise BenchError(f"no vector {name}")
-    times = columns["time"]
-    if not times[0] <= time <= times[-1]:
-        raise BenchError(f"time {time:.3e} s is outside the run")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
-    values = columns[name]
-    if times[high] == times[low]:
-        return values[low]
-    share = (time - times[low]) / (times[high] - times[low])
-    return values[low] + share * (values[high] - values[low])
+    return interpolate(columns["time"], columns[name], time)
 
 
 def read_slots(deck):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from benches.limits import BOLTZMANN_OVER_Q, CARD, KELVIN, BenchError, card_assignments, read_card
 from benches.swing import VDIG_BOUND
-from benches.waves import read_columns
+from benches.waves import interpolate, read_columns
 
 SHARE = 0.997
 SWEEP = "v_dig.dat"
@@ -60,14 +60,6 @@ def steering_points(vid, i_left, i_right, share=SHARE):
 
 def steering_voltage(vid, i_left, i_right, share=SHARE):
     return max(steering_points(vid, i_left, i_right, share))
-
-
-def interpolated(xs, ys, x):
-    for index in range(1, len(xs)):
-        if xs[index - 1] <= x <= xs[index]:
-            weight = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
-            return ys[index - 1] + weight * (ys[index] - ys[index - 1])
-    raise ValueError(f"{x:g} lies outside the sweep")
 
 
 # HAND ESTIMATE
@@ -198,7 +190,7 @@ def figures(run, model, temp):
 
     # The tail current is read where the worse side reaches the share.
     point = left if left >= right else -right
-    i_tail = interpolated(sweep["vid"], sweep["i_tail"], point)
+    i_tail = interpolate(sweep["vid"], sweep["i_tail"], point)
     re, rb, beta = card_values(card, i_tail, celsius)
     sweep_v = max(left, right)
     hand_v = hand_voltage(i_tail, celsius, re, rb, beta)

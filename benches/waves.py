@@ -1,3 +1,4 @@
+import bisect
 import math
 from pathlib import Path
 
@@ -41,3 +42,14 @@ def read_columns(path, names=()):
     if any(later < earlier for earlier, later in zip(scale, scale[1:])):
         raise BenchError(f"{path}: {header[0]} runs backwards")
     return columns
+
+
+def interpolate(xs, ys, x):
+    """ys linearly interpolated at x, which must lie within xs; xs may hold equal neighbours."""
+    if not xs[0] <= x <= xs[-1]:
+        raise BenchError(f"{x:.4e} lies outside the run, {xs[0]:.4e} to {xs[-1]:.4e}")
+    high = min(max(bisect.bisect_right(xs, x), 1), len(xs) - 1)
+    low = high - 1
+    if xs[high] == xs[low]:
+        return ys[low]
+    return ys[low] + (x - xs[low]) / (xs[high] - xs[low]) * (ys[high] - ys[low])

@@ -258,7 +258,7 @@ def test_the_deck_reads_the_collector_and_tail_currents(tmp_path):
     assert printed["l2_high_v"] < 3.3 - 1.4
     assert printed["tail_vds_v"] == pytest.approx(printed["l2_high_v"] - printed["vbe_on_v"], abs=1e-6)
     load = 260 * 1.45 / 0.5
-    i_on = v_dig.interpolated(columns["vid"], columns["i_left"], 0.39)
+    i_on = v_dig.interpolate(columns["vid"], columns["i_left"], 0.39)
     # the loads hang one swing above L2, so the conducting device sits near VCB = 0
     top = printed["l2_high_v"] + 0.35
     assert printed["vce_on_v"] == pytest.approx(top - load * i_on - printed["tail_vds_v"], abs=1e-4)
@@ -286,7 +286,7 @@ def test_the_hand_value_lands_on_the_sweep_of_a_resistive_switch(tmp_path, re_oh
     assert not rest
     _, columns = run_bench(tmp_path, devices)
     sweep = v_dig.steering_voltage(columns["vid"], columns["i_left"], columns["i_right"])
-    i_tail = v_dig.interpolated(columns["vid"], columns["i_tail"], sweep)
+    i_tail = v_dig.interpolate(columns["vid"], columns["i_tail"], sweep)
     hand = v_dig.hand_voltage(i_tail, 27.0, re_ohm, rb_ohm, 100)
     # The formula takes the whole tail current through RE, where the sweep sees 0.994 of it, so it lies 0.6 % of the
     # resistive part above the sweep; a factor of 2 in any term would miss by more than 10 %.
