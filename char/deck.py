@@ -60,8 +60,11 @@ def rail_volts(setup, corner):
     return volts
 
 
-def cell_setup(name, config=CONFIG, folder=None):
-    """Ports, pin levels, fixture and complementary pairs of one cell, as signoff is told them."""
+def cell_setup(name, config=CONFIG, folder=None, netlist=None):
+    """Ports, pin levels, fixture and complementary pairs of one cell, as signoff is told them.
+
+    The ports come from netlist, or else from the cell's netlist in folder.
+    """
     table = tomllib.loads(Path(config).read_text())
     library = table.get("library", {})
     entry = next((row for row in table.get("cell", []) if row.get("name") == name), None)
@@ -75,7 +78,7 @@ def cell_setup(name, config=CONFIG, folder=None):
     pairs = {}
     for true, complement in re.findall(r"\(?\s*(\w+)\s*\^\s*(\w+)\s*\)?", legal):
         pairs[true] = complement
-    netlist = Path(folder or EXTRACTED) / f"{name}.spice"
+    netlist = Path(netlist or Path(folder or EXTRACTED) / f"{name}.spice")
     if not netlist.is_file():
         raise SimError(f"no extracted netlist {netlist}")
     head = re.search(rf"^\.subckt\s+{name}\s+(.*)$", netlist.read_text(), re.M | re.I)
@@ -118,16 +121,20 @@ def pwl(points):
 
 
 def transient(setup, corner, instances, stop, probes, step=10e-12, fixture_cells=("BIASREF_X1",), folder=EXTRACTED,
-              klu=True):
+              klu=True, includes=None):
     """A transient deck of several copies of one cell on shared supplies and bias.
 
     Each instance maps drives (true input to start value and events), slews and loads; its nodes carry the suffix
-    _N, and its VCC comes through VSUP_N (another rail R through VSUPR_N), which reads its supply current.
+    _N, and its VCC comes through VSUP_N (another rail R through VSUPR_N), which reads its supply current. The
+    netlists of the cell and the fixture come from folder, or from the files in includes.
     """
     vdd = corner.vdd
     options = OPTIONS if klu else OPTIONS.replace(".option klu ", ".option ", 1)
-    lines = [f"{setup.name} characterisation", corner.header(), options,
-             netlists([setup.name, *fixture_cells], folder)]
+    if includes is None:
+        cells = netlists([setup.name, *fixture_cells], folder)
+    else:
+        cells = "\n".join(f".include {path}" for path in includes)
+    lines = [f"{setup.name} characterisation", corner.header(), options, cells]
     lines += [f"{supply(rail)[0]} {rail} 0 {{{expression}}}" for rail, expression in setup.rails.items()]
     lines.append("VVEE VEE 0 0")
     if setup.fixture:

@@ -141,6 +141,25 @@ CELLS = {
 
 
 # CONSTRAINT STIMULI
+def running_clock(judged, rising, high, low, begin):
+    """Start value and events of a clock that runs from begin with phases high and low, its last edge at judged.
+
+    A rise follows a low phase and a fall a high phase; the clock stays put after judged.
+    """
+    if high <= 0 or low <= 0:
+        raise ValueError(f"clock phases {high / PS:.1f} and {low / PS:.1f} ps")
+    if judged < begin:
+        raise ValueError("the judged edge comes before the clock starts")
+    events = []
+    at, value = judged, int(rising)
+    while at >= begin:
+        events.append((at, value))
+        at -= low if value else high
+        value = 1 - value
+    events.reverse()
+    return 1 - events[0][1], events
+
+
 def flop_setup(value):
     """D moves to value an offset before the rising CK edge at 0.8 ns; the edge at 0.3 ns took the other value."""
     old = 1 - value

@@ -1,0 +1,186 @@
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from char import sim
+from char.characterise import judge
+from char.deck import cell_setup, transient
+from char.libparse import LibertyError, parse
+from char.measure import MeasureError
+from char.plan import FF, NS, PS, Search, running_clock
+from char.specify import checks
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "build" / "extracted" / "BIASREF_X1.spice"
+
+# STIMULUS
+# A 10 GHz clock with 30 ps edges (20 to 80 %) runs from 0.3 ns; its edge at 0.8 ns is judged and it stays put after
+# it. D holds its old value over the earlier edges and moves at the Liberty's setup or hold plus the tolerance.
+PHASE = 50 * PS
+SLEW = 30 * PS
+BEGIN = 0.3 * NS
+JUDGED = 0.8 * NS
+STOP = 1.15 * NS
+LOADS = [2 * FF, 8 * FF, 20 * FF]
+SHARE = 0.05
+LEAST_TOLERANCE = 2 * PS
+
+# The flop is released from reset before its clock starts.
+CELLS = {"CMLLAT_X1": {"edge": "negedge", "rising": False, "drives": {}},
+         "CMLDFFR_X1": {"edge": "posedge", "rising": True, "drives": {"R": (1, [(0.1 * NS, 0)])}}}
+KINDS = ("setup", "hold")
+DATA = {1: "posedge", 0: "negedge"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    kind: str
+    value: int
+    load: float
+    offset: float
+
+
+@dataclass
+class SignoffCorner:
+    """The corner of a signoff run, through the header that signoff writes."""
+    name: str
+    vdd: float
+    path: str
+
+    def header(self):
+        return f".include {self.path}"
+
+
+def tolerance(value):
+    """The re-simulation tolerance of a constraint: 5 % of it or 2 ps, whichever is larger."""
+    return max(SHARE * abs(value), LEAST_TOLERANCE)
+
+
+def constraints(liberty, cell):
+    """Setup and hold of D against CK by kind and D value, in seconds, from one Liberty file."""
+    path = Path(liberty)
+    if not path.is_file():
+        raise BenchError(f"no Liberty file {path}")
+    try:
+        found = parse(path.read_text()).find("cell", cell)
+        if not found:
+            raise BenchError(f"{path} has no cell {cell}")
+        table = checks(found[0])
+    except LibertyError as error:
+        raise BenchError(f"{path}: {error}") from None
+    values = {}
+    for value, data in DATA.items():
+        limits = table.get(("D", "CK", CELLS[cell]["edge"], data), {})
+        for kind in KINDS:
+            if kind not in limits:
+                raise BenchError(f"{path}: {cell} has no {kind} of D {data} against CK")
+            values[(kind, value)] = limits[kind] * NS
+    return values
+
+
+def cases(values):
+    """Every kind, D value and load, with D moving at the Liberty value plus the tolerance."""
+    return [Case(kind, value, load, values[(kind, value)] + tolerance(values[(kind, value)]))
+            for kind in KINDS for value in (1, 0) for load in LOADS]
+
+
+def stimulus(cell, case):
+    """Drives of one case; a setup moves D before the judged edge and a hold after it."""
+    start, events = running_clock(JUDGED, CELLS[cell]["rising"], PHASE, PHASE, BEGIN)
+    moves = JUDGED - case.offset if case.kind == "setup" else JUDGED + case.offset
+    return {**CELLS[cell]["drives"], "D": (1 - case.value, [(moves, case.value)]), "CK": (start, events)}
+
+
+def search_of(cell, case):
+    """The judgement of one case: a setup ends at the new value; a hold keeps the old one from half a phase before
+    the judged edge on."""
+    if case.kind == "setup":
+        return Search(cell, "D", "CK", "setup", "", None, 0, 0, STOP, 1 if case.value else -1)
+    return Search(cell, "D", "CK", "hold", "", None, 0, 0, STOP, -1 if case.value else 1, JUDGED - PHASE / 2)
+
+
+def margin(waves, search):
+    """Q - QN at the end, on the side that the case expects; negative on the wrong side."""
+    difference = waves["q"] - waves["qn"]
+    return float(difference[-1]) * (1 if search.expect > 0 else -1)
+
+
+def run_case(setup, corner, includes, cell, case, folder):
+    drives = stimulus(cell, case)
+    instance = {"drives": drives, "slews": {pin: SLEW for pin in drives}, "loads": {"Q": case.load, "QN": case.load}}
+    deck = transient(setup, corner, [instance], STOP, ["v(q_0)", "v(qn_0)"], includes=includes)
+    waves = sim.run(deck, folder, ["q", "qn"])
+    low, high = setup.swing("Q", corner.vdd)
+    search = search_of(cell, case)
+    return judge(waves, search, (low + high) / 2), margin(waves, search)
+
+
+def subckt(netlist):
+    """The name of the first subcircuit of a netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BenchError(f"no netlist {path}")
+    found = re.search(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I)
+    if not found:
+        raise BenchError(f"{path} has no .subckt")
+    return found.group(1)
+
+
+def figures(results):
+    """Pass flags and least margins by kind; results are (case, works, margin)."""
+    found = {}
+    for kind in KINDS:
+        mine = [(works, value) for case, works, value in results if case.kind == kind]
+        if not mine:
+            raise BenchError(f"no {kind} case was run")
+        found[f"{kind}_ok"] = int(all(works for works, _ in mine))
+        found[f"{kind}_margin_v"] = min(value for _, value in mine)
+    return found
+
+
+def run(folder, netlist, header, corner_name, vdd):
+    cell = subckt(netlist)
+    if cell not in CELLS:
+        raise BenchError(f"{cell} is not a clocked cell of this bench")
+    if not FIXTURE.is_file():
+        raise BenchError(f"no extracted netlist {FIXTURE}; run make extract first")
+    values = constraints(ROOT / "lib" / corner_name / f"plesiosync_{corner_name}.lib", cell)
+    setup = cell_setup(cell, netlist=netlist)
+    corner = SignoffCorner(corner_name, vdd, header)
+    results = []
+    for number, case in enumerate(cases(values)):
+        works, value = run_case(setup, corner, [netlist, FIXTURE], cell, case, Path(folder) / f"case{number}")
+        results.append((case, works, value))
+    return cell, values, results
+
+
+def main():
+    try:
+        cell, values, results = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"],
+                                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_CORNER"],
+                                    float(os.environ["SIGNOFF_VDD"]))
+        found = figures(results)
+    except KeyError as error:
+        print(f"clocked: {error} is not set", file=sys.stderr)
+        return 1
+    except (BenchError, MeasureError, sim.SimError, ValueError) as error:
+        print(f"clocked: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for case, works, value in results:
+        liberty = values[(case.kind, case.value)]
+        print(f"{cell} {case.kind} D {'rise' if case.value else 'fall'}, {case.load / FF:.0f} fF: Liberty "
+              f"{liberty / PS:.3f} ps, D at {case.offset / PS:.3f} ps, Q - QN {value:+.4f} V, "
+              f"{'works' if works else 'miss'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

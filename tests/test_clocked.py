@@ -1,0 +1,136 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import clocked
+from char.plan import FF, NS, PS, running_clock
+
+CASES = Path(__file__).parent / "cases"
+LIBERTY = CASES / "clocked.lib"
+
+
+# CLOCK
+def test_running_clock_ends_on_the_judged_edge():
+    start, events = running_clock(0.8 * NS, False, 30 * PS, 40 * PS, 0.6 * NS)
+    assert events[-1] == (pytest.approx(0.8 * NS), 0)
+    assert [value for _, value in events] == [1, 0, 1, 0, 1, 0]
+    assert start == 0
+    gaps = np.diff([at for at, _ in events])
+    assert gaps == pytest.approx([30 * PS, 40 * PS, 30 * PS, 40 * PS, 30 * PS])
+
+
+def test_rise_follows_a_low_phase():
+    start, events = running_clock(0.8 * NS, True, 30 * PS, 40 * PS, 0.7 * NS)
+    assert [value for _, value in events] == [1, 0, 1]
+    assert [at for at, _ in events] == pytest.approx([0.73 * NS, 0.76 * NS, 0.8 * NS])
+    assert start == 0
+
+
+def test_clock_with_no_phase_or_after_its_edge_fails():
+    with pytest.raises(ValueError):
+        running_clock(0.8 * NS, True, 0.0, 40 * PS, 0.3 * NS)
+    with pytest.raises(ValueError):
+        running_clock(0.2 * NS, True, 30 * PS, 40 * PS, 0.3 * NS)
+
+
+# TOLERANCE
+def test_tolerance_is_two_picoseconds_up_to_forty():
+    assert clocked.tolerance(40 * PS) == pytest.approx(2 * PS)
+    assert clocked.tolerance(39 * PS) == pytest.approx(2 * PS)
+    assert clocked.tolerance(41 * PS) == pytest.approx(2.05 * PS)
+    assert clocked.tolerance(-41 * PS) == pytest.approx(2.05 * PS)
+
+
+def test_cases_move_d_at_the_liberty_value_plus_the_tolerance():
+    values = clocked.constraints(LIBERTY, "CMLLAT_X1")
+    found = {(case.kind, case.value, case.load): case.offset for case in clocked.cases(values)}
+    assert len(found) == 12
+    assert found[("setup", 1, 2 * FF)] == pytest.approx(18 * PS)
+    assert found[("setup", 0, 20 * FF)] == pytest.approx(42 * PS)
+    assert found[("hold", 1, 8 * FF)] == pytest.approx(-2 * PS)
+    assert found[("hold", 0, 8 * FF)] == pytest.approx(39.375 * PS)
+
+
+# LIBERTY
+def test_constraints_by_kind_and_d_value():
+    values = clocked.constraints(LIBERTY, "CMLLAT_X1")
+    assert values[("setup", 1)] == pytest.approx(16 * PS)
+    assert values[("setup", 0)] == pytest.approx(40 * PS)
+    assert values[("hold", 1)] == pytest.approx(-4 * PS)
+    assert values[("hold", 0)] == pytest.approx(37.5 * PS)
+
+
+def test_missing_constraint_cell_or_file_fails(tmp_path):
+    with pytest.raises(clocked.BenchError, match="no hold"):
+        clocked.constraints(LIBERTY, "CMLDFFR_X1")
+    with pytest.raises(clocked.BenchError, match="no cell"):
+        clocked.constraints(LIBERTY, "CML2CMOS_X1")
+    with pytest.raises(clocked.BenchError, match="no Liberty"):
+        clocked.constraints(tmp_path / "none.lib", "CMLLAT_X1")
+
+
+def test_garbled_liberty_fails(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(LIBERTY.read_text().rsplit("}", 3)[0])
+    with pytest.raises(clocked.BenchError):
+        clocked.constraints(garbled, "CMLLAT_X1")
+
+
+# STIMULUS AND JUDGEMENT
+def test_setup_moves_d_before_the_judged_edge_and_hold_after_it():
+    setup = clocked.stimulus("CMLDFFR_X1", clocked.Case("setup", 1, 8 * FF, 12 * PS))
+    hold = clocked.stimulus("CMLDFFR_X1", clocked.Case("hold", 0, 8 * FF, -3 * PS))
+    assert setup["D"] == (0, [(pytest.approx(0.788 * NS), 1)])
+    assert hold["D"] == (1, [(pytest.approx(0.797 * NS), 0)])
+    assert setup["CK"][1][-1] == (pytest.approx(0.8 * NS), 1)
+    assert setup["R"] == (1, [(0.1 * NS, 0)])
+    latch = clocked.stimulus("CMLLAT_X1", clocked.Case("setup", 0, 8 * FF, 12 * PS))
+    assert latch["CK"][1][-1] == (pytest.approx(0.8 * NS), 0)
+    assert "R" not in latch
+
+
+def test_hold_judges_the_old_value_from_half_a_phase_before_the_edge():
+    search = clocked.search_of("CMLLAT_X1", clocked.Case("hold", 1, 8 * FF, 0.0))
+    assert search.expect == -1
+    assert search.stand_from == pytest.approx(0.775 * NS)
+    assert clocked.search_of("CMLLAT_X1", clocked.Case("setup", 1, 8 * FF, 0.0)).expect == 1
+
+
+def test_margin_is_signed_by_the_expected_side():
+    waves = {"q": np.array([2.4, 2.45]), "qn": np.array([2.1, 2.12])}
+    assert clocked.margin(waves, clocked.search_of("CMLLAT_X1", clocked.Case("setup", 1, 0, 0))) == \
+        pytest.approx(0.33)
+    assert clocked.margin(waves, clocked.search_of("CMLLAT_X1", clocked.Case("setup", 0, 0, 0))) == \
+        pytest.approx(-0.33)
+
+
+def test_figures_take_the_least_margin_in_either_order():
+    first = clocked.Case("setup", 1, 2 * FF, 0)
+    second = clocked.Case("setup", 0, 2 * FF, 0)
+    hold = clocked.Case("hold", 1, 2 * FF, 0)
+    results = [(first, True, 0.30), (second, False, -0.20), (hold, True, 0.33)]
+    for order in (results, results[::-1]):
+        found = clocked.figures(order)
+        assert found["setup_ok"] == 0
+        assert found["setup_margin_v"] == pytest.approx(-0.20)
+        assert found["hold_ok"] == 1
+        assert found["hold_margin_v"] == pytest.approx(0.33)
+
+
+def test_figures_without_a_kind_fail():
+    with pytest.raises(clocked.BenchError, match="no hold"):
+        clocked.figures([(clocked.Case("setup", 1, 2 * FF, 0), True, 0.3)])
+
+
+def test_netlist_without_subckt_or_of_another_cell_fails(tmp_path):
+    empty = tmp_path / "cells.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(clocked.BenchError, match="no .subckt"):
+        clocked.subckt(empty)
+    with pytest.raises(clocked.BenchError, match="no netlist"):
+        clocked.subckt(tmp_path / "none.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt CML2CMOS_X1 A AN Y VCC VEE VDD VBIAS\n.ends\n")
+    with pytest.raises(clocked.BenchError, match="not a clocked cell"):
+        clocked.run(tmp_path, other, tmp_path / "header.spice", "tt", 3.3)
