@@ -9,7 +9,7 @@ from char import measure, sim
 from char.characterise import delay_group, leakage, least_working, output_rail, tables
 from char.deck import cell_setup, rail_volts
 from char.liberty import library
-from char.plan import CELLS, GRID, GROUPS, LEAKAGE, SEARCHES
+from char.plan import CELLS, FF, GRID, GROUPS, LEAKAGE, SEARCHES, running_searches
 
 
 def lef_area(cell, folder):
@@ -21,16 +21,45 @@ def lef_area(cell, folder):
     raise measure.MeasureError(f"{cell}.lef has no SIZE")
 
 
+def search_folder(folder, search):
+    return Path(folder) / f"{search.kind}_{search.pin}_{search.edge}_{search.clock}_{search.load / FF:.0f}fF"
+
+
+def clock_widths(name, searches):
+    """The least CK pulse widths that the searches found, by phase."""
+    clock = CELLS[name]["clock"]
+    return {search.edge: job.result() for search, job in searches if search.kind == "pulse" and search.pin == clock}
+
+
+def record(pins, search, value):
+    """Puts a search's value on its pin; of several searches of one figure the largest, the worst, stands."""
+    if search.kind == "pulse":
+        entry = pins[search.pin]["pulse"]
+    else:
+        entry = next((arc for arc in pins[search.pin]["constraints"] if arc["type"] == search.kind), None)
+        if entry is None:
+            entry = {"related": search.related, "type": search.kind}
+            pins[search.pin]["constraints"].append(entry)
+    entry[search.edge] = measure.worst([value, entry.get(search.edge, value)])
+
+
 def characterise_cell(pool, name, corner, workdir, lef_folder):
+    """Submits every run of one cell that needs no other result; the returned call submits the running-clock
+    searches, once CK's pulse widths are found, and returns the call that assembles the cell."""
     setup = cell_setup(name)
     folder = Path(workdir) / corner.name / name
     runs = [(group, delay_group(pool, setup, corner, group, workdir)) for group in GROUPS[name]]
-    searches = [(search, pool.submit(least_working, setup, corner, search,
-                                     folder / f"{search.kind}_{search.pin}_{search.edge}"))
+    searches = [(search, pool.submit(least_working, setup, corner, search, search_folder(folder, search)))
                 for search in SEARCHES[name]]
     states = {when: pool.submit(leakage, setup, corner, drives, folder / f"leakage{number}")
               for number, (when, drives) in enumerate(LEAKAGE[name].items())}
-    return lambda: assemble(name, setup, corner, runs, searches, states, lef_folder)
+
+    def running():
+        found = [(search, pool.submit(least_working, setup, corner, search, search_folder(folder, search)))
+                 for search in running_searches(name, clock_widths(name, searches))]
+        return lambda: assemble(name, setup, corner, runs, searches + found, states, lef_folder)
+
+    return running
 
 
 def assemble(name, setup, corner, runs, searches, states, lef_folder):
@@ -57,15 +86,7 @@ def assemble(name, setup, corner, runs, searches, states, lef_folder):
             pins[output]["energy"].append(entry)
 
     for search, job in searches:
-        value = job.result()
-        if search.kind == "pulse":
-            pins[search.pin]["pulse"][search.edge] = value
-            continue
-        arc = next((arc for arc in pins[search.pin]["constraints"] if arc["type"] == search.kind), None)
-        if arc is None:
-            arc = {"related": search.related, "type": search.kind}
-            pins[search.pin]["constraints"].append(arc)
-        arc[search.edge] = value
+        record(pins, search, job.result())
 
     for pin in spec["inputs"]:
         values = pins[pin].pop("capacitances")
@@ -92,8 +113,9 @@ def main(argv=None):
     cells = args.cell or list(CELLS)
     start = time.time()
     with ThreadPoolExecutor(args.jobs) as pool:
-        pending = {name: [characterise_cell(pool, cell, known[name], args.work, args.lef) for cell in cells]
-                   for name in names}
+        first = {name: [characterise_cell(pool, cell, known[name], args.work, args.lef) for cell in cells]
+                 for name in names}
+        pending = {name: [running() for running in found] for name, found in first.items()}
         for name, cells_found in pending.items():
             corner = known[name]
             found = [finish() for finish in cells_found]

@@ -197,15 +197,15 @@ def tables(group, results, volts):
     return arcs, energies
 
 
-def held(cell, drives):
-    """A cell instance with every edge at the default slew and the default load on every output."""
+def held(cell, drives, load=DEFAULT_LOAD):
+    """A cell instance with every edge at the default slew and the same load on every output."""
     return {"drives": drives, "slews": {pin: DEFAULT_SLEW for pin in drives},
-            "loads": {pin: DEFAULT_LOAD for pin in CELLS[cell]["function"]}}
+            "loads": {pin: load for pin in CELLS[cell]["function"]}}
 
 
-def run_state(setup, corner, drives, stop, folder):
+def run_state(setup, corner, drives, stop, folder, load=DEFAULT_LOAD):
     """Q and QN of a run from the given drives."""
-    return sim.run(deck(setup, corner, [held(setup.name, drives)], stop, ["v(q_0)", "v(qn_0)"]), folder,
+    return sim.run(deck(setup, corner, [held(setup.name, drives, load)], stop, ["v(q_0)", "v(qn_0)"]), folder,
                    ["q", "qn"])
 
 
@@ -233,7 +233,8 @@ def least_working(setup, corner, search, folder, steps=SEARCH_STEPS):
     middle = (low_level + high_level) / 2
 
     def works(offset, name):
-        return judge(run_state(setup, corner, search.stimulus(offset), search.stop, folder / name), search, middle)
+        return judge(run_state(setup, corner, search.stimulus(offset), search.stop, folder / name, search.load), search,
+                     middle)
 
     low, high = search.low, search.high
     if not works(high, "high"):

@@ -13,6 +13,7 @@ GRID = {
 }
 DEFAULT_SLEW = 30 * PS
 DEFAULT_LOAD = 8 * FF
+LOAD_ENDS = (GRID["load"][0], GRID["load"][-1])
 SEARCH_STEPS = 6
 
 
@@ -47,7 +48,7 @@ class Search:
     """A constraint or pulse width: the least offset at which the cell works.
 
     The cell works when Q - QN ends with the sign of expect and, from stand_from on, when it is set, neither output
-    crosses the middle of its levels.
+    crosses the middle of its levels. Q and QN carry load; clock names the clock that the stimulus runs.
     """
     cell: str
     pin: str
@@ -60,6 +61,8 @@ class Search:
     stop: float
     expect: int
     stand_from: float = None
+    load: float = DEFAULT_LOAD
+    clock: str = "rest"
 
 
 def flop_clear(ck, d):
@@ -184,12 +187,53 @@ def latch_hold(value):
     return lambda offset: {"D": (1 - value, [(0.8 * NS + offset, value)]), "CK": (1, [(0.8 * NS, 0)])}
 
 
-def setup_and_hold(cell, clock_edge, setup, hold, stop, stand_from):
-    """Setup and hold of D against CK for a rising and a falling D; a hold keeps Q at the value D leaves."""
-    return [Search(cell, "D", "CK", f"setup_{clock_edge}", "rise", setup(1), -40 * PS, 80 * PS, stop, 1),
-            Search(cell, "D", "CK", f"setup_{clock_edge}", "fall", setup(0), -40 * PS, 80 * PS, stop, -1),
-            Search(cell, "D", "CK", f"hold_{clock_edge}", "rise", hold(1), -60 * PS, 60 * PS, stop, -1, stand_from),
-            Search(cell, "D", "CK", f"hold_{clock_edge}", "fall", hold(0), -60 * PS, 60 * PS, stop, 1, stand_from)]
+def setup_and_hold(cell, clock_edge, setup, hold, stop, stand_from, clock="rest"):
+    """Setup and hold of D against CK for a rising and a falling D, at both ends of the load range; a hold keeps Q at
+    the value D leaves."""
+    found = []
+    for load in LOAD_ENDS:
+        found += [
+            Search(cell, "D", "CK", f"setup_{clock_edge}", "rise", setup(1), -40 * PS, 80 * PS, stop, 1, None, load,
+                   clock),
+            Search(cell, "D", "CK", f"setup_{clock_edge}", "fall", setup(0), -40 * PS, 80 * PS, stop, -1, None, load,
+                   clock),
+            Search(cell, "D", "CK", f"hold_{clock_edge}", "rise", hold(1), -60 * PS, 60 * PS, stop, -1, stand_from,
+                   load, clock),
+            Search(cell, "D", "CK", f"hold_{clock_edge}", "fall", hold(0), -60 * PS, 60 * PS, stop, 1, stand_from,
+                   load, clock)]
+    return found
+
+
+# RUNNING CLOCK
+# Setup and hold are also searched at the last edge, at 0.8 ns, of a clock that runs from 0.2 ns at the least pulse
+# widths that this characterisation finds for CK; a cell with no least low width runs both phases at its least high
+# width. Each table takes the worst of the clock at rest and running, at 2 and 20 fF. The flop leaves reset at
+# 0.1 ns. A hold keeps Q from half the last phase before the judged edge on.
+RUNNING = {"CMLLAT_X1": {"edge": "falling", "stop": 1.1 * NS, "drives": {}},
+           "CMLDFFR_X1": {"edge": "rising", "stop": 1.15 * NS, "drives": {"R": (1, [(0.1 * NS, 0)])}}}
+RUNNING_FROM = 0.2 * NS
+JUDGED = 0.8 * NS
+
+
+def running_searches(cell, widths):
+    """Setup and hold searches of a cell at the last edge of a running clock; widths are CK's least pulse widths by
+    phase."""
+    if cell not in RUNNING:
+        return []
+    spec = RUNNING[cell]
+    if "high" not in widths:
+        raise ValueError(f"{cell}: no least CK high width for its running clock")
+    high = widths["high"]
+    low = widths.get("low", high)
+    rising = spec["edge"] == "rising"
+    start, events = running_clock(JUDGED, rising, high, low, RUNNING_FROM)
+
+    def moving(sense):
+        return lambda value: lambda offset: {**spec["drives"], "D": (1 - value, [(JUDGED + sense * offset, value)]),
+                                             "CK": (start, events)}
+
+    last = low if rising else high
+    return setup_and_hold(cell, spec["edge"], moving(-1), moving(1), spec["stop"], JUDGED - last / 2, "running")
 
 
 SEARCHES = {

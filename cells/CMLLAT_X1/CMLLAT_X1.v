@@ -18,8 +18,8 @@ module CMLLAT_X1 (D, DN, CK, CKN, Q, QN);
     (D => Q) = (0.0225, 0.0183);
     (CK => QN) = (0.0340, 0.0272);
     (D => QN) = (0.0267, 0.0211);
-    $setuphold(negedge CK, negedge D, 0.0069, 0.0037);
-    $setuphold(negedge CK, posedge D, 0.0144, -0.0037);
+    $setuphold(negedge CK, negedge D, 0.0163, 0.0037);
+    $setuphold(negedge CK, posedge D, 0.0163, -0.0019);
     $width(posedge CK, 0.0284);
   endspecify
 endmodule

@@ -1,0 +1,117 @@
+from concurrent.futures import Future
+
+import pytest
+
+from char import measure
+from char.__main__ import clock_widths, record, search_folder
+from char.plan import FF, NS, PS, SEARCHES, Search, running_searches
+
+
+def done(value):
+    future = Future()
+    future.set_result(value)
+    return future
+
+
+def pins():
+    return {"D": {"constraints": [], "pulse": {}}, "CK": {"constraints": [], "pulse": {}}}
+
+
+# RUNNING-CLOCK SEARCHES
+def test_flop_clock_runs_at_its_least_high_and_low_widths():
+    searches = running_searches("CMLDFFR_X1", {"high": 34 * PS, "low": 39 * PS})
+    start, events = searches[0].stimulus(10 * PS)["CK"]
+    assert events[-1] == (pytest.approx(0.8 * NS), 1)
+    assert events[-1][0] - events[-2][0] == pytest.approx(39 * PS)
+    assert events[-2][0] - events[-3][0] == pytest.approx(34 * PS)
+    assert events[0][0] >= 0.2 * NS
+    assert searches[0].stimulus(10 * PS)["R"] == (1, [(0.1 * NS, 0)])
+
+
+def test_latch_clock_runs_both_phases_at_its_least_high_width():
+    searches = running_searches("CMLLAT_X1", {"high": 28 * PS})
+    _, events = searches[0].stimulus(10 * PS)["CK"]
+    assert events[-1] == (pytest.approx(0.8 * NS), 0)
+    gaps = {round((later - earlier) / PS, 6) for (earlier, _), (later, _) in zip(events, events[1:])}
+    assert gaps == {28.0}
+
+
+def test_running_searches_cover_both_load_ends_and_every_edge():
+    searches = running_searches("CMLDFFR_X1", {"high": 34 * PS, "low": 39 * PS})
+    found = {(search.kind, search.edge, search.load) for search in searches}
+    assert found == {(kind, edge, load) for kind in ("setup_rising", "hold_rising") for edge in ("rise", "fall")
+                     for load in (2 * FF, 20 * FF)}
+    assert {search.clock for search in searches} == {"running"}
+
+
+def test_setup_moves_d_before_the_judged_edge_and_hold_after_it():
+    searches = running_searches("CMLLAT_X1", {"high": 30 * PS})
+    setup = next(search for search in searches if search.kind == "setup_falling" and search.edge == "rise")
+    hold = next(search for search in searches if search.kind == "hold_falling" and search.edge == "fall")
+    assert setup.stimulus(12 * PS)["D"] == (0, [(pytest.approx(0.788 * NS), 1)])
+    assert hold.stimulus(12 * PS)["D"] == (1, [(pytest.approx(0.812 * NS), 0)])
+    assert setup.expect == 1 and hold.expect == 1
+    assert setup.stand_from is None
+    assert hold.stand_from == pytest.approx(0.785 * NS)
+
+
+def test_running_searches_without_a_high_width_fail():
+    with pytest.raises(ValueError):
+        running_searches("CMLDFFR_X1", {"low": 39 * PS})
+    assert running_searches("CML2CMOS_X1", {}) == []
+
+
+def test_clock_widths_take_the_clock_pin_only():
+    searches = [(search, done(value)) for search, value in
+                zip(SEARCHES["CMLDFFR_X1"], range(1, len(SEARCHES["CMLDFFR_X1"]) + 1))]
+    widths = clock_widths("CMLDFFR_X1", searches)
+    assert set(widths) == {"high", "low"}
+    expected = {search.edge: value for (search, _), value in zip(searches, range(1, len(searches) + 1))
+                if search.kind == "pulse" and search.pin == "CK"}
+    assert widths == expected
+
+
+def test_every_search_has_a_folder_of_its_own(tmp_path):
+    for cell, widths in (("CMLLAT_X1", {"high": 28 * PS}), ("CMLDFFR_X1", {"high": 34 * PS, "low": 39 * PS})):
+        searches = SEARCHES[cell] + running_searches(cell, widths)
+        folders = [search_folder(tmp_path, search) for search in searches]
+        assert len(set(folders)) == len(folders)
+
+
+# WORST OF SEVERAL SEARCHES
+def search(kind="setup_rising", edge="rise", load=2 * FF, clock="rest"):
+    return Search("CMLDFFR_X1", "D", "CK", kind, edge, None, 0, 0, 1 * NS, 1, None, load, clock)
+
+
+def test_record_keeps_the_largest_in_either_order():
+    for first, second in ((12 * PS, 16 * PS), (16 * PS, 12 * PS)):
+        found = pins()
+        record(found, search(clock="rest"), first)
+        record(found, search(clock="running"), second)
+        assert found["D"]["constraints"] == [{"related": "CK", "type": "setup_rising", "rise": 16 * PS}]
+
+
+def test_record_keeps_the_least_negative_hold():
+    for first, second in ((-9 * PS, -5 * PS), (-5 * PS, -9 * PS)):
+        found = pins()
+        record(found, search("hold_rising", load=2 * FF), first)
+        record(found, search("hold_rising", load=20 * FF), second)
+        assert found["D"]["constraints"][0]["rise"] == -5 * PS
+
+
+def test_record_keeps_edges_and_kinds_apart():
+    found = pins()
+    record(found, search(edge="rise"), 10 * PS)
+    record(found, search(edge="fall"), 14 * PS)
+    record(found, search("hold_rising", edge="rise"), -6 * PS)
+    record(found, Search("CMLDFFR_X1", "CK", "CK", "pulse", "high", None, 0, 0, 1 * NS, 1), 34 * PS)
+    assert found["D"]["constraints"] == [{"related": "CK", "type": "setup_rising", "rise": 10 * PS, "fall": 14 * PS},
+                                         {"related": "CK", "type": "hold_rising", "rise": -6 * PS}]
+    assert found["CK"]["pulse"] == {"high": 34 * PS}
+
+
+def test_record_of_a_value_that_is_not_a_number_fails():
+    found = pins()
+    record(found, search(), 10 * PS)
+    with pytest.raises(measure.MeasureError):
+        record(found, search(clock="running"), float("nan"))
