@@ -407,3 +407,21 @@ One reviewer was given the requirements of CML2CMOS_X1 and the plan with its rev
      - No bench judges rppd density (``library:row:limits_density``).
 
 The reviewer found sound: the gates at 0.621 to 0.988 V in operation and at most 0.992 V with VBIAS absent; Y correct at all 72 biased settled points; every MOS terminal pair at or below 1.372 V (toggling at 1 GHz), 1.293 V at power-up with VBIAS at 0 V, 1.326 V with VDD before or after VCC and 1.321 V with VCC falling in 1 ns; settled VCE at most 1.415 V (followers, ss, −40 °C, 3.465 V); reverse VBE at most 0.196 V; no DC path between VDD and VCC (at most 1.2 µA from VDD with VCC at 0 V); C − CN of 0.498 V at the cold point, and an input threshold of −5.7 to +1.8 mV.
+
+Characterisation
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - What we did
+     - Test or run
+   * - T1
+     - Liberty setup of D, found with CK at rest, missed under a running 10 GHz clock.
+     - high
+     - Search also in a clock at the least pulse widths, at 2 and 20 fF; write the worst.
+     - Rows ``*_setup_clocked``, ``*_hold_clocked``.

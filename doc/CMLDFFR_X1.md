@@ -93,7 +93,7 @@ The deepest dip is on CK falling with D high, when the slave closes. The 20 ps w
 
 ## Timing
 
-From the Liberty files that `python -m char` wrote for commit e59ad7e (lib/tt and lib/ss), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN, except where a column says otherwise. The R to Q delay is that of the slowest of the four CK and D side states, which is CK high.
+From the Liberty files that `python -m char` wrote for commit 746a3f7 (lib/tt and lib/ss), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN, except where a column says otherwise. The R to Q delay is that of the slowest of the four CK and D side states, which is CK high. Setup and hold are the worst of 2 and 20 fF, with CK at rest and running at the least CK high and low widths (doc/characterisation.md).
 
 | Figure | tt | ss |
 |---|---|---|
@@ -101,7 +101,7 @@ From the Liberty files that `python -m char` wrote for commit e59ad7e (lib/tt an
 | CK to Q rise / fall, 10 ps and 2 fF | 44.9 / 39.8 ps | 57.2 / 52.8 ps |
 | R to Q fall (clear) | 53.5 ps | 64.7 ps |
 | R to QN rise (preset) | 77.8 ps | 95.4 ps |
-| setup, D rise / fall | 6.9 / 12.5 ps | 5.0 / 10.6 ps |
+| setup, D rise / fall | 12.5 / 16.3 ps | 12.5 / 16.3 ps |
 | hold, D rise / fall | −5.6 / −9.4 ps | −3.8 / −7.5 ps |
 | recovery / removal of R | −3.8 / 7.5 ps | −9.4 / 11.2 ps |
 | least pulse, CK high / CK low / R high | 33.8 / 39.1 / 48.6 ps | 40.9 / 46.3 / 53.4 ps |

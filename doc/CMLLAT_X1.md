@@ -58,19 +58,19 @@ By hand, the output high at tt is 2.469 V (bench) over XR7, 260 Ω/sq × 13.5 / 
 
 ## Timing
 
-From the Liberty files that `python -m char` wrote for commit e59ad7e (lib/tt and lib/ss), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN.
+From the Liberty files that `python -m char` wrote for commit 746a3f7 (lib/tt and lib/ss), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN. Setup and hold are the worst of 2 and 20 fF, with CK at rest and running at the least CK high width (doc/characterisation.md).
 
 | Figure | tt | ss |
 |---|---|---|
 | CK to Q rise / fall | 29.4 / 25.9 ps | 36.8 / 34.4 ps |
 | D to Q rise / fall, CK high | 22.5 / 18.3 ps | 27.3 / 22.6 ps |
-| setup to CK fall, D rise / fall | 14.4 / 6.9 ps | 14.4 / 6.9 ps |
-| hold after CK fall, D rise / fall | −3.8 / 3.8 ps | 31.9 / 37.5 ps |
+| setup to CK fall, D rise / fall | 16.3 / 16.3 ps | 18.1 / 18.1 ps |
+| hold after CK fall, D rise / fall | −1.9 / 3.8 ps | 31.9 / 39.4 ps |
 | least CK high pulse | 28.4 ps | 30.2 ps |
 | pin capacitance, D / CK | 7.4 / 3.4 fF | 8.1 / 3.7 fF |
 | static power (leakage) | 5.47 mW | 4.50 mW |
 
-The hold at ss is long because an output that must stand is judged single-ended against the middle of the output levels, VCC − 0.96 V. At ss the low output settles only 120 mV below it, and the edge dip of the latch (below) already takes about 90 mV off Q − QN at a CK edge with D held, so a D edge within about 35 ps of the CK fall pushes it over. With D held, Q − QN stays above 230 mV through the dip (char run at ss, 30 ps edges, 2 fF).
+The hold at ss is long because an output that must stand is judged single-ended against the middle of the output levels, VCC − 0.96 V. At ss the low output settles only 120 mV below it, and the edge dip of the latch (below) already takes about 90 mV off Q − QN at a CK edge with D held, so a D edge within about 30 to 39 ps of the CK fall pushes it over when CK was held high before the fall. With D held, Q − QN stays above 230 mV through the dip (char run at ss, 30 ps edges, 2 fF).
 
 ## Clock edges with D held
 

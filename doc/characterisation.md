@@ -32,7 +32,29 @@ Delay and transition tables are 3 × 3: input transition 10, 30 and 60 ps and lo
 | CMLDFFR_X1 R to QN | preset | positive_unate | CK and D high and low, slowest taken |
 | CML2CMOS_X1 A to Y | combinational | positive_unate | one |
 
-Setup, hold, recovery and removal are one-point tables at 30 ps on both pins. Each is a bisection for the least offset at which the cell works, six steps after both ends of the bracket have been run, so it is found to within 1.9 ps (setup, 120 ps bracket) to 3.8 ps (removal, 240 ps), and the value written is the end that works. The cell works when Q − QN ends at least 0.1 V on the expected side, and, for hold and removal, when neither Q nor QN crosses the middle of the output levels once the state is set. Minimum pulse widths (CK high for the latch; CK high and low and R high for the flop) are found the same way, with the pulse measured at 50 %.
+Setup, hold, recovery and removal are one-point tables at 30 ps on both pins. Each is a bisection for the least offset at which the cell works, six steps after both ends of the bracket have been run, so it is found to within 1.9 ps (setup, 120 ps bracket) to 3.8 ps (removal, 240 ps), and the value written is the end that works. The cell works when Q − QN ends at least 0.1 V on the expected side, and, for hold and removal, when neither Q nor QN crosses the middle of the output levels once the state is set. Minimum pulse widths (CK high for the latch; CK high and low and R high for the flop) are found the same way, with the pulse measured at 50 %, at 8 fF.
+
+The constraint tables carry no load index, so setup and hold of D are searched at 2 and 20 fF, the ends of the delay tables' load range, and with two clocks, and each table takes the worst (largest) of the four searches:
+
+| Clock | CMLLAT_X1 | CMLDFFR_X1 |
+|---|---|---|
+| at rest | CK high from the operating point, falling at 0.8 ns | 250 ps phases, the judged rise at 0.8 ns |
+| running | from 0.2 ns at its least CK high width in both phases, the judged fall at 0.8 ns | from 0.2 ns at its least CK high and low widths, the judged rise at 0.8 ns |
+
+The running clock's phases are the pulse widths that the same characterisation finds at that corner, so its setup and hold searches start once those are found. The latch's Liberty states no least CK low width, so its clock runs both phases at the high width. D holds its old value over the earlier edges, and CK stays put after the judged edge. A hold in a running clock is judged from half the last phase before the judged edge on. Recovery and removal of R are searched at rest only, at 8 fF.
+
+Each search alone, through `char.characterise.least_working` on the extracted netlists of commit 746a3f7 with the running clock at the Liberty's pulse widths, gave the values below in ps (rest and running, each at 2 / 20 fF); the largest of each four is the Liberty's. In a running clock the cell is still recovering from the previous edge when D moves, and the latch's hold pair takes Q and QN from the output followers, so a larger load slows its capture.
+
+| Figure | tt rest | tt running | ss rest | ss running |
+|---|---|---|---|---|
+| CMLLAT_X1 setup, D rise | 16.25 / 16.25 | 14.38 / 16.25 | 14.38 / 14.38 | 14.38 / 18.13 |
+| CMLLAT_X1 setup, D fall | 6.88 / 8.75 | 14.38 / 16.25 | 5.00 / 8.75 | 12.50 / 18.13 |
+| CMLLAT_X1 hold, D rise | −3.75 / −7.50 | −1.88 / −3.75 | 31.88 / 30.00 | −5.63 / −7.50 |
+| CMLLAT_X1 hold, D fall | 3.75 / 1.88 | −1.88 / −3.75 | 39.38 / 35.63 | −9.38 / −13.13 |
+| CMLDFFR_X1 setup, D rise | 6.88 / 6.88 | 12.50 / 12.50 | 5.00 / 5.00 | 12.50 / 12.50 |
+| CMLDFFR_X1 setup, D fall | 12.50 / 12.50 | 16.25 / 16.25 | 10.63 / 10.63 | 16.25 / 16.25 |
+| CMLDFFR_X1 hold, D rise | −5.63 / −5.63 | −9.38 / −9.38 | −3.75 / −3.75 | −11.25 / −11.25 |
+| CMLDFFR_X1 hold, D fall | −9.38 / −9.38 | −13.13 / −13.13 | −7.50 / −7.50 | −15.00 / −15.00 |
 
 CML2CMOS_X1 has no constraints. Its output settles about 0.7 ns after A at ss, so its runs allow 1.2 ns for the output to settle and take each edge's energy over 1.55 ns. Pin capacitance is the charge into a pin over equal numbers of rising and falling edges, over the L1 swing, so that the base current cancels. It is averaged over the runs that move the pin. Leakage is the supply power over the last 50 ps of a 0.6 ns run that ends in the state. It is the power of every supply rail of the cell (VCC, and VDD for CML2CMOS_X1). A CML cell draws its tail and follower currents in every state, so this is its static power. CML2CMOS_X1 draws the tail of its nMOS pair once from VDD with A high and twice with A low, 0.16 mW more at tt.
 
@@ -46,16 +68,20 @@ The energy of an edge is the supply energy of every rail in a window from 50 ps 
 |---|---|
 | Delay tables, CMLLAT_X1 (CK, D) | 18 |
 | Delay tables, CMLDFFR_X1 (CK, and R in four side states) | 45 |
-| Constraint and pulse-width searches, 14 of them, 8 runs each | 112 |
+| Constraint and pulse-width searches, 38 of them, 8 runs each | 304 |
 | Delay tables, CML2CMOS_X1 (A) | 9 |
 | Leakage states | 8 |
-| All | 192 |
+| All | 384 |
 
-The two corners take 384 runs. Their times are in doc/ci_budget.
+The two corners take 768 runs. Their times are in doc/ci_budget.
 
 ## Checks
 
 signoff's arcs check simulates the tables again, at one grid point and at bends, with its own walk through the states. On commit e59ad7e (`signoff run --only liberty,arcs,rebuilt,logic`, 1409 s on 8 cores) every delay, transition, setup, hold, recovery, removal, capacitance and energy passed at tt and ss. Leakage did not, for reasons of the tool that signoff/pending gives: signoff counts the supply of the VBIAS fixture in a cell's leakage, and its operating point for CMLDFFR_X1 at tt did not converge. The fixture of the signoff configuration stays on VCC, because on a copy of VCC the logic check's transient of CMLDFFR_X1 stopped at 237 ns with too small a time step.
+
+On commit 746a3f7 (`signoff run --only liberty,arcs,rebuilt`, arcs 643 s on 8 cores) every setup and hold of the table above passed at tt and ss: the cells work at the table plus the tolerance and are disturbed short of it, in signoff's own stimulus.
+
+The bench `clocked` (benches/clocked.py, a command bench for each of CMLLAT_X1 and CMLDFFR_X1) is our second simulation of setup and hold. It reads both from the committed Liberty of the corner, and on signoff's extracted cell with VBIAS from BIASREF_X1 it moves D at each plus 5 % or 2 ps before (setup) or after (hold) the last edge of a running 10 GHz clock with 30 ps edges, which started at 0.3 ns, at 2, 8 and 20 fF. Its rows `latch_setup_clocked`, `latch_hold_clocked`, `dffr_setup_clocked` and `dffr_hold_clocked` are 1 when every case works. With the Liberty of 746a3f7 all four rows are 1 at tt and ss, with Q − QN at least 0.333 V on the expected side (`signoff sim` of `clocked_latch` and `clocked_dffr`).
 
 In the .ci/run of fea6ea7 the same held for all three cells: arcs passed 156 of 165 items, and the nine that failed are leakage (the fixture for CMLLAT_X1 and CML2CMOS_X1, the operating point of CMLDFFR_X1 at tt). For CML2CMOS_X1 the delays agreed within 0.4 ps and the slews within 0.7 ps, and the rise plus fall energy was 144.8 fJ against 141.0 fJ in signoff's run at tt and 109.5 against 104.2 fJ at ss.
 
