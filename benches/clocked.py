@@ -13,11 +13,13 @@ from char.plan import FF, NS, PS, Search, running_clock
 from char.specify import checks
 
 ROOT = Path(__file__).resolve().parent.parent
+# A command bench gets only its own cell, so BIASREF_X1 comes from make extract.
 FIXTURE = ROOT / "build" / "extracted" / "BIASREF_X1.spice"
 
 # STIMULUS
 # A 10 GHz clock with 30 ps edges (20 to 80 %) runs from 0.3 ns; its edge at 0.8 ns is judged and it stays put after
-# it. D holds its old value over the earlier edges and moves at the Liberty's setup or hold plus the tolerance.
+# it. D holds its old value over the earlier edges and moves at the Liberty's setup or hold plus the tolerance; for
+# recovery and removal R is released at the Liberty value plus the tolerance, with D high.
 PHASE = 50 * PS
 SLEW = 30 * PS
 BEGIN = 0.3 * NS
@@ -27,11 +29,14 @@ LOADS = [2 * FF, 8 * FF, 20 * FF]
 SHARE = 0.05
 LEAST_TOLERANCE = 2 * PS
 
-# The flop is released from reset before its clock starts.
-CELLS = {"CMLLAT_X1": {"edge": "negedge", "rising": False, "drives": {}},
-         "CMLDFFR_X1": {"edge": "posedge", "rising": True, "drives": {"R": (1, [(0.1 * NS, 0)])}}}
-KINDS = ("setup", "hold")
+# Constrained pin, the moves of its edge (before or after the judged edge) and whether the case ends at the new value.
+KINDS = {"setup": ("D", -1, True), "hold": ("D", 1, False), "recovery": ("R", -1, True), "removal": ("R", 1, False)}
 DATA = {1: "posedge", 0: "negedge"}
+
+# The flop is released from reset before its clock starts, except in its recovery and removal cases.
+CELLS = {"CMLLAT_X1": {"edge": "negedge", "rising": False, "kinds": ("setup", "hold"), "drives": {}},
+         "CMLDFFR_X1": {"edge": "posedge", "rising": True, "kinds": ("setup", "hold", "recovery", "removal"),
+                        "drives": {"R": (1, [(0.1 * NS, 0)])}}}
 
 
 class BenchError(RuntimeError):
@@ -63,7 +68,8 @@ def tolerance(value):
 
 
 def constraints(liberty, cell):
-    """Setup and hold of D against CK by kind and D value, in seconds, from one Liberty file."""
+    """Constraints against CK by kind and value of the constrained pin (R only falls), in seconds, from one Liberty
+    file."""
     path = Path(liberty)
     if not path.is_file():
         raise BenchError(f"no Liberty file {path}")
@@ -75,34 +81,41 @@ def constraints(liberty, cell):
     except LibertyError as error:
         raise BenchError(f"{path}: {error}") from None
     values = {}
-    for value, data in DATA.items():
-        limits = table.get(("D", "CK", CELLS[cell]["edge"], data), {})
-        for kind in KINDS:
+    for kind in CELLS[cell]["kinds"]:
+        pin = KINDS[kind][0]
+        for value in (1, 0) if pin == "D" else (0,):
+            limits = table.get((pin, "CK", CELLS[cell]["edge"], DATA[value]), {})
             if kind not in limits:
-                raise BenchError(f"{path}: {cell} has no {kind} of D {data} against CK")
+                raise BenchError(f"{path}: {cell} has no {kind} of {pin} {DATA[value]} against CK")
             values[(kind, value)] = limits[kind] * NS
     return values
 
 
 def cases(values):
-    """Every kind, D value and load, with D moving at the Liberty value plus the tolerance."""
-    return [Case(kind, value, load, values[(kind, value)] + tolerance(values[(kind, value)]))
-            for kind in KINDS for value in (1, 0) for load in LOADS]
+    """Every kind, value and load, with the pin moving at the Liberty value plus the tolerance."""
+    return [Case(kind, value, load, limit + tolerance(limit)) for (kind, value), limit in values.items()
+            for load in LOADS]
 
 
 def stimulus(cell, case):
-    """Drives of one case; a setup moves D before the judged edge and a hold after it."""
+    """Drives of one case; a setup or recovery moves its pin before the judged edge, a hold or removal after it."""
     start, events = running_clock(JUDGED, CELLS[cell]["rising"], PHASE, PHASE, BEGIN)
-    moves = JUDGED - case.offset if case.kind == "setup" else JUDGED + case.offset
+    pin, sense, _ = KINDS[case.kind]
+    moves = JUDGED + sense * case.offset
+    if pin == "R":
+        return {"R": (1, [(moves, 0)]), "D": (1, []), "CK": (start, events)}
     return {**CELLS[cell]["drives"], "D": (1 - case.value, [(moves, case.value)]), "CK": (start, events)}
 
 
 def search_of(cell, case):
-    """The judgement of one case: a setup ends at the new value; a hold keeps the old one from half a phase before
-    the judged edge on."""
-    if case.kind == "setup":
-        return Search(cell, "D", "CK", "setup", "", None, 0, 0, STOP, 1 if case.value else -1)
-    return Search(cell, "D", "CK", "hold", "", None, 0, 0, STOP, -1 if case.value else 1, JUDGED - PHASE / 2)
+    """The judgement of one case: a setup ends at the new D and a recovery at D, high; a hold keeps the old value
+    and a removal the reset from half a phase before the judged edge on."""
+    pin, _, takes = KINDS[case.kind]
+    new = case.value if pin == "D" else 1
+    old = 1 - case.value if pin == "D" else 0
+    if takes:
+        return Search(cell, pin, "CK", case.kind, "", None, 0, 0, STOP, 1 if new else -1)
+    return Search(cell, pin, "CK", case.kind, "", None, 0, 0, STOP, 1 if old else -1, JUDGED - PHASE / 2)
 
 
 def margin(waves, search):
@@ -132,10 +145,10 @@ def subckt(netlist):
     return found.group(1)
 
 
-def figures(results):
+def figures(cell, results):
     """Pass flags and least margins by kind; results are (case, works, margin)."""
     found = {}
-    for kind in KINDS:
+    for kind in CELLS[cell]["kinds"]:
         mine = [(works, value) for case, works, value in results if case.kind == kind]
         if not mine:
             raise BenchError(f"no {kind} case was run")
@@ -165,7 +178,7 @@ def main():
         cell, values, results = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"],
                                     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_CORNER"],
                                     float(os.environ["SIGNOFF_VDD"]))
-        found = figures(results)
+        found = figures(cell, results)
     except KeyError as error:
         print(f"clocked: {error} is not set", file=sys.stderr)
         return 1
@@ -176,8 +189,9 @@ def main():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     for case, works, value in results:
         liberty = values[(case.kind, case.value)]
-        print(f"{cell} {case.kind} D {'rise' if case.value else 'fall'}, {case.load / FF:.0f} fF: Liberty "
-              f"{liberty / PS:.3f} ps, D at {case.offset / PS:.3f} ps, Q - QN {value:+.4f} V, "
+        pin = KINDS[case.kind][0]
+        print(f"{cell} {case.kind} {pin} {'rise' if case.value else 'fall'}, {case.load / FF:.0f} fF: Liberty "
+              f"{liberty / PS:.3f} ps, {pin} at {case.offset / PS:.3f} ps, Q - QN {value:+.4f} V, "
               f"{'works' if works else 'miss'}")
     return 0
 

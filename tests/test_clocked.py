@@ -61,9 +61,29 @@ def test_constraints_by_kind_and_d_value():
     assert values[("hold", 0)] == pytest.approx(37.5 * PS)
 
 
+def test_flop_constraints_hold_recovery_and_removal_of_r():
+    values = clocked.constraints(LIBERTY, "CMLDFFR_X1")
+    assert set(values) == {("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 0), ("removal", 0)}
+    assert values[("hold", 0)] == pytest.approx(-9 * PS)
+    assert values[("recovery", 0)] == pytest.approx(-4 * PS)
+    assert values[("removal", 0)] == pytest.approx(7.5 * PS)
+    found = {(case.kind, case.value, case.load): case.offset for case in clocked.cases(values)}
+    assert len(found) == 18
+    assert found[("recovery", 0, 2 * FF)] == pytest.approx(-2 * PS)
+    assert found[("removal", 0, 20 * FF)] == pytest.approx(9.5 * PS)
+
+
 def test_missing_constraint_cell_or_file_fails(tmp_path):
-    with pytest.raises(clocked.BenchError, match="no hold"):
-        clocked.constraints(LIBERTY, "CMLDFFR_X1")
+    text = LIBERTY.read_text()
+    start = text.index("      timing () {\n        related_pin : \"CK\";\n        timing_type : recovery_rising;")
+    end = text.index("      timing () {\n        related_pin : \"CK\";\n        timing_type : removal_rising;")
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:start] + text[end:])
+    with pytest.raises(clocked.BenchError, match="no recovery of R"):
+        clocked.constraints(cut, "CMLDFFR_X1")
+    cut.write_text(text.replace("timing_type : hold_falling;", "timing_type : nokit_falling;"))
+    with pytest.raises(clocked.BenchError, match="no hold of D"):
+        clocked.constraints(cut, "CMLLAT_X1")
     with pytest.raises(clocked.BenchError, match="no cell"):
         clocked.constraints(LIBERTY, "CML2CMOS_X1")
     with pytest.raises(clocked.BenchError, match="no Liberty"):
@@ -90,6 +110,18 @@ def test_setup_moves_d_before_the_judged_edge_and_hold_after_it():
     assert "R" not in latch
 
 
+def test_recovery_releases_r_before_the_edge_and_removal_after_it():
+    recovery = clocked.stimulus("CMLDFFR_X1", clocked.Case("recovery", 0, 8 * FF, 10 * PS))
+    removal = clocked.stimulus("CMLDFFR_X1", clocked.Case("removal", 0, 8 * FF, 10 * PS))
+    assert recovery["R"] == (1, [(pytest.approx(0.79 * NS), 0)])
+    assert removal["R"] == (1, [(pytest.approx(0.81 * NS), 0)])
+    assert recovery["D"] == (1, [])
+    assert clocked.search_of("CMLDFFR_X1", clocked.Case("recovery", 0, 8 * FF, 0)).expect == 1
+    kept = clocked.search_of("CMLDFFR_X1", clocked.Case("removal", 0, 8 * FF, 0))
+    assert kept.expect == -1
+    assert kept.stand_from == pytest.approx(0.775 * NS)
+
+
 def test_hold_judges_the_old_value_from_half_a_phase_before_the_edge():
     search = clocked.search_of("CMLLAT_X1", clocked.Case("hold", 1, 8 * FF, 0.0))
     assert search.expect == -1
@@ -111,7 +143,7 @@ def test_figures_take_the_least_margin_in_either_order():
     hold = clocked.Case("hold", 1, 2 * FF, 0)
     results = [(first, True, 0.30), (second, False, -0.20), (hold, True, 0.33)]
     for order in (results, results[::-1]):
-        found = clocked.figures(order)
+        found = clocked.figures("CMLLAT_X1", order)
         assert found["setup_ok"] == 0
         assert found["setup_margin_v"] == pytest.approx(-0.20)
         assert found["hold_ok"] == 1
@@ -120,7 +152,9 @@ def test_figures_take_the_least_margin_in_either_order():
 
 def test_figures_without_a_kind_fail():
     with pytest.raises(clocked.BenchError, match="no hold"):
-        clocked.figures([(clocked.Case("setup", 1, 2 * FF, 0), True, 0.3)])
+        clocked.figures("CMLLAT_X1", [(clocked.Case("setup", 1, 2 * FF, 0), True, 0.3)])
+    with pytest.raises(clocked.BenchError, match="no recovery"):
+        clocked.figures("CMLDFFR_X1", [(clocked.Case(kind, 1, 2 * FF, 0), True, 0.3) for kind in ("setup", "hold")])
 
 
 def test_netlist_without_subckt_or_of_another_cell_fails(tmp_path):
