@@ -81,7 +81,7 @@ signoff's arcs check simulates the tables again, at one grid point and at bends,
 
 On commit 746a3f7 (`signoff run --only liberty,arcs,rebuilt`, arcs 643 s on 8 cores) every setup and hold of the table above passed at tt and ss: the cells work at the table plus the tolerance and are disturbed short of it, in signoff's own stimulus.
 
-The bench `clocked` (benches/clocked.py, a command bench for each of CMLLAT_X1 and CMLDFFR_X1) is our second simulation of setup and hold. It reads both from the committed Liberty of the corner, and on signoff's extracted cell with VBIAS from BIASREF_X1 it moves D at each plus 5 % or 2 ps before (setup) or after (hold) the last edge of a running 10 GHz clock with 30 ps edges, which started at 0.3 ns, at 2, 8 and 20 fF. It releases R at the flop's recovery and removal the same way, with D high. Its rows `latch_setup_clocked`, `latch_hold_clocked`, `dffr_setup_clocked`, `dffr_hold_clocked`, `dffr_recovery_clocked` and `dffr_removal_clocked` are 1 when every case works. With the Liberty of 746a3f7 the setup, hold and removal rows are 1 at tt and ss, with Q − QN at least 0.333 V on the expected side (`signoff sim` of `clocked_latch` and `clocked_dffr`). The recovery row is 0 at both corners: R released 1.75 ps before the last rise at tt (7.4 ps at ss) leaves the flop in reset at every load, since recovery is searched with CK at rest only, and it is listed in signoff/pending.
+The bench `clocked` (benches/clocked.py, a command bench for each of CMLLAT_X1 and CMLDFFR_X1) is our second simulation of setup and hold. It reads both from the committed Liberty of the corner, and on signoff's extracted cell with VBIAS from BIASREF_X1 it moves D at each plus 5 % or 2 ps before (setup) or after (hold) the last edge of a running 10 GHz clock with 30 ps edges, which started at 0.3 ns, at 2, 8 and 20 fF. It releases R at the flop's recovery and removal the same way, with D high. Its rows `latch_setup_clocked`, `latch_hold_clocked`, `dffr_setup_clocked`, `dffr_hold_clocked`, `dffr_recovery_clocked` and `dffr_removal_clocked` are 1 when every case works. With the Liberty of 746a3f7 the setup, hold and removal rows are 1 at tt and ss, with Q − QN at least 0.333 V on the expected side (`signoff sim` of `clocked_latch` and `clocked_dffr`). That is the full output swing: by hand at tt, the tail of 0.3985 mA times the 876 Ω load gives 0.349 V, and the cases end at 0.335 to 0.341 V there. The recovery row is 0 at both corners: R released 1.75 ps before the last rise at tt (7.4 ps at ss) leaves the flop in reset at every load, since recovery is searched with CK at rest only, and it is listed in signoff/pending.
 
 In the .ci/run of fea6ea7 the same held for all three cells: arcs passed 156 of 165 items, and the nine that failed are leakage (the fixture for CMLLAT_X1 and CML2CMOS_X1, the operating point of CMLDFFR_X1 at tt). For CML2CMOS_X1 the delays agreed within 0.4 ps and the slews within 0.7 ps, and the rise plus fall energy was 144.8 fJ against 141.0 fJ in signoff's run at tt and 109.5 against 104.2 fJ at ss.
 
