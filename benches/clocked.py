@@ -5,11 +5,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from char import sim
-from char.characterise import judge
+from char.characterise import final_difference, judge
 from char.deck import cell_setup, transient
 from char.libparse import LibertyError, parse
 from char.measure import MeasureError
-from char.plan import FF, NS, PS, Search, running_clock
+from char.plan import CLOCKED, FF, NS, PS, Search, running_clock
 from char.specify import checks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,14 +33,17 @@ LEAST_TOLERANCE = 2 * PS
 KINDS = {"setup": ("D", -1, True), "hold": ("D", 1, False), "recovery": ("R", -1, True), "removal": ("R", 1, False)}
 DATA = {1: "posedge", 0: "negedge"}
 
-# The flop is released from reset before its clock starts, except in its recovery and removal cases.
-CELLS = {"CMLLAT_X1": {"edge": "negedge", "rising": False, "kinds": ("setup", "hold"), "drives": {}},
-         "CMLDFFR_X1": {"edge": "posedge", "rising": True, "kinds": ("setup", "hold", "recovery", "removal"),
-                        "drives": {"R": (1, [(0.1 * NS, 0)])}}}
+# Kinds of each cell; its judged edge and the drives before its clock starts (the flop's release from reset, except in
+# its recovery and removal cases) are those of the characteriser.
+KINDS_OF = {"CMLLAT_X1": ("setup", "hold"), "CMLDFFR_X1": ("setup", "hold", "recovery", "removal")}
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def rising(cell):
+    return CLOCKED[cell]["edge"] == "rising"
 
 
 @dataclass
@@ -81,10 +84,11 @@ def constraints(liberty, cell):
     except LibertyError as error:
         raise BenchError(f"{path}: {error}") from None
     values = {}
-    for kind in CELLS[cell]["kinds"]:
+    edge = DATA[int(rising(cell))]
+    for kind in KINDS_OF[cell]:
         pin = KINDS[kind][0]
         for value in (1, 0) if pin == "D" else (0,):
-            limits = table.get((pin, "CK", CELLS[cell]["edge"], DATA[value]), {})
+            limits = table.get((pin, "CK", edge, DATA[value]), {})
             if kind not in limits:
                 raise BenchError(f"{path}: {cell} has no {kind} of {pin} {DATA[value]} against CK")
             values[(kind, value)] = limits[kind] * NS
@@ -99,12 +103,12 @@ def cases(values):
 
 def stimulus(cell, case):
     """Drives of one case; a setup or recovery moves its pin before the judged edge, a hold or removal after it."""
-    start, events = running_clock(JUDGED, CELLS[cell]["rising"], PHASE, PHASE, BEGIN)
+    start, events = running_clock(JUDGED, rising(cell), PHASE, PHASE, BEGIN)
     pin, sense, _ = KINDS[case.kind]
     moves = JUDGED + sense * case.offset
     if pin == "R":
         return {"R": (1, [(moves, 0)]), "D": (1, []), "CK": (start, events)}
-    return {**CELLS[cell]["drives"], "D": (1 - case.value, [(moves, case.value)]), "CK": (start, events)}
+    return {**CLOCKED[cell]["drives"], "D": (1 - case.value, [(moves, case.value)]), "CK": (start, events)}
 
 
 def search_of(cell, case):
@@ -119,9 +123,8 @@ def search_of(cell, case):
 
 
 def margin(waves, search):
-    """Q - QN at the end, on the side that the case expects; negative on the wrong side."""
-    difference = waves["q"] - waves["qn"]
-    return float(difference[-1]) * (1 if search.expect > 0 else -1)
+    """Q - QN where the case is judged, on the side that it expects; negative on the wrong side."""
+    return final_difference(waves, search) * (1 if search.expect > 0 else -1)
 
 
 def run_case(setup, corner, includes, cell, case, folder):
@@ -148,7 +151,7 @@ def subckt(netlist):
 def figures(cell, results):
     """Pass flags and least margins by kind; results are (case, works, margin)."""
     found = {}
-    for kind in CELLS[cell]["kinds"]:
+    for kind in KINDS_OF[cell]:
         mine = [(works, value) for case, works, value in results if case.kind == kind]
         if not mine:
             raise BenchError(f"no {kind} case was run")
@@ -159,7 +162,7 @@ def figures(cell, results):
 
 def run(folder, netlist, header, corner_name, vdd):
     cell = subckt(netlist)
-    if cell not in CELLS:
+    if cell not in KINDS_OF:
         raise BenchError(f"{cell} is not a clocked cell of this bench")
     if not FIXTURE.is_file():
         raise BenchError(f"no extracted netlist {FIXTURE}; run make extract first")

@@ -209,11 +209,16 @@ def run_state(setup, corner, drives, stop, folder, load=DEFAULT_LOAD):
                    ["q", "qn"])
 
 
+def final_difference(waves, search):
+    """Q - QN where a search run is judged, 2 ps before its end."""
+    return measure.value_at(waves["time"], waves["q"] - waves["qn"], search.stop - 2 * PS)
+
+
 def judge(waves, search, middle):
     """Whether a search run works: Q - QN ends with the expected sign, and standing outputs stay put."""
     time = waves["time"]
     end = search.stop - 2 * PS
-    difference = measure.value_at(time, waves["q"] - waves["qn"], end)
+    difference = final_difference(waves, search)
     if abs(difference) < LEAST_SWING or (difference > 0) != (search.expect > 0):
         return False
     if search.stand_from is not None:

@@ -163,89 +163,73 @@ def running_clock(judged, rising, high, low, begin):
     return 1 - events[0][1], events
 
 
-def flop_setup(value):
-    """D moves to value an offset before the rising CK edge at 0.8 ns; the edge at 0.3 ns took the other value."""
-    old = 1 - value
-    return lambda offset: {"R": (1, [(0.1 * NS, 0)]), "D": (old, [(0.8 * NS - offset, value)]),
-                           "CK": (0, [(0.3 * NS, 1), (0.55 * NS, 0), (0.8 * NS, 1)])}
+# D AGAINST CK
+# Setup and hold of D are judged at a CK edge at 0.8 ns. At rest the latch's CK is high from the operating point and
+# the flop's CK took the other value at 0.3 ns. The running clock starts at 0.2 ns at the least pulse widths that this
+# characterisation finds for CK; a cell with no least low width runs both phases at its least high width. Each table
+# takes the worst of the two clocks at 2 and 20 fF. The flop leaves reset at 0.1 ns. A hold keeps Q from stand_from
+# at rest, and from half the last phase before the judged edge in the running clock.
+JUDGED = 0.8 * NS
+RUNNING_FROM = 0.2 * NS
+CLOCKED = {
+    "CMLLAT_X1": {"edge": "falling", "stop": 1.1 * NS, "drives": {}, "rest": (1, [(JUDGED, 0)]),
+                  "stand_from": 0.5 * NS},
+    "CMLDFFR_X1": {"edge": "rising", "stop": 1.15 * NS, "drives": {"R": (1, [(0.1 * NS, 0)])},
+                   "rest": (0, [(0.3 * NS, 1), (0.55 * NS, 0), (JUDGED, 1)]), "stand_from": 0.65 * NS},
+}
 
 
-def flop_hold(value):
-    """The rising CK edge at 0.8 ns takes the value that Q already holds; D moves to value an offset after it."""
-    old = 1 - value
-    return lambda offset: {"R": (1, [(0.1 * NS, 0)]), "D": (old, [(0.8 * NS + offset, value)]),
-                           "CK": (0, [(0.3 * NS, 1), (0.55 * NS, 0), (0.8 * NS, 1)])}
+def moving_d(cell, clock, sense):
+    """Stimuli by D value: D leaves the other value an offset before (sense -1) or after (+1) the judged edge."""
+    drives = CLOCKED[cell]["drives"]
+    return lambda value: lambda offset: {**drives, "D": (1 - value, [(JUDGED + sense * offset, value)]),
+                                         "CK": clock}
 
 
-def latch_setup(value):
-    """D moves to value an offset before CK falls at 0.8 ns."""
-    return lambda offset: {"D": (1 - value, [(0.8 * NS - offset, value)]), "CK": (1, [(0.8 * NS, 0)])}
-
-
-def latch_hold(value):
-    """CK falls at 0.8 ns on the value that Q already holds; D moves to value an offset after it."""
-    return lambda offset: {"D": (1 - value, [(0.8 * NS + offset, value)]), "CK": (1, [(0.8 * NS, 0)])}
-
-
-def setup_and_hold(cell, clock_edge, setup, hold, stop, stand_from, clock="rest"):
-    """Setup and hold of D against CK for a rising and a falling D, at both ends of the load range; a hold keeps Q at
-    the value D leaves."""
+def setup_and_hold(cell, clock, stand_from, name):
+    """Setup and hold of D against the judged edge of clock for a rising and a falling D, at both ends of the load
+    range; a hold keeps Q at the value D leaves."""
+    spec = CLOCKED[cell]
+    setup, hold = moving_d(cell, clock, -1), moving_d(cell, clock, 1)
     found = []
     for load in LOAD_ENDS:
-        found += [
-            Search(cell, "D", "CK", f"setup_{clock_edge}", "rise", setup(1), -40 * PS, 80 * PS, stop, 1, None, load,
-                   clock),
-            Search(cell, "D", "CK", f"setup_{clock_edge}", "fall", setup(0), -40 * PS, 80 * PS, stop, -1, None, load,
-                   clock),
-            Search(cell, "D", "CK", f"hold_{clock_edge}", "rise", hold(1), -60 * PS, 60 * PS, stop, -1, stand_from,
-                   load, clock),
-            Search(cell, "D", "CK", f"hold_{clock_edge}", "fall", hold(0), -60 * PS, 60 * PS, stop, 1, stand_from,
-                   load, clock)]
+        for edge, value in (("rise", 1), ("fall", 0)):
+            expect = 1 if value else -1
+            found += [Search(cell, "D", "CK", f"setup_{spec['edge']}", edge, setup(value), -40 * PS, 80 * PS,
+                             spec["stop"], expect, load=load, clock=name),
+                      Search(cell, "D", "CK", f"hold_{spec['edge']}", edge, hold(value), -60 * PS, 60 * PS,
+                             spec["stop"], -expect, stand_from, load, name)]
     return found
 
 
-# RUNNING CLOCK
-# Setup and hold are also searched at the last edge, at 0.8 ns, of a clock that runs from 0.2 ns at the least pulse
-# widths that this characterisation finds for CK; a cell with no least low width runs both phases at its least high
-# width. Each table takes the worst of the clock at rest and running, at 2 and 20 fF. The flop leaves reset at
-# 0.1 ns. A hold keeps Q from half the last phase before the judged edge on.
-RUNNING = {"CMLLAT_X1": {"edge": "falling", "stop": 1.1 * NS, "drives": {}},
-           "CMLDFFR_X1": {"edge": "rising", "stop": 1.15 * NS, "drives": {"R": (1, [(0.1 * NS, 0)])}}}
-RUNNING_FROM = 0.2 * NS
-JUDGED = 0.8 * NS
+def rest_searches(cell):
+    return setup_and_hold(cell, CLOCKED[cell]["rest"], CLOCKED[cell]["stand_from"], "rest")
 
 
 def running_searches(cell, widths):
     """Setup and hold searches of a cell at the last edge of a running clock; widths are CK's least pulse widths by
     phase."""
-    if cell not in RUNNING:
+    if cell not in CLOCKED:
         return []
-    spec = RUNNING[cell]
     if "high" not in widths:
         raise ValueError(f"{cell}: no least CK high width for its running clock")
     high = widths["high"]
     low = widths.get("low", high)
-    rising = spec["edge"] == "rising"
-    start, events = running_clock(JUDGED, rising, high, low, RUNNING_FROM)
-
-    def moving(sense):
-        return lambda value: lambda offset: {**spec["drives"], "D": (1 - value, [(JUDGED + sense * offset, value)]),
-                                             "CK": (start, events)}
-
-    last = low if rising else high
-    return setup_and_hold(cell, spec["edge"], moving(-1), moving(1), spec["stop"], JUDGED - last / 2, "running")
+    rising = CLOCKED[cell]["edge"] == "rising"
+    clock = running_clock(JUDGED, rising, high, low, RUNNING_FROM)
+    return setup_and_hold(cell, clock, JUDGED - (low if rising else high) / 2, "running")
 
 
 SEARCHES = {
     "CMLLAT_X1": [
-        *setup_and_hold("CMLLAT_X1", "falling", latch_setup, latch_hold, 1.1 * NS, 0.5 * NS),
+        *rest_searches("CMLLAT_X1"),
         Search("CMLLAT_X1", "CK", "CK", "pulse", "high",
                lambda width: {"D": (0, [(0.4 * NS, 1)]),
                               "CK": (1, [(0.3 * NS, 0), (0.6 * NS, 1), (0.6 * NS + width, 0)])},
                5 * PS, 120 * PS, 1.1 * NS, 1),
     ],
     "CMLDFFR_X1": [
-        *setup_and_hold("CMLDFFR_X1", "rising", flop_setup, flop_hold, 1.15 * NS, 0.65 * NS),
+        *rest_searches("CMLDFFR_X1"),
         Search("CMLDFFR_X1", "R", "CK", "recovery_rising", "fall",
                lambda offset: {"R": (1, [(0.6 * NS - offset, 0)]), "D": (1, []), "CK": (0, [(0.6 * NS, 1)])},
                -60 * PS, 120 * PS, 0.95 * NS, 1),

@@ -1,10 +1,11 @@
 from concurrent.futures import Future
 
+import numpy as np
 import pytest
 
 from char import measure
 from char.__main__ import clock_widths, record, search_folder
-from char.plan import FF, NS, PS, SEARCHES, Search, running_searches
+from char.plan import FF, NS, PS, SEARCHES, Search, rest_searches, running_clock, running_searches
 
 
 def done(value):
@@ -15,6 +16,30 @@ def done(value):
 
 def pins():
     return {"D": {"constraints": [], "pulse": {}}, "CK": {"constraints": [], "pulse": {}}}
+
+
+# RUNNING CLOCK
+def test_running_clock_ends_on_the_judged_edge():
+    start, events = running_clock(0.8 * NS, False, 30 * PS, 40 * PS, 0.6 * NS)
+    assert events[-1] == (pytest.approx(0.8 * NS), 0)
+    assert [value for _, value in events] == [1, 0, 1, 0, 1, 0]
+    assert start == 0
+    gaps = np.diff([at for at, _ in events])
+    assert gaps == pytest.approx([30 * PS, 40 * PS, 30 * PS, 40 * PS, 30 * PS])
+
+
+def test_rise_follows_a_low_phase():
+    start, events = running_clock(0.8 * NS, True, 30 * PS, 40 * PS, 0.7 * NS)
+    assert [value for _, value in events] == [1, 0, 1]
+    assert [at for at, _ in events] == pytest.approx([0.73 * NS, 0.76 * NS, 0.8 * NS])
+    assert start == 0
+
+
+def test_clock_with_no_phase_or_after_its_edge_fails():
+    with pytest.raises(ValueError):
+        running_clock(0.8 * NS, True, 0.0, 40 * PS, 0.3 * NS)
+    with pytest.raises(ValueError):
+        running_clock(0.2 * NS, True, 30 * PS, 40 * PS, 0.3 * NS)
 
 
 # RUNNING-CLOCK SEARCHES
@@ -53,6 +78,17 @@ def test_setup_moves_d_before_the_judged_edge_and_hold_after_it():
     assert setup.expect == 1 and hold.expect == 1
     assert setup.stand_from is None
     assert hold.stand_from == pytest.approx(0.785 * NS)
+
+
+def test_rest_searches_judge_the_same_edge_with_ck_held_before_it():
+    latch = rest_searches("CMLLAT_X1")
+    flop = rest_searches("CMLDFFR_X1")
+    assert {(search.load, search.clock) for search in latch + flop} == {(2 * FF, "rest"), (20 * FF, "rest")}
+    assert latch[0].stimulus(10 * PS) == {"D": (0, [(pytest.approx(0.79 * NS), 1)]), "CK": (1, [(0.8 * NS, 0)])}
+    hold = next(search for search in flop if search.kind == "hold_rising" and search.edge == "fall")
+    assert hold.stimulus(10 * PS)["D"] == (1, [(pytest.approx(0.81 * NS), 0)])
+    assert hold.stimulus(10 * PS)["CK"] == (0, [(0.3 * NS, 1), (0.55 * NS, 0), (0.8 * NS, 1)])
+    assert hold.expect == 1 and hold.stand_from == pytest.approx(0.65 * NS)
 
 
 def test_running_searches_without_a_high_width_fail():

@@ -4,34 +4,10 @@ import numpy as np
 import pytest
 
 from benches import clocked
-from char.plan import FF, NS, PS, running_clock
+from char.plan import FF, NS, PS
 
 CASES = Path(__file__).parent / "cases"
 LIBERTY = CASES / "clocked.lib"
-
-
-# CLOCK
-def test_running_clock_ends_on_the_judged_edge():
-    start, events = running_clock(0.8 * NS, False, 30 * PS, 40 * PS, 0.6 * NS)
-    assert events[-1] == (pytest.approx(0.8 * NS), 0)
-    assert [value for _, value in events] == [1, 0, 1, 0, 1, 0]
-    assert start == 0
-    gaps = np.diff([at for at, _ in events])
-    assert gaps == pytest.approx([30 * PS, 40 * PS, 30 * PS, 40 * PS, 30 * PS])
-
-
-def test_rise_follows_a_low_phase():
-    start, events = running_clock(0.8 * NS, True, 30 * PS, 40 * PS, 0.7 * NS)
-    assert [value for _, value in events] == [1, 0, 1]
-    assert [at for at, _ in events] == pytest.approx([0.73 * NS, 0.76 * NS, 0.8 * NS])
-    assert start == 0
-
-
-def test_clock_with_no_phase_or_after_its_edge_fails():
-    with pytest.raises(ValueError):
-        running_clock(0.8 * NS, True, 0.0, 40 * PS, 0.3 * NS)
-    with pytest.raises(ValueError):
-        running_clock(0.2 * NS, True, 30 * PS, 40 * PS, 0.3 * NS)
 
 
 # TOLERANCE
@@ -129,8 +105,9 @@ def test_hold_judges_the_old_value_from_half_a_phase_before_the_edge():
     assert clocked.search_of("CMLLAT_X1", clocked.Case("setup", 1, 8 * FF, 0.0)).expect == 1
 
 
-def test_margin_is_signed_by_the_expected_side():
-    waves = {"q": np.array([2.4, 2.45]), "qn": np.array([2.1, 2.12])}
+def test_margin_is_signed_by_the_expected_side_where_the_case_is_judged():
+    waves = {"time": np.array([0.0, clocked.STOP - 2 * PS, clocked.STOP]), "q": np.array([2.4, 2.45, 2.0]),
+             "qn": np.array([2.1, 2.12, 2.12])}
     assert clocked.margin(waves, clocked.search_of("CMLLAT_X1", clocked.Case("setup", 1, 0, 0))) == \
         pytest.approx(0.33)
     assert clocked.margin(waves, clocked.search_of("CMLLAT_X1", clocked.Case("setup", 0, 0, 0))) == \
