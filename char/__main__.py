@@ -22,7 +22,8 @@ def lef_area(cell, folder):
 
 
 def search_folder(folder, search):
-    return Path(folder) / f"{search.kind}_{search.pin}_{search.edge}_{search.clock}_{search.load / FF:.0f}fF"
+    name = f"{search.kind}_{search.pin}_{search.edge}_{search.clock}_{search.load / FF:.0f}fF"
+    return Path(folder) / (f"{name}_{search.state}" if search.state else name)
 
 
 def clock_widths(name, searches):

@@ -48,7 +48,8 @@ class Search:
     """A constraint or pulse width: the least offset at which the cell works.
 
     The cell works when Q - QN ends with the sign of expect and, from stand_from on, when it is set, neither output
-    crosses the middle of its levels. Q and QN carry load; clock names the clock that the stimulus runs.
+    crosses the middle of its levels. Q and QN carry load; clock names the clock that the stimulus runs, and state the
+    side state of a search that is run in several.
     """
     cell: str
     pin: str
@@ -63,12 +64,15 @@ class Search:
     stand_from: float = None
     load: float = DEFAULT_LOAD
     clock: str = "rest"
+    state: str = ""
 
 
-def flop_clear(ck, d):
-    """The flop takes 1, then CK and D move to the side state before R rises at 1.0 ns."""
+def flop_clear(ck, d, width=None):
+    """The flop takes 1, then CK and D move to the side state before R rises at 1.0 ns; given a width, R falls again
+    after it."""
     events = [(0.45 * NS, 1)] + ([] if ck else [(0.75 * NS, 0)])
-    return {"R": (1, [(0.2 * NS, 0), (1.0 * NS, 1)]), "D": (1, [] if d else [(0.85 * NS, 0)]), "CK": (0, events)}
+    reset = [(0.2 * NS, 0), (1.0 * NS, 1)] + ([] if width is None else [(1.0 * NS + width, 0)])
+    return {"R": (1, reset), "D": (1, [] if d else [(0.85 * NS, 0)]), "CK": (0, events)}
 
 
 # DELAY RUNS
@@ -244,10 +248,9 @@ SEARCHES = {
                lambda width: {"R": (1, [(0.1 * NS, 0)]), "D": (0, [(0.2 * NS, 1)]),
                               "CK": (1, [(0.5 * NS, 0), (0.5 * NS + width, 1)])},
                5 * PS, 120 * PS, 1.0 * NS, 1),
-        Search("CMLDFFR_X1", "R", "R", "pulse", "high",
-               lambda width: {"R": (1, [(0.1 * NS, 0), (0.8 * NS, 1), (0.8 * NS + width, 0)]), "D": (1, []),
-                              "CK": (0, [(0.3 * NS, 1), (0.55 * NS, 0)])},
-               5 * PS, 160 * PS, 1.3 * NS, -1),
+        # R pulse in the four side states of the reset arcs
+        *(Search("CMLDFFR_X1", "R", "R", "pulse", "high", lambda width, ck=ck, d=d: flop_clear(ck, d, width),
+                 5 * PS, 160 * PS, 1.5 * NS, -1, state=f"ck{ck}_d{d}") for ck in (0, 1) for d in (0, 1)),
     ],
     "CML2CMOS_X1": [],
 }

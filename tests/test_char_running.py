@@ -151,3 +151,31 @@ def test_record_of_a_value_that_is_not_a_number_fails():
     record(found, search(), 10 * PS)
     with pytest.raises(measure.MeasureError):
         record(found, search(clock="running"), float("nan"))
+
+
+# R PULSE
+def r_pulses():
+    return [search for search in SEARCHES["CMLDFFR_X1"] if search.kind == "pulse" and search.pin == "R"]
+
+
+def test_r_pulse_is_searched_in_every_side_state():
+    found = {search.state: search for search in r_pulses()}
+    assert set(found) == {"ck0_d0", "ck0_d1", "ck1_d0", "ck1_d1"}
+    high = found["ck1_d1"].stimulus(50 * PS)
+    assert high["R"][1][-2:] == [(1.0 * NS, 1), (pytest.approx(1.05 * NS), 0)]
+    assert [value for _, value in high["CK"][1]] == [1]
+    low = found["ck0_d0"].stimulus(50 * PS)
+    assert [value for _, value in low["CK"][1]] == [1, 0]
+    assert low["D"][1][-1][1] == 0
+    for search in found.values():
+        assert search.expect == -1
+        assert search.stop - (1.0 * NS + search.high) >= 0.3 * NS
+
+
+def test_record_keeps_the_longest_r_pulse_in_either_order():
+    for first, second in ((48.6 * PS, 51.5 * PS), (51.5 * PS, 48.6 * PS)):
+        found = {"R": {"constraints": [], "pulse": {}}}
+        low, high = r_pulses()[:2]
+        record(found, low, first)
+        record(found, high, second)
+        assert found["R"]["pulse"] == {"high": 51.5 * PS}

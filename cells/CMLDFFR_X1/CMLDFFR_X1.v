@@ -25,6 +25,6 @@ module CMLDFFR_X1 (D, DN, CK, CKN, R, RN, Q, QN);
     $recrem(negedge R, posedge CK, -0.0037, 0.0075);
     $width(posedge CK, 0.0338);
     $width(negedge CK, 0.0391);
-    $width(posedge R, 0.0486);
+    $width(posedge R, 0.0534);
   endspecify
 endmodule
