@@ -425,3 +425,8 @@ Characterisation
      - high
      - Search also in a clock at the least pulse widths, at 2 and 20 fF; write the worst.
      - Rows ``*_setup_clocked``, ``*_hold_clocked``.
+   * - T2
+     - Liberty R pulse, searched with CK low only, did not reset the flop with CK high.
+     - high
+     - Search in all four CK and D states; write the longest.
+     - Row ``dffr_reset_pulse``.

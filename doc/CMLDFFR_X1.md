@@ -93,7 +93,7 @@ The deepest dip is on CK falling with D high, when the slave closes. The 20 ps w
 
 ## Timing
 
-From the Liberty files that `python -m char` wrote for commit 746a3f7 (lib/tt and lib/ss), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN, except where a column says otherwise. The R to Q delay is that of the slowest of the four CK and D side states, which is CK high. Setup and hold are the worst of 2 and 20 fF, with CK at rest and running at the least CK high and low widths (doc/characterisation.md).
+From the Liberty files that `python -m char` wrote for commit 746a3f7 (lib/tt and lib/ss; R's least pulse from those of 57dfd54), on the extracted netlist, at 30 ps input transition (20 to 80 %) and 8 fF on Q and QN, except where a column says otherwise. The R to Q delay is that of the slowest of the four CK and D side states, which is CK high. Setup and hold are the worst of 2 and 20 fF, with CK at rest and running at the least CK high and low widths (doc/characterisation.md).
 
 | Figure | tt | ss |
 |---|---|---|
@@ -104,9 +104,9 @@ From the Liberty files that `python -m char` wrote for commit 746a3f7 (lib/tt an
 | setup, D rise / fall | 12.5 / 16.3 ps | 12.5 / 16.3 ps |
 | hold, D rise / fall | −5.6 / −9.4 ps | −3.8 / −7.5 ps |
 | recovery / removal of R | −3.8 / 7.5 ps | −9.4 / 11.2 ps |
-| least pulse, CK high / CK low / R high | 33.8 / 39.1 / 48.6 ps | 40.9 / 46.3 / 53.4 ps |
+| least pulse, CK high / CK low / R high | 33.8 / 39.1 / 53.4 ps | 40.9 / 46.3 / 60.7 ps |
 | pin capacitance, D / CK / R | 7.1 / 3.8 / 21.4 fF | 7.5 / 4.3 / 22.8 fF |
 | static power (leakage), largest state | 11.9 mW | 9.96 mW |
 
-R carries the bases of XQ12 and XQ13, hence its capacitance. The reset arc of the schematic netlist at tt is 19 ps, against 53.5 ps extracted, so the wiring on MX, SX and the reset path sets most of it. Setup and hold are found to within 1.9 ps, recovery to 2.8 ps and removal to 3.8 ps (doc/characterisation.md).
+R carries the bases of XQ12 and XQ13, hence its capacitance. The reset arc of the schematic netlist at tt is 19 ps, against 53.5 ps extracted, so the wiring on MX, SX and the reset path sets most of it. Setup and hold are found to within 1.9 ps, recovery to 2.8 ps, removal to 3.8 ps and R's pulse to 2.4 ps; R's pulse is the longest of the four CK and D states, which is CK and D high (doc/characterisation.md).
 

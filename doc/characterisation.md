@@ -32,7 +32,16 @@ Delay and transition tables are 3 × 3: input transition 10, 30 and 60 ps and lo
 | CMLDFFR_X1 R to QN | preset | positive_unate | CK and D high and low, slowest taken |
 | CML2CMOS_X1 A to Y | combinational | positive_unate | one |
 
-Setup, hold, recovery and removal are one-point tables at 30 ps on both pins. Each is a bisection for the least offset at which the cell works, six steps after both ends of the bracket have been run, so it is found to within 1.9 ps (setup, 120 ps bracket) to 3.8 ps (removal, 240 ps), and the value written is the end that works. The cell works when Q − QN ends at least 0.1 V on the expected side, and, for hold and removal, when neither Q nor QN crosses the middle of the output levels once the state is set. Minimum pulse widths (CK high for the latch; CK high and low and R high for the flop) are found the same way, with the pulse measured at 50 %, at 8 fF.
+Setup, hold, recovery and removal are one-point tables at 30 ps on both pins. Each is a bisection for the least offset at which the cell works, six steps after both ends of the bracket have been run, so it is found to within 1.9 ps (setup, 120 ps bracket) to 3.8 ps (removal, 240 ps), and the value written is the end that works. The cell works when Q − QN ends at least 0.1 V on the expected side, and, for hold and removal, when neither Q nor QN crosses the middle of the output levels once the state is set. Minimum pulse widths (CK high for the latch; CK high and low and R high for the flop) are found the same way, with the pulse measured at 50 %, at 8 fF. R's pulse starts at 1.0 ns in each of the four CK and D states of the reset arcs, with Q at 1, and the Liberty takes the longest (CK and D high at both corners):
+
+| R pulse, side state | tt | ss |
+|---|---|---|
+| CK low, D low | 46.17 ps | 51.02 ps |
+| CK low, D high | 48.59 ps | 53.44 ps |
+| CK high, D low | 51.02 ps | 58.28 ps |
+| CK high, D high | 53.44 ps | 60.70 ps |
+
+These are each search alone through `char.characterise.least_working` on the extracted netlists of commit 57dfd54, found to within 2.4 ps (155 ps bracket). With CK high the master is closed, and the pulse has to overturn its hold loop before R falls.
 
 The constraint tables carry no load index, so setup and hold of D are searched at 2 and 20 fF, the ends of the delay tables' load range, and with two clocks, and each table takes the worst (largest) of the four searches:
 
@@ -68,12 +77,12 @@ The energy of an edge is the supply energy of every rail in a window from 50 ps 
 |---|---|
 | Delay tables, CMLLAT_X1 (CK, D) | 18 |
 | Delay tables, CMLDFFR_X1 (CK, and R in four side states) | 45 |
-| Constraint and pulse-width searches, 38 of them, 8 runs each | 304 |
+| Constraint and pulse-width searches, 41 of them, 8 runs each | 328 |
 | Delay tables, CML2CMOS_X1 (A) | 9 |
 | Leakage states | 8 |
-| All | 384 |
+| All | 408 |
 
-The two corners take 768 runs. Their times are in doc/ci_budget.
+The two corners take 816 runs. Their times are in doc/ci_budget.
 
 ## Checks
 
@@ -82,6 +91,8 @@ signoff's arcs check simulates the tables again, at one grid point and at bends,
 On commit 746a3f7 (`signoff run --only liberty,arcs,rebuilt`, arcs 643 s on 8 cores) every setup and hold of the table above passed at tt and ss: the cells work at the table plus the tolerance and are disturbed short of it, in signoff's own stimulus.
 
 The bench `clocked` (benches/clocked.py, a command bench for each of CMLLAT_X1 and CMLDFFR_X1) is our second simulation of setup and hold. It reads both from the committed Liberty of the corner, and on signoff's extracted cell with VBIAS from BIASREF_X1 it moves D at each plus 5 % or 2 ps before (setup) or after (hold) the last edge of a running 10 GHz clock with 30 ps edges, which started at 0.3 ns, at 2, 8 and 20 fF. It releases R at the flop's recovery and removal the same way, with D high. Its rows `latch_setup_clocked`, `latch_hold_clocked`, `dffr_setup_clocked`, `dffr_hold_clocked`, `dffr_recovery_clocked` and `dffr_removal_clocked` are 1 when every case works. With the Liberty of 746a3f7 the setup, hold and removal rows are 1 at tt and ss, with Q − QN at least 0.333 V on the expected side (`signoff sim` of `clocked_latch` and `clocked_dffr`). That is the full output swing: by hand at tt, the tail of 0.3985 mA times the 876 Ω load gives 0.349 V, and the cases end at 0.335 to 0.341 V there. The recovery row is 0 at both corners: R released 1.75 ps before the last rise at tt (7.4 ps at ss) leaves the flop in reset at every load, since recovery is searched with CK at rest only, and it is listed in signoff/pending.
+
+The bench `reset_pulse` (benches/reset_pulse.py, a command bench for CMLDFFR_X1) is our second simulation of R's least pulse. It reads min_pulse_width_high of R from the committed Liberty of the corner and, on signoff's extracted cell with VBIAS from BIASREF_X1, 30 ps ramps and 8 fF, pulses R for it plus 5 % or 2 ps at 1.0 ns. Before the pulse R is released at 0.2 ns with D high and CK rises at 0.5 ns, so Q is 1, and CK falls at 0.75 ns and D at 0.85 ns where the state asks for it. Its row `dffr_reset_pulse` is 1 when Q is 1 before the pulse and ends low in all four CK and D states. With the Liberty of 57dfd54 it is 1 at tt (56.1 ps) and ss (63.7 ps), Q − QN at least 0.333 V low (`signoff sim` of `reset_pulse`).
 
 In the .ci/run of fea6ea7 the same held for all three cells: arcs passed 156 of 165 items, and the nine that failed are leakage (the fixture for CMLLAT_X1 and CML2CMOS_X1, the operating point of CMLDFFR_X1 at tt). For CML2CMOS_X1 the delays agreed within 0.4 ps and the slews within 0.7 ps, and the rise plus fall energy was 144.8 fJ against 141.0 fJ in signoff's run at tt and 109.5 against 104.2 fJ at ss.
 
