@@ -1,20 +1,15 @@
-import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import command
+from benches.command import BenchError
 from char import sim
 from char.characterise import final_difference, judge
-from char.deck import cell_setup, transient
-from char.libparse import LibertyError, parse
-from char.measure import MeasureError
+from char.deck import transient
+from char.libparse import LibertyError
 from char.plan import CLOCKED, FF, NS, PS, Search, running_clock
 from char.specify import checks
-
-ROOT = Path(__file__).resolve().parent.parent
-# A command bench gets only its own cell, so BIASREF_X1 comes from make extract.
-FIXTURE = ROOT / "build" / "extracted" / "BIASREF_X1.spice"
 
 # STIMULUS
 # A 10 GHz clock with 30 ps edges (20 to 80 %) runs from 0.3 ns; its edge at 0.8 ns is judged and it stays put after
@@ -38,10 +33,6 @@ DATA = {1: "posedge", 0: "negedge"}
 KINDS_OF = {"CMLLAT_X1": ("setup", "hold"), "CMLDFFR_X1": ("setup", "hold", "recovery", "removal")}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def rising(cell):
     return CLOCKED[cell]["edge"] == "rising"
 
@@ -54,17 +45,6 @@ class Case:
     offset: float
 
 
-@dataclass
-class SignoffCorner:
-    """The corner of a signoff run, through the header that signoff writes."""
-    name: str
-    vdd: float
-    path: str
-
-    def header(self):
-        return f".include {self.path}"
-
-
 def tolerance(value):
     """The re-simulation tolerance of a constraint: 5 % of it or 2 ps, whichever is larger."""
     return max(SHARE * abs(value), LEAST_TOLERANCE)
@@ -73,16 +53,10 @@ def tolerance(value):
 def constraints(liberty, cell):
     """Constraints against CK by kind and value of the constrained pin (R only falls), in seconds, from one Liberty
     file."""
-    path = Path(liberty)
-    if not path.is_file():
-        raise BenchError(f"no Liberty file {path}")
     try:
-        found = parse(path.read_text()).find("cell", cell)
-        if not found:
-            raise BenchError(f"{path} has no cell {cell}")
-        table = checks(found[0])
+        table = checks(command.liberty_cell(liberty, cell))
     except LibertyError as error:
-        raise BenchError(f"{path}: {error}") from None
+        raise BenchError(f"{liberty}: {error}") from None
     values = {}
     edge = DATA[int(rising(cell))]
     for kind in KINDS_OF[cell]:
@@ -90,7 +64,7 @@ def constraints(liberty, cell):
         for value in (1, 0) if pin == "D" else (0,):
             limits = table.get((pin, "CK", edge, DATA[value]), {})
             if kind not in limits:
-                raise BenchError(f"{path}: {cell} has no {kind} of {pin} {DATA[value]} against CK")
+                raise BenchError(f"{liberty}: {cell} has no {kind} of {pin} {DATA[value]} against CK")
             values[(kind, value)] = limits[kind] * NS
     return values
 
@@ -137,17 +111,6 @@ def run_case(setup, corner, includes, cell, case, folder):
     return judge(waves, search, (low + high) / 2), margin(waves, search)
 
 
-def subckt(netlist):
-    """The name of the first subcircuit of a netlist."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise BenchError(f"no netlist {path}")
-    found = re.search(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I)
-    if not found:
-        raise BenchError(f"{path} has no .subckt")
-    return found.group(1)
-
-
 def figures(cell, results):
     """Pass flags and least margins by kind; results are (case, works, margin)."""
     found = {}
@@ -161,42 +124,31 @@ def figures(cell, results):
 
 
 def run(folder, netlist, header, corner_name, vdd):
-    cell = subckt(netlist)
-    if cell not in KINDS_OF:
-        raise BenchError(f"{cell} is not a clocked cell of this bench")
-    if not FIXTURE.is_file():
-        raise BenchError(f"no extracted netlist {FIXTURE}; run make extract first")
-    values = constraints(ROOT / "lib" / corner_name / f"plesiosync_{corner_name}.lib", cell)
-    setup = cell_setup(cell, netlist=netlist)
-    corner = SignoffCorner(corner_name, vdd, header)
+    bench = command.signoff_bench(netlist, header, corner_name, vdd, KINDS_OF)
+    values = constraints(bench.liberty, bench.cell)
     results = []
     for number, case in enumerate(cases(values)):
-        works, value = run_case(setup, corner, [netlist, FIXTURE], cell, case, Path(folder) / f"case{number}")
+        works, value = run_case(bench.setup, bench.corner, bench.includes, bench.cell, case,
+                                Path(folder) / f"case{number}")
         results.append((case, works, value))
-    return cell, values, results
+    return bench.cell, values, results
 
 
-def main():
-    try:
-        cell, values, results = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"],
-                                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_CORNER"],
-                                    float(os.environ["SIGNOFF_VDD"]))
-        found = figures(cell, results)
-    except KeyError as error:
-        print(f"clocked: {error} is not set", file=sys.stderr)
-        return 1
-    except (BenchError, MeasureError, sim.SimError, ValueError) as error:
-        print(f"clocked: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+def report(cell, values, results):
+    """Figures and one line for each case; Q - QN as simulated."""
+    lines = []
     for case, works, value in results:
         liberty = values[(case.kind, case.value)]
         pin = KINDS[case.kind][0]
-        print(f"{cell} {case.kind} {pin} {'rise' if case.value else 'fall'}, {case.load / FF:.0f} fF: Liberty "
-              f"{liberty / PS:.3f} ps, {pin} at {case.offset / PS:.3f} ps, Q - QN {value:+.4f} V, "
-              f"{'works' if works else 'miss'}")
-    return 0
+        difference = value * search_of(cell, case).expect
+        lines.append(f"{cell} {case.kind} {pin} {'rise' if case.value else 'fall'}, {case.load / FF:.0f} fF: Liberty "
+                     f"{liberty / PS:.3f} ps, {pin} at {case.offset / PS:.3f} ps, Q - QN {difference:+.4f} V, "
+                     f"{'works' if works else 'miss'}")
+    return figures(cell, results), lines
+
+
+def main():
+    return command.main("clocked", lambda *args: report(*run(*args)))
 
 
 if __name__ == "__main__":

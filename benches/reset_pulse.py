@@ -1,13 +1,13 @@
-import os
 import sys
 from pathlib import Path
 
-from benches.clocked import FIXTURE, ROOT, SLEW, BenchError, SignoffCorner, margin, subckt, tolerance
+from benches import command
+from benches.clocked import SLEW, margin, tolerance
+from benches.command import BenchError
 from char import sim
 from char.characterise import LEAST_SWING, judge
-from char.deck import cell_setup, transient
-from char.libparse import LibertyError, parse
-from char.measure import MeasureError, value_at
+from char.deck import transient
+from char.measure import value_at
 from char.plan import FF, NS, PS, Search
 
 # STIMULUS
@@ -26,19 +26,13 @@ STATES = [(ck, d) for ck in (1, 0) for d in (1, 0)]
 
 def least_pulse(liberty, cell=CELL):
     """min_pulse_width_high of R in seconds, from one Liberty file."""
-    path = Path(liberty)
-    if not path.is_file():
-        raise BenchError(f"no Liberty file {path}")
+    pins = [pin for pin in command.liberty_cell(liberty, cell).find("pin") if pin.args[0] == "R"]
+    if not pins or "min_pulse_width_high" not in pins[0].attributes:
+        raise BenchError(f"{liberty}: {cell} has no min_pulse_width_high on R")
     try:
-        found = parse(path.read_text()).find("cell", cell)
-        if not found:
-            raise BenchError(f"{path} has no cell {cell}")
-        pins = [pin for pin in found[0].find("pin") if pin.args[0] == "R"]
-        if not pins or "min_pulse_width_high" not in pins[0].attributes:
-            raise BenchError(f"{path}: {cell} has no min_pulse_width_high on R")
         return float(pins[0].attributes["min_pulse_width_high"]) * NS
-    except (LibertyError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
+    except ValueError as error:
+        raise BenchError(f"{liberty}: {error}") from None
 
 
 def stimulus(ck, d, width):
@@ -71,41 +65,27 @@ def figures(results):
 
 
 def run(folder, netlist, header, corner_name, vdd):
-    cell = subckt(netlist)
-    if cell != CELL:
-        raise BenchError(f"{cell} is not {CELL}")
-    if not FIXTURE.is_file():
-        raise BenchError(f"no extracted netlist {FIXTURE}; run make extract first")
-    liberty = least_pulse(ROOT / "lib" / corner_name / f"plesiosync_{corner_name}.lib")
+    bench = command.signoff_bench(netlist, header, corner_name, vdd, [CELL])
+    liberty = least_pulse(bench.liberty)
     width = liberty + tolerance(liberty)
-    setup = cell_setup(cell, netlist=netlist)
-    corner = SignoffCorner(corner_name, vdd, header)
     results = []
     for ck, d in STATES:
-        works, value = run_state(setup, corner, [netlist, FIXTURE], ck, d, width,
+        works, value = run_state(bench.setup, bench.corner, bench.includes, ck, d, width,
                                  Path(folder) / f"ck{ck}_d{d}")
         results.append((ck, d, works, value))
     return liberty, width, results
 
 
+def report(liberty, width, results):
+    """Figures and one line for each state; Q - QN as simulated."""
+    lines = [f"{CELL} R pulse, CK={ck} D={d}, {LOAD / FF:.0f} fF: Liberty {liberty / PS:.3f} ps, pulse "
+             f"{width / PS:.3f} ps, Q - QN {-value:+.4f} V, {'works' if works else 'miss'}"
+             for ck, d, works, value in results]
+    return figures(results), lines
+
+
 def main():
-    try:
-        liberty, width, results = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"],
-                                      os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_CORNER"],
-                                      float(os.environ["SIGNOFF_VDD"]))
-        found = figures(results)
-    except KeyError as error:
-        print(f"reset_pulse: {error} is not set", file=sys.stderr)
-        return 1
-    except (BenchError, MeasureError, sim.SimError, ValueError) as error:
-        print(f"reset_pulse: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    for ck, d, works, value in results:
-        print(f"{CELL} R pulse, CK={ck} D={d}, {LOAD / FF:.0f} fF: Liberty {liberty / PS:.3f} ps, pulse "
-              f"{width / PS:.3f} ps, Q - QN {-value:+.4f} V, {'works' if works else 'miss'}")
-    return 0
+    return command.main("reset_pulse", lambda *args: report(*run(*args)))
 
 
 if __name__ == "__main__":

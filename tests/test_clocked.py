@@ -134,14 +134,18 @@ def test_figures_without_a_kind_fail():
         clocked.figures("CMLDFFR_X1", [(clocked.Case(kind, 1, 2 * FF, 0), True, 0.3) for kind in ("setup", "hold")])
 
 
-def test_netlist_without_subckt_or_of_another_cell_fails(tmp_path):
-    empty = tmp_path / "cells.spice"
-    empty.write_text("* nothing\n")
-    with pytest.raises(clocked.BenchError, match="no .subckt"):
-        clocked.subckt(empty)
-    with pytest.raises(clocked.BenchError, match="no netlist"):
-        clocked.subckt(tmp_path / "none.spice")
+def test_netlist_of_another_cell_fails(tmp_path):
     other = tmp_path / "other.spice"
     other.write_text(".subckt CML2CMOS_X1 A AN Y VCC VEE VDD VBIAS\n.ends\n")
-    with pytest.raises(clocked.BenchError, match="not a clocked cell"):
+    with pytest.raises(clocked.BenchError, match="not a cell of this bench"):
         clocked.run(tmp_path, other, tmp_path / "header.spice", "tt", 3.3)
+
+
+def test_report_gives_q_minus_qn_as_simulated():
+    setup = clocked.Case("setup", 1, 2 * FF, 12 * PS)
+    hold = clocked.Case("hold", 1, 2 * FF, -2 * PS)
+    values = {("setup", 1): 10 * PS, ("hold", 1): -4 * PS}
+    found, lines = clocked.report("CMLLAT_X1", values, [(setup, True, 0.33), (hold, True, 0.31)])
+    assert found["setup_margin_v"] == pytest.approx(0.33)
+    assert "Q - QN +0.3300 V, works" in lines[0]
+    assert "Q - QN -0.3100 V, works" in lines[1]

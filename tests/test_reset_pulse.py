@@ -99,5 +99,14 @@ def test_a_missing_state_fails():
 def test_netlist_of_another_cell_fails(tmp_path):
     other = tmp_path / "other.spice"
     other.write_text(".subckt CMLLAT_X1 D DN CK CKN Q QN VCC VEE VBIAS\n.ends\n")
-    with pytest.raises(BenchError, match="is not CMLDFFR_X1"):
+    with pytest.raises(BenchError, match="not a cell of this bench"):
         reset_pulse.run(tmp_path, other, tmp_path / "header.spice", "tt", 3.3)
+
+
+def test_report_gives_q_minus_qn_as_simulated():
+    results = [(ck, d, True, 0.33) for ck, d in reset_pulse.STATES]
+    found, lines = reset_pulse.report(48.59 * PS, 51.02 * PS, results)
+    assert found["pulse_ok"] == 1
+    assert len(lines) == 4
+    assert "CK=1 D=1" in lines[0]
+    assert "Q - QN -0.3300 V, works" in lines[0]
