@@ -42,7 +42,7 @@ Python packages are listed in requirements.txt and installed into `.venv` by the
 
 The routed block (block/, doc/block.md) places and routes every row cell with OpenROAD in two rows; signoff's routed check passes on it. The tiled demonstrator (block/demo_row), the central cells in one routed row, passes drc, lvs, pex and logic; its bench's rows for the VEE drop, the VBIAS excursion and the synchroniser's latency at 10 GHz miss and are in signoff/pending.
 
-Liberty files at tt and ss for CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 are in lib/, written by `python -m char` (`make lib`) from the netlists that `signoff extract` writes; the Verilog models take their specify blocks from the tt file (doc/characterisation.md). Setup and hold of D are the worst with CK at rest and running at the least pulse widths, at 2 and 20 fF; the `clocked` bench holds both cells to them at the last edge of a running 10 GHz clock. The flop's recovery of R, searched with CK at rest only, misses in that bench (signoff/pending). R's least pulse is the longest of the four CK and D states, and the `reset_pulse` bench holds the flop to it in each.
+Liberty files at tt and ss for CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 are in lib/, written by `python -m char` (`make lib`) from the netlists that `signoff extract` writes; the Verilog models take their specify blocks from the tt file (doc/characterisation.md). Setup and hold of D are the worst with CK at rest and running at the least pulse widths, at 2 and 20 fF; the `clocked` bench holds both cells to them at the last edge of a running 10 GHz clock. The flop's recovery of R, searched with CK at rest only, misses in that bench (signoff/pending). The `reset_pulse` bench holds the flop to R's least pulse in each CK and D state.
 
 The swing bench (`benches/swing.spice` with `benches/swing.py`, doc/monte_carlo.md) holds CMLLAT_X1, CMLDFFR_X1 and CML2CMOS_X1 at the far end of BIASREF_X1's stated fanout and judges every internal differential pair in every settled state against V_dig, the digital-operation swing recomputed for npn13G2 (`benches/v_dig.spice`, doc/v_dig.md), in 200 mismatch samples at tt and ss. A two-sample spread sentinel shows that the kit's mismatch acts in those runs, and the zeroed-spread fault is caught by it.
 

@@ -108,5 +108,5 @@ From the Liberty files that `python -m char` wrote for commit 746a3f7 (lib/tt an
 | pin capacitance, D / CK / R | 7.1 / 3.8 / 21.4 fF | 7.5 / 4.3 / 22.8 fF |
 | static power (leakage), largest state | 11.9 mW | 9.96 mW |
 
-R carries the bases of XQ12 and XQ13, hence its capacitance. The reset arc of the schematic netlist at tt is 19 ps, against 53.5 ps extracted, so the wiring on MX, SX and the reset path sets most of it. Setup and hold are found to within 1.9 ps, recovery to 2.8 ps, removal to 3.8 ps and R's pulse to 2.4 ps; R's pulse is the longest of the four CK and D states, which is CK and D high (doc/characterisation.md).
+R carries the bases of XQ12 and XQ13, hence its capacitance. The reset arc of the schematic netlist at tt is 19 ps, against 53.5 ps extracted, so the wiring on MX, SX and the reset path sets most of it. Setup and hold are found to within 1.9 ps, recovery to 2.8 ps, removal to 3.8 ps and R's pulse, the longest of four CK and D states, to 2.4 ps (doc/characterisation.md).
 
