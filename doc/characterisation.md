@@ -41,7 +41,7 @@ Setup, hold, recovery and removal are one-point tables at 30 ps on both pins. Ea
 | CK high, D low | 51.02 ps | 58.28 ps |
 | CK high, D high | 53.44 ps | 60.70 ps |
 
-These are each search alone through `char.characterise.least_working` on the extracted netlists of commit 57dfd54, found to within 2.4 ps (155 ps bracket). With CK high the master is closed, and the pulse has to overturn its hold loop before R falls.
+These are each search alone through `char.characterise.least_working` on the extracted netlists of commit 57dfd54, found to within 2.4 ps (155 ps bracket). Both states with CK high, the master closed, need more than both with CK low.
 
 The constraint tables carry no load index, so setup and hold of D are searched at 2 and 20 fF, the ends of the delay tables' load range, and with two clocks, and each table takes the worst (largest) of the four searches:
 
