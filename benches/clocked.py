@@ -4,11 +4,8 @@ from pathlib import Path
 
 from benches import command
 from benches.command import BenchError
-from char import sim
-from char.characterise import final_difference, judge
-from char.deck import transient
 from char.libparse import LibertyError
-from char.plan import CLOCKED, FF, NS, PS, Search, running_clock
+from char.plan import CLOCKED, FF, JUDGED, NS, PS, Search, rising, running_clock
 from char.specify import checks
 
 # STIMULUS
@@ -16,9 +13,7 @@ from char.specify import checks
 # it. D holds its old value over the earlier edges and moves at the Liberty's setup or hold plus the tolerance; for
 # recovery and removal R is released at the Liberty value plus the tolerance, with D high.
 PHASE = 50 * PS
-SLEW = 30 * PS
 BEGIN = 0.3 * NS
-JUDGED = 0.8 * NS
 STOP = 1.15 * NS
 LOADS = [2 * FF, 8 * FF, 20 * FF]
 SHARE = 0.05
@@ -31,10 +26,6 @@ DATA = {1: "posedge", 0: "negedge"}
 # Kinds of each cell; its judged edge and the drives before its clock starts (the flop's release from reset, except in
 # its recovery and removal cases) are those of the characteriser.
 KINDS_OF = {"CMLLAT_X1": ("setup", "hold"), "CMLDFFR_X1": ("setup", "hold", "recovery", "removal")}
-
-
-def rising(cell):
-    return CLOCKED[cell]["edge"] == "rising"
 
 
 @dataclass
@@ -96,21 +87,6 @@ def search_of(cell, case):
     return Search(cell, pin, "CK", case.kind, "", None, 0, 0, STOP, 1 if old else -1, JUDGED - PHASE / 2)
 
 
-def margin(waves, search):
-    """Q - QN where the case is judged, on the side that it expects; negative on the wrong side."""
-    return final_difference(waves, search) * (1 if search.expect > 0 else -1)
-
-
-def run_case(setup, corner, includes, cell, case, folder):
-    drives = stimulus(cell, case)
-    instance = {"drives": drives, "slews": {pin: SLEW for pin in drives}, "loads": {"Q": case.load, "QN": case.load}}
-    deck = transient(setup, corner, [instance], STOP, ["v(q_0)", "v(qn_0)"], includes=includes)
-    waves = sim.run(deck, folder, ["q", "qn"])
-    low, high = setup.swing("Q", corner.vdd)
-    search = search_of(cell, case)
-    return judge(waves, search, (low + high) / 2), margin(waves, search)
-
-
 def figures(cell, results):
     """Pass flags and least margins by kind; results are (case, works, margin)."""
     found = {}
@@ -128,8 +104,8 @@ def run(folder, netlist, header, corner_name, vdd):
     values = constraints(bench.liberty, bench.cell)
     results = []
     for number, case in enumerate(cases(values)):
-        works, value = run_case(bench.setup, bench.corner, bench.includes, bench.cell, case,
-                                Path(folder) / f"case{number}")
+        works, value, _ = command.judged(bench, stimulus(bench.cell, case), search_of(bench.cell, case), case.load,
+                                         Path(folder) / f"case{number}")
         results.append((case, works, value))
     return bench.cell, values, results
 

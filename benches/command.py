@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from char import sim
+from char.characterise import final_difference, judge, output_middle, run_state
 from char.deck import cell_setup
 from char.libparse import LibertyError, parse
 from char.measure import MeasureError
@@ -73,6 +74,18 @@ def signoff_bench(netlist, header, corner_name, vdd, cells):
         raise BenchError(f"no extracted netlist {FIXTURE}; run make extract first")
     return Bench(cell, cell_setup(cell, netlist=netlist), SignoffCorner(corner_name, vdd, header), [netlist, FIXTURE],
                  ROOT / "lib" / corner_name / f"plesiosync_{corner_name}.lib")
+
+
+def margin(waves, search):
+    """Q - QN where the case is judged, on the side that it expects; negative on the wrong side."""
+    return final_difference(waves, search) * (1 if search.expect > 0 else -1)
+
+
+def judged(bench, drives, search, load, folder):
+    """One run of the cell under test, judged as the characteriser judges a search: whether it works, its margin and
+    its waves."""
+    waves = run_state(bench.setup, bench.corner, drives, search.stop, folder, load, bench.includes)
+    return judge(waves, search, output_middle(bench.setup, bench.corner)), margin(waves, search), waves
 
 
 def main(name, measure):

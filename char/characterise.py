@@ -28,8 +28,8 @@ def output_rail(cell, pin):
     return CELLS[cell].get("rails", {}).get(pin, "VCC")
 
 
-def deck(setup, corner, instances, stop, names):
-    return transient(setup, corner, instances, stop, names, klu=CELLS[setup.name].get("klu", True))
+def deck(setup, corner, instances, stop, names, includes=None):
+    return transient(setup, corner, instances, stop, names, klu=CELLS[setup.name].get("klu", True), includes=includes)
 
 
 def probes(setup, outputs, drives, related):
@@ -203,10 +203,16 @@ def held(cell, drives, load=DEFAULT_LOAD):
             "loads": {pin: load for pin in CELLS[cell]["function"]}}
 
 
-def run_state(setup, corner, drives, stop, folder, load=DEFAULT_LOAD):
-    """Q and QN of a run from the given drives."""
-    return sim.run(deck(setup, corner, [held(setup.name, drives, load)], stop, ["v(q_0)", "v(qn_0)"]), folder,
-                   ["q", "qn"])
+def run_state(setup, corner, drives, stop, folder, load=DEFAULT_LOAD, includes=None):
+    """Q and QN of a run from the given drives; includes replace the extracted netlists."""
+    return sim.run(deck(setup, corner, [held(setup.name, drives, load)], stop, ["v(q_0)", "v(qn_0)"], includes),
+                   folder, ["q", "qn"])
+
+
+def output_middle(setup, corner):
+    """The middle of Q's levels, where a standing output is judged."""
+    low, high = setup.swing("Q", corner.vdd)
+    return (low + high) / 2
 
 
 def final_difference(waves, search):
@@ -234,8 +240,7 @@ def judge(waves, search, middle):
 def least_working(setup, corner, search, folder, steps=SEARCH_STEPS):
     """Bisection for the least offset that works, between a low end that fails and a high end that works."""
     folder = Path(folder)
-    low_level, high_level = setup.swing("Q", corner.vdd)
-    middle = (low_level + high_level) / 2
+    middle = output_middle(setup, corner)
 
     def works(offset, name):
         return judge(run_state(setup, corner, search.stimulus(offset), search.stop, folder / name, search.load), search,

@@ -67,11 +67,14 @@ class Search:
     state: str = ""
 
 
+CLEAR_AT = 1.0 * NS
+
+
 def flop_clear(ck, d, width=None):
-    """The flop takes 1, then CK and D move to the side state before R rises at 1.0 ns; given a width, R falls again
+    """The flop takes 1, then CK and D move to the side state before R rises at CLEAR_AT; given a width, R falls again
     after it."""
     events = [(0.45 * NS, 1)] + ([] if ck else [(0.75 * NS, 0)])
-    reset = [(0.2 * NS, 0), (1.0 * NS, 1)] + ([] if width is None else [(1.0 * NS + width, 0)])
+    reset = [(0.2 * NS, 0), (CLEAR_AT, 1)] + ([] if width is None else [(CLEAR_AT + width, 0)])
     return {"R": (1, reset), "D": (1, [] if d else [(0.85 * NS, 0)]), "CK": (0, events)}
 
 
@@ -105,7 +108,7 @@ GROUPS = {
               {"Q": ("rising_edge", "non_unate"), "QN": ("rising_edge", "non_unate")}),
         Group("CMLDFFR_X1", "R",
               {f"CK={ck} D={d}": flop_clear(ck, d) for ck in (0, 1) for d in (0, 1)},
-              [Edge("Q", False, 1.0 * NS), Edge("QN", True, 1.0 * NS)],
+              [Edge("Q", False, CLEAR_AT), Edge("QN", True, CLEAR_AT)],
               1.4 * NS,
               {"Q": ("clear", "negative_unate"), "QN": ("preset", "positive_unate")}),
     ],
@@ -183,6 +186,11 @@ CLOCKED = {
 }
 
 
+def rising(cell):
+    """Whether the cell's judged CK edge rises."""
+    return CLOCKED[cell]["edge"] == "rising"
+
+
 def moving_d(cell, clock, sense):
     """Stimuli by D value: D leaves the other value an offset before (sense -1) or after (+1) the judged edge."""
     drives = CLOCKED[cell]["drives"]
@@ -219,9 +227,8 @@ def running_searches(cell, widths):
         raise ValueError(f"{cell}: no least CK high width for its running clock")
     high = widths["high"]
     low = widths.get("low", high)
-    rising = CLOCKED[cell]["edge"] == "rising"
-    clock = running_clock(JUDGED, rising, high, low, RUNNING_FROM)
-    return setup_and_hold(cell, clock, JUDGED - (low if rising else high) / 2, "running")
+    clock = running_clock(JUDGED, rising(cell), high, low, RUNNING_FROM)
+    return setup_and_hold(cell, clock, JUDGED - (low if rising(cell) else high) / 2, "running")
 
 
 SEARCHES = {

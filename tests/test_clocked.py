@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import clocked
+from benches import clocked, command
 from char.plan import FF, NS, PS
 
 CASES = Path(__file__).parent / "cases"
@@ -108,9 +108,9 @@ def test_hold_judges_the_old_value_from_half_a_phase_before_the_edge():
 def test_margin_is_signed_by_the_expected_side_where_the_case_is_judged():
     waves = {"time": np.array([0.0, clocked.STOP - 2 * PS, clocked.STOP]), "q": np.array([2.4, 2.45, 2.0]),
              "qn": np.array([2.1, 2.12, 2.12])}
-    assert clocked.margin(waves, clocked.search_of("CMLLAT_X1", clocked.Case("setup", 1, 0, 0))) == \
+    assert command.margin(waves, clocked.search_of("CMLLAT_X1", clocked.Case("setup", 1, 0, 0))) == \
         pytest.approx(0.33)
-    assert clocked.margin(waves, clocked.search_of("CMLLAT_X1", clocked.Case("setup", 0, 0, 0))) == \
+    assert command.margin(waves, clocked.search_of("CMLLAT_X1", clocked.Case("setup", 0, 0, 0))) == \
         pytest.approx(-0.33)
 
 

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import reset_pulse
-from benches.clocked import BenchError
-from char.plan import NS, PS
+from benches import command, reset_pulse
+from benches.command import BenchError
+from char.plan import CLEAR_AT, DEFAULT_SLEW, PS
 
 LIBERTY = Path(__file__).parent / "cases" / "reset_pulse.lib"
 
@@ -35,15 +35,13 @@ def test_garbled_liberty_or_width_fails(tmp_path):
 
 
 # STIMULUS
-def test_every_state_sets_q_then_pulses_r_at_one_nanosecond():
-    assert set(reset_pulse.STATES) == {(1, 1), (1, 0), (0, 1), (0, 0)}
-    high = reset_pulse.stimulus(1, 1, 51 * PS)
-    assert high["R"] == (1, [(0.2 * NS, 0), (1.0 * NS, 1), (pytest.approx(1.051 * NS), 0)])
-    assert high["CK"] == (0, [(0.5 * NS, 1)])
-    assert high["D"] == (1, [])
-    low = reset_pulse.stimulus(0, 0, 51 * PS)
-    assert low["CK"] == (0, [(0.5 * NS, 1), (0.75 * NS, 0)])
-    assert low["D"] == (1, [(0.85 * NS, 0)])
+def states():
+    return {search.state: search for search in reset_pulse.PULSES}
+
+
+def test_the_bench_runs_the_characterisers_four_r_pulse_searches():
+    assert set(states()) == {"ck0_d0", "ck0_d1", "ck1_d0", "ck1_d1"}
+    assert all(search.kind == "pulse" and search.pin == "R" and search.expect == -1 for search in reset_pulse.PULSES)
 
 
 # JUDGEMENT
@@ -54,46 +52,47 @@ class Stub:
         return 2.0, 2.4
 
 
-def waves(before, after):
-    time = np.array([0.0, reset_pulse.PULSE - reset_pulse.SLEW, reset_pulse.PULSE, reset_pulse.STOP - 5 * PS,
-                     reset_pulse.STOP])
+def waves(before, after, stop):
+    time = np.array([0.0, CLEAR_AT - DEFAULT_SLEW, CLEAR_AT, stop - 5 * PS, stop])
     return {"time": time, "q": np.array([2.2, 2.2 + before / 2, 2.2, 2.2 + after / 2, 2.2 + after / 2]),
             "qn": np.array([2.2, 2.2 - before / 2, 2.2, 2.2 - after / 2, 2.2 - after / 2])}
 
 
-def run_with(monkeypatch, found):
-    monkeypatch.setattr(reset_pulse, "transient", lambda *args, **kwargs: "")
-    monkeypatch.setattr(reset_pulse.sim, "run", lambda deck, folder, names: found)
-    return reset_pulse.run_state(Stub(), Stub(), [], 1, 1, 51 * PS, Path("unused"))
+def run_with(monkeypatch, before, after):
+    search = states()["ck1_d1"]
+    monkeypatch.setattr(command, "run_state", lambda *args: waves(before, after, search.stop))
+    bench = command.Bench("CMLDFFR_X1", Stub(), Stub(), [], Path("unused.lib"))
+    return reset_pulse.run_state(bench, search, 51 * PS, Path("unused"))
 
 
 def test_a_state_resets_when_q_ends_low(monkeypatch):
-    works, value = run_with(monkeypatch, waves(0.35, -0.35))
+    works, value = run_with(monkeypatch, 0.35, -0.35)
     assert works
     assert value == pytest.approx(0.35)
-    works, value = run_with(monkeypatch, waves(0.35, 0.35))
+    works, value = run_with(monkeypatch, 0.35, 0.35)
     assert not works
     assert value == pytest.approx(-0.35)
 
 
 def test_a_state_that_does_not_set_q_first_fails(monkeypatch):
     with pytest.raises(BenchError, match="before the pulse"):
-        run_with(monkeypatch, waves(0.09, -0.35))
-    works, _ = run_with(monkeypatch, waves(0.11, -0.35))
+        run_with(monkeypatch, 0.09, -0.35)
+    works, _ = run_with(monkeypatch, 0.11, -0.35)
     assert works
 
 
 def test_figures_take_the_least_margin_in_either_order():
-    results = [(1, 1, False, -0.3), (1, 0, True, 0.33), (0, 1, True, 0.31), (0, 0, True, 0.34)]
+    pulses = reset_pulse.PULSES
+    results = [(pulses[0], False, -0.3), (pulses[1], True, 0.33), (pulses[2], True, 0.31), (pulses[3], True, 0.34)]
     for order in (results, results[::-1]):
         found = reset_pulse.figures(order)
         assert found == {"pulse_ok": 0, "pulse_margin_v": pytest.approx(-0.3)}
-    assert reset_pulse.figures([(ck, d, True, 0.3) for ck, d in reset_pulse.STATES])["pulse_ok"] == 1
+    assert reset_pulse.figures([(search, True, 0.3) for search in pulses])["pulse_ok"] == 1
 
 
 def test_a_missing_state_fails():
     with pytest.raises(BenchError, match="3 of 4"):
-        reset_pulse.figures([(1, 1, True, 0.3), (1, 0, True, 0.3), (0, 1, True, 0.3)])
+        reset_pulse.figures([(search, True, 0.3) for search in reset_pulse.PULSES[:3]])
 
 
 def test_netlist_of_another_cell_fails(tmp_path):
@@ -104,9 +103,9 @@ def test_netlist_of_another_cell_fails(tmp_path):
 
 
 def test_report_gives_q_minus_qn_as_simulated():
-    results = [(ck, d, True, 0.33) for ck, d in reset_pulse.STATES]
+    results = [(search, True, 0.33) for search in reset_pulse.PULSES]
     found, lines = reset_pulse.report(48.59 * PS, 51.02 * PS, results)
     assert found["pulse_ok"] == 1
     assert len(lines) == 4
-    assert "CK=1 D=1" in lines[0]
+    assert "ck0_d0, 8 fF" in lines[0]
     assert "Q - QN -0.3300 V, works" in lines[0]
