@@ -9,8 +9,8 @@ from char.measure import value_at
 from char.plan import CLEAR_AT, DEFAULT_SLEW, FF, NS, PS, SEARCHES
 
 # STIMULUS
-# The characteriser's R pulse searches, one for each CK and D state, run at the Liberty width plus the tolerance:
-# the flop takes 1, CK and D move to the state, and R pulses from CLEAR_AT.
+# The characteriser's R pulse searches, one for each CK and D state, run at the Liberty width plus and less the
+# tolerance: the flop takes 1, CK and D move to the state, and R pulses from CLEAR_AT.
 CELL = "CMLDFFR_X1"
 PULSES = [search for search in SEARCHES[CELL] if search.kind == "pulse" and search.pin == "R"]
 
@@ -35,28 +35,34 @@ def run_state(bench, search, width, folder):
     return works, value
 
 
-def figures(results):
-    """Pass flag and least margin over the states; results are (search, works, margin)."""
-    if len(results) != len(PULSES):
-        raise BenchError(f"{len(results)} of {len(PULSES)} states were run")
-    return {"pulse_ok": int(all(works for _, works, _ in results)),
-            "pulse_margin_v": min(value for _, _, value in results)}
+def figures(longer, shorter):
+    """Pass flags and least margin; results are (search, works, margin) at the Liberty width plus the tolerance
+    (longer) and less it (shorter). The width holds when every longer pulse resets the flop and one shorter pulse
+    leaves Q at 1 in some state."""
+    for name, results in (("longer", longer), ("shorter", shorter)):
+        if len(results) != len(PULSES):
+            raise BenchError(f"{len(results)} of {len(PULSES)} states were run with the {name} pulse")
+    return {"pulse_ok": int(all(works for _, works, _ in longer)),
+            "pulse_margin_v": min(value for _, _, value in longer),
+            "short_ok": int(not all(works for _, works, _ in shorter))}
 
 
 def run(folder, netlist, header, corner_name, vdd):
     bench = command.signoff_bench(netlist, header, corner_name, vdd, [CELL])
     liberty = least_pulse(bench.liberty)
-    width = liberty + tolerance(liberty)
-    results = [(search, *run_state(bench, search, width, Path(folder) / search.state)) for search in PULSES]
-    return liberty, width, results
+    widths = {"longer": liberty + tolerance(liberty), "shorter": liberty - tolerance(liberty)}
+    results = {name: [(search, *run_state(bench, search, width, Path(folder) / f"{name}_{search.state}"))
+                      for search in PULSES]
+               for name, width in widths.items()}
+    return liberty, widths, results
 
 
-def report(liberty, width, results):
-    """Figures and one line for each state; Q - QN as simulated."""
+def report(liberty, widths, results):
+    """Figures and one line for each run; Q - QN as simulated."""
     lines = [f"{CELL} R pulse, {search.state}, {search.load / FF:.0f} fF: Liberty {liberty / PS:.3f} ps, pulse "
-             f"{width / PS:.3f} ps, Q - QN {-value:+.4f} V, {'works' if works else 'miss'}"
-             for search, works, value in results]
-    return figures(results), lines
+             f"{widths[name] / PS:.3f} ps, Q - QN {-value:+.4f} V, {'resets' if works else 'stays at 1'}"
+             for name in widths for search, works, value in results[name]]
+    return figures(results["longer"], results["shorter"]), lines
 
 
 def main():

@@ -81,18 +81,33 @@ def test_a_state_that_does_not_set_q_first_fails(monkeypatch):
     assert works
 
 
+def every(works, value=0.3):
+    return [(search, works, value) for search in reset_pulse.PULSES]
+
+
 def test_figures_take_the_least_margin_in_either_order():
     pulses = reset_pulse.PULSES
     results = [(pulses[0], False, -0.3), (pulses[1], True, 0.33), (pulses[2], True, 0.31), (pulses[3], True, 0.34)]
     for order in (results, results[::-1]):
-        found = reset_pulse.figures(order)
-        assert found == {"pulse_ok": 0, "pulse_margin_v": pytest.approx(-0.3)}
-    assert reset_pulse.figures([(search, True, 0.3) for search in pulses])["pulse_ok"] == 1
+        found = reset_pulse.figures(order, every(False))
+        assert found["pulse_ok"] == 0
+        assert found["pulse_margin_v"] == pytest.approx(-0.3)
+    assert reset_pulse.figures(every(True), every(False))["pulse_ok"] == 1
+
+
+def test_a_shorter_pulse_must_leave_q_at_one_in_some_state():
+    assert reset_pulse.figures(every(True), every(True))["short_ok"] == 0
+    shorter = every(True)
+    shorter[-1] = (shorter[-1][0], False, -0.3)
+    for order in (shorter, shorter[::-1]):
+        assert reset_pulse.figures(every(True), order)["short_ok"] == 1
 
 
 def test_a_missing_state_fails():
-    with pytest.raises(BenchError, match="3 of 4"):
-        reset_pulse.figures([(search, True, 0.3) for search in reset_pulse.PULSES[:3]])
+    with pytest.raises(BenchError, match="3 of 4 states were run with the longer"):
+        reset_pulse.figures(every(True)[:3], every(False))
+    with pytest.raises(BenchError, match="3 of 4 states were run with the shorter"):
+        reset_pulse.figures(every(True), every(False)[1:])
 
 
 def test_netlist_of_another_cell_fails(tmp_path):
@@ -103,9 +118,9 @@ def test_netlist_of_another_cell_fails(tmp_path):
 
 
 def test_report_gives_q_minus_qn_as_simulated():
-    results = [(search, True, 0.33) for search in reset_pulse.PULSES]
-    found, lines = reset_pulse.report(48.59 * PS, 51.02 * PS, results)
-    assert found["pulse_ok"] == 1
-    assert len(lines) == 4
-    assert "ck0_d0, 8 fF" in lines[0]
-    assert "Q - QN -0.3300 V, works" in lines[0]
+    widths = {"longer": 51.02 * PS, "shorter": 46.16 * PS}
+    found, lines = reset_pulse.report(48.59 * PS, widths, {"longer": every(True, 0.33), "shorter": every(False, -0.3)})
+    assert found == {"pulse_ok": 1, "pulse_margin_v": pytest.approx(0.33), "short_ok": 1}
+    assert len(lines) == 8
+    assert "ck0_d0, 8 fF: Liberty 48.590 ps, pulse 51.020 ps, Q - QN -0.3300 V, resets" in lines[0]
+    assert "pulse 46.160 ps, Q - QN +0.3000 V, stays at 1" in lines[4]

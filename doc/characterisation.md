@@ -92,7 +92,7 @@ On commit 746a3f7 (`signoff run --only liberty,arcs,rebuilt`, arcs 643 s on 8 co
 
 The bench `clocked` (benches/clocked.py, a command bench for each of CMLLAT_X1 and CMLDFFR_X1) is our second simulation of setup and hold. It reads both from the committed Liberty of the corner, and on signoff's extracted cell with VBIAS from BIASREF_X1 it moves D at each plus 5 % or 2 ps before (setup) or after (hold) the last edge of a running 10 GHz clock with 30 ps edges, which started at 0.3 ns, at 2, 8 and 20 fF. It releases R at the flop's recovery and removal the same way, with D high. Its rows `latch_setup_clocked`, `latch_hold_clocked`, `dffr_setup_clocked`, `dffr_hold_clocked`, `dffr_recovery_clocked` and `dffr_removal_clocked` are 1 when every case works. With the Liberty of 746a3f7 the setup, hold and removal rows are 1 at tt and ss, with Q − QN at least 0.333 V on the expected side (`signoff sim` of `clocked_latch` and `clocked_dffr`). That is the full output swing: by hand at tt, the tail of 0.3985 mA times the 876 Ω load gives 0.349 V, and the cases end at 0.335 to 0.341 V there. The recovery row is 0 at both corners: R released 1.75 ps before the last rise at tt (7.4 ps at ss) leaves the flop in reset at every load, since recovery is searched with CK at rest only, and it is listed in signoff/pending.
 
-signoff's arcs check does not simulate min_pulse_width (its note in the run of 57dfd54). The bench `reset_pulse` (benches/reset_pulse.py, a command bench for CMLDFFR_X1) is our second simulation of R's least pulse; CK's least pulse widths have none yet (signoff/pending). It reads min_pulse_width_high of R from the committed Liberty of the corner and, on signoff's extracted cell with VBIAS from BIASREF_X1, 30 ps ramps and 8 fF, runs the characteriser's four R pulse searches at that width plus 5 % or 2 ps: R is released at 0.2 ns with D high and CK rises at 0.45 ns, so Q is 1, CK falls at 0.75 ns and D at 0.85 ns where the state asks for it, and R pulses from 1.0 ns. Its row `dffr_reset_pulse` is 1 when Q is 1 before the pulse and ends low in all four CK and D states. With the Liberty of 57dfd54 it is 1 at tt (56.1 ps) and ss (63.7 ps), Q − QN at least 0.333 V low (`signoff sim` of `reset_pulse`).
+signoff's arcs check does not simulate min_pulse_width (its note in the run of 57dfd54). The bench `reset_pulse` (benches/reset_pulse.py, a command bench for CMLDFFR_X1) is our second simulation of R's least pulse; CK's least pulse widths have none yet (signoff/pending). It reads min_pulse_width_high of R from the committed Liberty of the corner and, on signoff's extracted cell with VBIAS from BIASREF_X1, 30 ps ramps and 8 fF, runs the characteriser's four R pulse searches at that width plus and less 5 % or 2 ps: R is released at 0.2 ns with D high and CK rises at 0.45 ns, so Q is 1, CK falls at 0.75 ns and D at 0.85 ns where the state asks for it, and R pulses from 1.0 ns. Q must be 1 before each pulse. Its row `dffr_reset_pulse` is 1 when the longer pulse resets the flop in all four CK and D states, and `dffr_reset_pulse_short` when the shorter one leaves Q at 1 in at least one, so a width twice too long is caught as well as one too short. With the Liberty of 57dfd54 both are 1 at tt (56.1 and 50.8 ps) and ss (63.7 and 57.7 ps): the longer pulse leaves Q − QN at least 0.333 V low, and the shorter leaves Q at 1 with CK and D high at both corners (`signoff sim` of `reset_pulse`).
 
 In the .ci/run of fea6ea7 the same held for all three cells: arcs passed 156 of 165 items, and the nine that failed are leakage (the fixture for CMLLAT_X1 and CML2CMOS_X1, the operating point of CMLDFFR_X1 at tt). For CML2CMOS_X1 the delays agreed within 0.4 ps and the slews within 0.7 ps, and the rise plus fall energy was 144.8 fJ against 141.0 fJ in signoff's run at tt and 109.5 against 104.2 fJ at ss.
 
