@@ -329,6 +329,17 @@ class CmlCell:
         devices.ptap(self.canvas, activ)
         self.router.add(1, "VEE", Box(x0, 0, x1, 1.05))
 
+    def ptap_right_of(self, mos):
+        """An upright ptap between an nMOS and the right edge, so that its far end has a tie within LU.b."""
+        enclosure = rule("pSD_c")
+        x0 = round(mos.activ.x1 + rule("pSD_d") + enclosure, 3)
+        x1 = round(self.width - TEMPLATE.psd_inset_um - enclosure, 3)
+        if x1 - x0 < rule("Cnt_a") + 2 * rule("Cnt_c"):
+            raise RoutingError(f"{mos.name}: no room for a ptap between it and the right edge")
+        activ = Box(x0, mos.activ.y0, x1, mos.activ.y1)
+        devices.ptap(self.canvas, activ)
+        self.router.add(1, "VEE", Box(x0, 0, x1, activ.y1))
+
     def ntap(self, x0, x1):
         activ = Box(x0, 13.95, x1, 14.4)
         devices.ntap(self.canvas, activ)

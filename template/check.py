@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rules.layers import layer
-from rules.table import RuleError
+from rules.table import RuleError, rule
 from template.template import TEMPLATE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -345,6 +346,48 @@ def check_taps(layout, cell):
     return misses
 
 
+# LATCH-UP
+# The kit's LU.b passes an N+ Activ polygon that reaches its tie distance anywhere, so a long device can have a far end
+# with no tie. We measure every part of it.
+
+LATCHUP_SIDES = 256   # corners on the database grid, within 2 nm of the circle
+
+
+def latchup_reach(layout):
+    try:
+        return to_dbu(layout, rule("LU_b"))
+    except RuleError as error:
+        raise TemplateError(f"latch-up: {error}") from error
+
+
+def circle(radius, sides=LATCHUP_SIDES):
+    angles = [2 * math.pi * step / sides for step in range(sides)]
+    return db.Polygon([db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle))) for angle in angles])
+
+
+def far_from_ties(nactiv, ties, reach):
+    """Parts of nactiv farther than reach from every tie."""
+    return nactiv - ties.minkowski_sum(circle(reach))
+
+
+def check_latchup(layout, cell):
+    activ = shapes(layout, cell, "Activ", required=True)
+    cont = shapes(layout, cell, "Cont", required=True)
+    nwell = shapes(layout, cell, "NWell")
+    psd = shapes(layout, cell, "pSD")
+    block = shapes(layout, cell, "nSD", "block")
+    gatpoly = shapes(layout, cell, "GatPoly")
+    reach = latchup_reach(layout)
+    nactiv = activ - psd - block - nwell
+    misses = []
+    for part in pieces(far_from_ties(nactiv, ptaps(activ, nwell, psd, gatpoly, cont), reach)):
+        x, y = (part.left + part.right) / 2, (part.bottom + part.top) / 2
+        misses.append(f"latch-up: N+ Activ at ({um(layout, x)}, {um(layout, y)}) is over {um(layout, reach)} um "
+                      f"from every ptap (LU.b), in ({um(layout, part.left)}, {um(layout, part.bottom)}; "
+                      f"{um(layout, part.right)}, {um(layout, part.top)})")
+    return misses
+
+
 # CELL
 
 def check_cell(layout, cell, ports):
@@ -369,7 +412,7 @@ def check_cell(layout, cell, ports):
         for found in (run(check_rails, layout, cell, frame), run(check_tracks, layout, cell, frame, ports),
                       run(check_landing, layout, cell, frame), run(check_edges, layout, cell, frame)):
             misses += found or []
-    for found in (run(check_pins, layout, cell, ports), run(check_taps, layout, cell)):
+    for found in (run(check_pins, layout, cell, ports), run(check_taps, layout, cell), run(check_latchup, layout, cell)):
         misses += found or []
     return misses
 

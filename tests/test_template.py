@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -6,6 +7,7 @@ import pytest
 
 from rules.layers import layer
 from template import check
+from rules.table import RuleError, rule
 from template.check import TemplateError
 from template.template import TEMPLATE
 
@@ -438,7 +440,9 @@ def test_missing_ptap_fails(copy):
     contacts = shapes_of(layout, cell, "Cont")
     for shape in [shape for shape in contacts.each() if not taps.interacting(db.Region(shape.bbox())).is_empty()]:
         contacts.erase(shape)
-    assert check.check_cell(layout, cell, PORTS) == ["taps: no ptap (Activ inside pSD, outside NWell, free of GatPoly, with Cont)"]
+    misses = check.check_cell(layout, cell, PORTS)
+    assert misses[0] == "taps: no ptap (Activ inside pSD, outside NWell, free of GatPoly, with Cont)"
+    assert misses[1:] and all(miss.startswith("latch-up: N+ Activ at ") for miss in misses[1:])
 
 
 def test_missing_ntap_fails(copy):
@@ -474,6 +478,126 @@ def test_ntap_shapes():
     assert check.ntaps(*tap_regions(activ, nwell=inside)).is_empty()
     assert check.ntaps(*tap_regions(activ, nwell=inside, cont=cut, psd=inside)).is_empty()
     assert check.ntaps(*tap_regions(activ, nwell=inside, cont=cut, gatpoly=[(400, -200, 500, 700)])).is_empty()
+
+
+# LATCH-UP
+
+def latchup_layout(nactiv, ties=(), bare=(), nwell=(), psd=(), block=()):
+    """A cell of N+ Activ boxes and contacted ptaps, in um; bare ptaps have no Cont."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("LU")
+    for box in nactiv:
+        add(layout, cell, "Activ", box)
+    for x0, y0, x1, y1 in ties:
+        add(layout, cell, "Activ", (x0, y0, x1, y1))
+        add(layout, cell, "pSD", (x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03))
+        add(layout, cell, "Cont", (x0 + 0.07, y0 + 0.07, x0 + 0.23, y0 + 0.23))
+    for x0, y0, x1, y1 in bare:
+        add(layout, cell, "Activ", (x0, y0, x1, y1))
+        add(layout, cell, "pSD", (x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03))
+    add(layout, cell, "Cont", (-50.0, -50.0, -49.84, -49.84))
+    for box in nwell:
+        add(layout, cell, "NWell", box)
+    for box in psd:
+        add(layout, cell, "pSD", box)
+    for box in block:
+        add(layout, cell, "nSD", box, "block")
+    return layout, cell
+
+
+def tie_at(x, y):
+    return (x, y, x + 0.4, y + 2.0)
+
+
+NACTIV = (0.0, 0.0, 2.0, 2.0)
+
+
+def test_latchup_tie_at_the_distance_passes():
+    reach = rule("LU_b")
+    layout, cell = latchup_layout([NACTIV], [tie_at(reach, 0.0)])
+    assert check.check_latchup(layout, cell) == []
+
+
+def test_latchup_tie_just_past_the_distance_fails():
+    reach = rule("LU_b")
+    layout, cell = latchup_layout([NACTIV], [tie_at(reach + STEP, 0.0)])
+    assert check.check_latchup(layout, cell) == [
+        "latch-up: N+ Activ at (0.0025, 1) is over 20 um from every ptap (LU.b), in (0, 0; 0.005, 2)"]
+
+
+def test_latchup_diagonal_distance():
+    # corner to corner: 14.14 um each way is 19.997 um, 14.145 um is 20.004 um
+    inside = latchup_layout([NACTIV], [tie_at(14.14, 14.14)])
+    past = latchup_layout([NACTIV], [tie_at(14.145, 14.145)])
+    assert check.check_latchup(*inside) == []
+    missed = check.check_latchup(*past)
+    assert len(missed) == 1 and missed[0].startswith("latch-up: N+ Activ at (")
+
+
+def test_latchup_nearest_tie_decides_in_both_orders():
+    reach = rule("LU_b")
+    near, past, far = tie_at(reach - STEP, 0.0), tie_at(reach + STEP, 0.0), tie_at(reach + 1.0, 0.0)
+    for ties in ([near, far], [far, near]):
+        assert check.check_latchup(*latchup_layout([NACTIV], ties)) == []
+    for ties in ([past, far], [far, past]):
+        assert check.check_latchup(*latchup_layout([NACTIV], ties)) == [
+            "latch-up: N+ Activ at (0.0025, 1) is over 20 um from every ptap (LU.b), in (0, 0; 0.005, 2)"]
+
+
+def test_latchup_counts_only_contacted_ptaps():
+    layout, cell = latchup_layout([NACTIV], bare=[tie_at(3.0, 0.0)])
+    assert check.check_latchup(layout, cell) == [
+        "latch-up: N+ Activ at (1, 1) is over 20 um from every ptap (LU.b), in (0, 0; 2, 2)"]
+
+
+def test_latchup_judges_only_nactiv_in_pwell():
+    far = [(100.0, 0.0, 102.0, 2.0), (200.0, 0.0, 202.0, 2.0), (300.0, 0.0, 302.0, 2.0), (400.0, 0.0, 402.0, 2.0)]
+    layout, cell = latchup_layout(far, [tie_at(-1.0, 0.0)], nwell=[(99.0, -1.0, 103.0, 3.0)], psd=[(199.0, -1.0, 203.0, 3.0)],
+                                  block=[(299.0, -1.0, 303.0, 3.0)])
+    assert check.check_latchup(layout, cell) == [
+        "latch-up: N+ Activ at (401, 1) is over 20 um from every ptap (LU.b), in (400, 0; 402, 2)"]
+
+
+def test_latchup_without_a_rule_value_fails(monkeypatch):
+    def missing(name):
+        raise RuleError(f"rule {name!r} is not in drc_rules of the kit's technology JSON")
+
+    monkeypatch.setattr(check, "rule", missing)
+    layout, cell = latchup_layout([NACTIV], [tie_at(3.0, 0.0)])
+    with pytest.raises(TemplateError, match="latch-up: rule 'LU_b' is not in drc_rules"):
+        check.check_latchup(layout, cell)
+
+
+def test_latchup_without_activ_fails(copy):
+    layout, cell = copy
+    layout.clear_layer(layout.layer(*layer("Activ", "drawing")))
+    assert "layers: layer Activ.drawing (1/0) is missing" in check.check_cell(layout, cell, PORTS)
+    with pytest.raises(check.MissingLayer):
+        check.check_latchup(layout, cell)
+
+
+def load_biasref():
+    path = ROOT / "cells" / "BIASREF_X1" / "BIASREF_X1.py"
+    spec = importlib.util.spec_from_file_location("BIASREF_X1", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_biasref_far_end_of_xm9(tmp_path, monkeypatch):
+    # without its upright ptap, XM9's right end is the part of the issue's report, centred at y 2.03 near x 122.5
+    module = load_biasref()
+    path = tmp_path / "BIASREF_X1.gds"
+    module.draw().write(path)
+    assert check.check_latchup(*check.read_cell(path)) == []
+    monkeypatch.setattr(module.CmlCell, "ptap_right_of", lambda cell, mos: None)
+    module.draw().write(path)
+    missed = check.check_latchup(*check.read_cell(path))
+    assert missed == [
+        "latch-up: N+ Activ at (122.418, 2.03) is over 20 um from every ptap (LU.b), in (121.356, 1.03; 123.48, 3.03)"]
+    # by hand: the ring ties' corner at (101.55, 3.8) to the part's lower left corner
+    assert abs(math.hypot(121.356 - 101.55, 3.8 - 1.03) - rule("LU_b")) < STEP
 
 
 # MISSING AND GARBLED INPUT

@@ -144,6 +144,8 @@ def draw():
     # SUPPLIES
     cell.vee_strap(0.9)
     cell.ptap(85.2, 94.8)
+    # the ring ties end over 20 um from XM9's right end (LU.b)
+    cell.ptap_right_of(nmos["M9"])
     return cell.finish(PORTS)
 
 

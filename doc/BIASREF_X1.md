@@ -48,7 +48,7 @@ No pMOS drain feeds a low node. Every MOS sits within 1.65 V on every terminal p
 
 ## Layout
 
-The cell is 124.8 µm by 15.12 µm (260 sites), 1887.0 µm². The fourteen npn13G2 stand in one row with their rings touching, XQ3 taking three slots. XM1 to XM4 and XM8 stand under VCC in one NWell above XQ1 to XQ5, tied to VCC by an ntap along its top. XM7 stands in an NWell island on T1 at the right-hand end, with an upright ntap, and the island keeps 1.8 µm from any VCC NWell of the cells around it (NW.b1), which is why it stops 1.57 µm under the top edge. XM5 and XM6 stand on the VEE rail under XQ8 and XQ9, with their gate bars on the VBIAS track, and XM9 fills the bottom of the right-hand block, whose middle holds XR5, XR8, XR9 and XR12 in four rows. The other resistors lie in the rppd rows along VEE and under VCC. XR6 is twelve separate segments joined by Metal1 bridges, so its ratio to the logic cells' loads holds at the end resistances too. VBIAS leaves the cell only on its Metal3 track, labelled at the left end as in every cell.
+The cell is 124.8 µm by 15.12 µm (260 sites), 1887.0 µm². The fourteen npn13G2 stand in one row with their rings touching, XQ3 taking three slots. XM1 to XM4 and XM8 stand under VCC in one NWell above XQ1 to XQ5, tied to VCC by an ntap along its top. XM7 stands in an NWell island on T1 at the right-hand end, with an upright ntap, and the island keeps 1.8 µm from any VCC NWell of the cells around it (NW.b1), which is why it stops 1.57 µm under the top edge. XM5 and XM6 stand on the VEE rail under XQ8 and XQ9, with their gate bars on the VBIAS track, and XM9 fills the bottom of the right-hand block, whose middle holds XR5, XR8, XR9 and XR12 in four rows. The npn13G2 ring ties end more than 20 µm from XM9's right end, so an upright ptap on VEE stands between XM9 and the right edge (LU.b). The other resistors lie in the rppd rows along VEE and under VCC. XR6 is twelve separate segments joined by Metal1 bridges, so its ratio to the logic cells' loads holds at the end resistances too. VBIAS leaves the cell only on its Metal3 track, labelled at the left end as in every cell.
 
 ## Benches
 

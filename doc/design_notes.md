@@ -20,6 +20,10 @@ VBIAS is referenced to VEE at BIASREF_X1, so VEE drop at a cell comes straight o
 
 A pMOS that feeds a node far below VCC would see the whole supply while that node is held low by the VBIAS line's capacitance during a fast ramp. In BIASREF_X1 every pMOS drain therefore sits on a node within about 1.4 V of VCC, and current reaches VBIAS through an npn13G2 emitter and an rppd.
 
+## Substrate ties
+
+No tap cell stands in a CML row, so each cell ties its own substrate: every part of N+ Activ outside NWell lies within 20 µm (LU.b) of a contacted ptap of the same cell. The kit's deck passes an N+ Activ polygon that reaches that distance anywhere, which lets the far end of a long device go untied, so the template check (`python -m template.check`, in `make check`) measures every part, on a 256-corner circle.
+
 ## Rows every cell carries
 
 | Row | What it judges |
