@@ -350,7 +350,7 @@ def check_taps(layout, cell):
 # The kit's LU.b passes an N+ Activ polygon that reaches its tie distance anywhere, so a long device can have a far end
 # with no tie. We measure every part of it.
 
-LATCHUP_SIDES = 256   # corners on the database grid, within 2 nm of the circle
+LATCHUP_SIDES = 256   # corners on the 1 nm grid, within 3 nm of the circle
 
 
 def latchup_reach(layout):
