@@ -14,6 +14,11 @@ VTAILS TAILS 0 0.85
 
 XDUT VBIAS VCC VEE BIASREF_X1
 
+* START
+* With VCC at 0 V nothing drives VBIAS, which settles near 64 mV. Newton from an unset VBIAS failed at ss and -40 C on
+* one extraction of the cell (timestep too small); the nodeset only starts it at VEE.
+.nodeset v(VBIAS)=0
+
 .option method=gear reltol=1e-4 chgtol=1e-16
 
 .control
