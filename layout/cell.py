@@ -325,9 +325,7 @@ class CmlCell:
         self.router.add(1, "VEE", Box(x - 0.15, 0, x + 0.15, self.ring_strip_top()))
 
     def ptap(self, x0, x1):
-        activ = Box(x0, 0.65, x1, 1.05)
-        devices.ptap(self.canvas, activ)
-        self.router.add(1, "VEE", Box(x0, 0, x1, 1.05))
+        self.tie_to_vee(Box(x0, 0.65, x1, 1.05))
 
     def ptap_right_of(self, mos):
         """An upright ptap between an nMOS and the right edge, so that its far end has a tie within LU.b."""
@@ -336,9 +334,12 @@ class CmlCell:
         x1 = round(self.width - TEMPLATE.psd_inset_um - enclosure, 3)
         if x1 - x0 < rule("Cnt_a") + 2 * rule("Cnt_c"):
             raise RoutingError(f"{mos.name}: no room for a ptap between it and the right edge")
-        activ = Box(x0, mos.activ.y0, x1, mos.activ.y1)
+        self.tie_to_vee(Box(x0, mos.activ.y0, x1, mos.activ.y1))
+
+    def tie_to_vee(self, activ):
+        """A ptap on activ, its Metal1 down to the VEE rail."""
         devices.ptap(self.canvas, activ)
-        self.router.add(1, "VEE", Box(x0, 0, x1, activ.y1))
+        self.router.add(1, "VEE", Box(activ.x0, 0, activ.x1, activ.y1))
 
     def ntap(self, x0, x1):
         activ = Box(x0, 13.95, x1, 14.4)

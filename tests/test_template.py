@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from rules.layers import layer
-from template import check
 from rules.table import RuleError, rule
+from template import check
 from template.check import TemplateError
 from template.template import TEMPLATE
 
@@ -17,8 +17,8 @@ PORTS = ["D", "DN", "CK", "CKN", "Q", "QN", "VCC", "VEE", "VBIAS"]
 STEP = 0.005
 
 
-def load_generator():
-    spec = importlib.util.spec_from_file_location("CMLLAT_X1", GENERATOR)
+def load_generator(name="CMLLAT_X1"):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "cells" / name / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -489,13 +489,11 @@ def latchup_layout(nactiv, ties=(), bare=(), nwell=(), psd=(), block=()):
     cell = layout.create_cell("LU")
     for box in nactiv:
         add(layout, cell, "Activ", box)
-    for x0, y0, x1, y1 in ties:
+    for (x0, y0, x1, y1), contacted in [(box, True) for box in ties] + [(box, False) for box in bare]:
         add(layout, cell, "Activ", (x0, y0, x1, y1))
         add(layout, cell, "pSD", (x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03))
-        add(layout, cell, "Cont", (x0 + 0.07, y0 + 0.07, x0 + 0.23, y0 + 0.23))
-    for x0, y0, x1, y1 in bare:
-        add(layout, cell, "Activ", (x0, y0, x1, y1))
-        add(layout, cell, "pSD", (x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03))
+        if contacted:
+            add(layout, cell, "Cont", (x0 + 0.07, y0 + 0.07, x0 + 0.23, y0 + 0.23))
     add(layout, cell, "Cont", (-50.0, -50.0, -49.84, -49.84))
     for box in nwell:
         add(layout, cell, "NWell", box)
@@ -577,17 +575,9 @@ def test_latchup_without_activ_fails(copy):
         check.check_latchup(layout, cell)
 
 
-def load_biasref():
-    path = ROOT / "cells" / "BIASREF_X1" / "BIASREF_X1.py"
-    spec = importlib.util.spec_from_file_location("BIASREF_X1", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_biasref_far_end_of_xm9(tmp_path, monkeypatch):
     # without its upright ptap, XM9's right end is the part of the issue's report, centred at y 2.03 near x 122.5
-    module = load_biasref()
+    module = load_generator("BIASREF_X1")
     path = tmp_path / "BIASREF_X1.gds"
     module.draw().write(path)
     assert check.check_latchup(*check.read_cell(path)) == []
